@@ -1,0 +1,84 @@
+# ============================================================================
+# Makefile    builds, benches and tests of the Bidrel converter
+# ============================================================================
+
+PDK_ROOT ?= /opt/pdk
+HD_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
+PYTHON   ?= python3
+
+RTL   := rtl/controller.sv
+COSIM := build/cosim/controller_cosim.so
+NETLIST := build/synth/controller.v
+
+# Yosys's abc hangs with a long TMPDIR
+export TMPDIR := /tmp
+
+.PHONY: all cosim synth controller-bench reset-test controller-check test clean
+
+all: cosim synth
+
+# ----------------------------------------------------------------------------
+# Controller for d_cosim
+# ----------------------------------------------------------------------------
+
+cosim: $(COSIM)
+
+# vlnggen names its output after the first .v source, so a .sv build comes
+# out as .so and is renamed here.
+$(COSIM): rtl/controller_cosim.sv $(RTL)
+	rm -rf build/cosim
+	mkdir -p build/cosim
+	cd build/cosim && ngspice -- vlnggen --top-module controller_cosim \
+		../../rtl/controller_cosim.sv ../../$(RTL) > vlnggen.log 2>&1 \
+		|| { cat vlnggen.log; exit 1; }
+	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
+	mv build/cosim/.so $@
+
+# ----------------------------------------------------------------------------
+# Synthesis on sky130_fd_sc_hd
+# ----------------------------------------------------------------------------
+
+synth: $(NETLIST)
+
+$(NETLIST): $(RTL) rtl/controller_synth.tcl
+	mkdir -p build/synth
+	yosys -q -l build/synth/yosys.log -c rtl/controller_synth.tcl
+	grep -A3 "^flip-flops" build/synth/report.txt
+
+# ----------------------------------------------------------------------------
+# Controller bench and reset test
+# ----------------------------------------------------------------------------
+
+build/bench/controller_tb: rtl/controller_tb.sv $(RTL)
+	mkdir -p build/bench
+	verilator --binary --timing -Wno-fatal -Wno-lint -Wno-style \
+		--top-module controller_tb --Mdir build/bench/obj \
+		-o ../controller_tb rtl/controller_tb.sv $(RTL) > build/bench/verilator.log 2>&1 \
+		|| { cat build/bench/verilator.log; exit 1; }
+
+controller-bench: build/bench/controller_tb
+	build/bench/controller_tb
+
+build/reset/reset_tb.vvp: rtl/controller_reset_tb.v $(NETLIST)
+	mkdir -p build/reset
+	iverilog -g2012 -DFUNCTIONAL -DUNIT_DELAY=\#1 -o $@ \
+		-I $(HD_LIB)/verilog \
+		rtl/controller_reset_tb.v $(NETLIST) \
+		$(HD_LIB)/verilog/primitives.v $(HD_LIB)/verilog/sky130_fd_sc_hd.v
+
+reset-test: build/reset/reset_tb.vvp
+	vvp -n $<
+
+controller-check: build/bench/controller_tb build/reset/reset_tb.vvp
+	build/bench/controller_tb
+	vvp -n build/reset/reset_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Tests
+# ----------------------------------------------------------------------------
+
+test:
+	$(PYTHON) -m pytest -q tests
+
+clean:
+	rm -rf build

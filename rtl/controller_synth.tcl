@@ -1,0 +1,25 @@
+# ============================================================================
+# controller_synth.tcl    Yosys synthesis of controller on sky130_fd_sc_hd
+# ============================================================================
+
+yosys -import
+
+set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
+
+# read and map
+read_slang rtl/controller.sv --top controller
+synth -top controller -flatten
+# The low-power isolation cells need a second supply, so they stay out.
+dfflibmap -liberty $liberty -dont_use *lpflow*
+abc -liberty $liberty -dont_use *lpflow* -dont_use *probe*
+opt_clean -purge
+
+# tie cells for constants
+setundef -zero
+hilomap -singleton -hicell sky130_fd_sc_hd__conb_1 HI -locell sky130_fd_sc_hd__conb_1 LO
+opt_clean -purge
+
+# reports
+tee -o build/synth/report.txt stat -liberty $liberty
+check -assert
+write_verilog -noattr -noexpr -nohex -nodec build/synth/controller.v
