@@ -43,7 +43,7 @@ synth: $(NETLIST)
 $(NETLIST): $(RTL) rtl/controller_synth.tcl
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -c rtl/controller_synth.tcl
-	grep -A3 "^flip-flops" build/synth/report.txt
+	awk '/sky130_fd_sc_hd__df/ { count += $$1 } END { print "flip-flops", count }' build/synth/report.txt
 
 # ----------------------------------------------------------------------------
 # Controller bench and reset test

@@ -24,13 +24,13 @@ c_clk   clk   vss 5f    $ wire load estimate
 c_rst_n rst_n vss 5f    $ wire load estimate
 c_dec   dec   vss 5f    $ wire load estimate
 
-* Threshold at half the nominal supply. The restored edges cross it within a
-* few picoseconds over the whole supply range.
+* Threshold at half the corner's supply, where the restored edges are
+* steepest.
 a_in [%vd(clk_rx vss) %vd(rst_n_rx vss) %vd(dec_rx vss)]
 +    [clk_l rst_n_l dec_l] controller_in
 .model controller_in adc_bridge
-+ in_low     = 0.9
-+ in_high    = 0.9
++ in_low     = {vdd / 2}
++ in_high    = {vdd / 2}
 + rise_delay = 1e-12
 + fall_delay = 1e-12
 
@@ -51,8 +51,8 @@ a_logic [dec_l rst_n_l clk_l]
 * Output drivers
 * ----------------------------------------------------------------------------
 
-* The bridge swings to the nominal supply and the kit buffer restores the
-* level of the actual supply.
+* The bridge swings to the corner's supply, the same rail as the kit buffers
+* that take its outputs.
 a_out [sample_l track_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l
 +      trim4_l trim3_l trim2_l trim1_l trim0_l trim_search_l
 +      data7_l data6_l data5_l data4_l data3_l data2_l data1_l data0_l
@@ -66,11 +66,11 @@ a_out [sample_l track_l d7_l d6_l d5_l d4_l d3_l d2_l d1_l d0_l
 +      %vd(data3_a vss) %vd(data2_a vss) %vd(data1_a vss) %vd(data0_a vss)
 +      %vd(valid_a vss) %vd(cal_done_a vss)] controller_out
 .model controller_out dac_bridge
-+ out_low  = 0
-+ out_high = 1.8
-+ out_undef = 0.9
-+ t_rise   = 50e-12
-+ t_fall   = 50e-12
++ out_low   = 0
++ out_high  = {vdd}
++ out_undef = {vdd / 2}
++ t_rise    = 50e-12
++ t_fall    = 50e-12
 
 xbuf_sample      sample_a      vss vss vdd vdd sample      sky130_fd_sc_hd__buf_2
 xbuf_track       track_a       vss vss vdd vdd track       sky130_fd_sc_hd__buf_2

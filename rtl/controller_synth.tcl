@@ -7,6 +7,9 @@ yosys -import
 set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_hd__tt_025C_1v80.lib
 
 # read and map
+# The cells are read as black boxes with their pin directions, which check
+# needs to see the outputs driven.
+read_liberty -lib $liberty
 read_slang rtl/controller.sv --top controller
 synth -top controller -flatten
 # The low-power isolation cells need a second supply, so they stay out.
