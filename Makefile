@@ -13,7 +13,7 @@ NETLIST := build/synth/controller.v
 # Yosys's abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth controller-bench reset-test controller-check test clean
+.PHONY: all cosim synth controller-bench reset-test controller-check test lock clean
 
 all: cosim synth
 
@@ -77,8 +77,24 @@ controller-check: build/bench/controller_tb build/reset/reset_tb.vvp
 # Tests
 # ----------------------------------------------------------------------------
 
+# A configuration ending in SIGNOFF FAIL fails the target. OPEN lists its
+# open rows in signoff/pending, printed last.
 test:
 	$(PYTHON) -m pytest -q tests
+	status=0; for config in signoff/*.toml; do \
+		case $$config in *.limits.toml) continue ;; esac; \
+		signoff run $$config || status=1; \
+	done; \
+	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+# ----------------------------------------------------------------------------
+# Locked limits, copied from the specification's lock (not used by CI)
+# ----------------------------------------------------------------------------
+
+LOCK ?= ../shared/lock
+
+lock:
+	rsync -rl --exclude pending $(LOCK)/ .
 
 clean:
 	rm -rf build

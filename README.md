@@ -1,0 +1,90 @@
+# Bidrel
+
+Bidrel is an 8-bit, 10 MS/s successive-approximation ADC on SKY130 for the
+general-purpose analog input of a microcontroller. It converts 0 to 1.2 V
+against an external 1.2 V reference from a 100 MHz clock, on one 1.62 to 1.98 V
+supply over -40 to 85 C. A binary cap_mim_m3_1 array samples the input on its
+bottom plates, and a StrongARM latch with an SR latch resolves one bit a clock.
+The comparator offset is trimmed by a 5-bit capacitive bank, whose code a search
+sets after every reset.
+
+## 1. Block diagram
+
+The blocks below are one SPICE subcircuit each, in `cells/`. The controller is
+SystemVerilog in `rtl/`, run in ngspice through d_cosim and Verilator.
+
+```
+             track                               sample
+ vin ──50Ω──[TG]──┐                      ┌──[top_switch]──┐
+ vref ─10Ω──[P ]──┼─ b7..b0, bt ─ array ─┤ top            ├── vcm net ──1kΩ── vcm pin
+ vss ───────[N ]──┘   (256 C)            │                │   (vcm_decap, 80 pF)
+   bottom_switch                         │     ┌─[C_ref switch]
+                                     inp │     │ inn  (C_ref = 64 C)
+                                   ┌─────┴─────┴────┐
+ clk ──► phases ── clk_cmp ───────►│ comparator     │
+           │ s_top s_bot s_conv    │ StrongARM,     ├── dec ──► controller ──► data[7:0]
+           └──► switch drivers     │ trim bank, SR  │◄── trim[4:0]           valid, cal_done
+                                   └────────────────┘    trim_search
+```
+
+## 2. Results
+
+RESULTS_TABLE
+
+## 3. Commands
+
+The main job builds the controller for d_cosim and its gate-level netlist,
+then calibrates the converter and converts the eight DC inputs on transistors
+at the typical corner, printing the codes:
+
+    make all && signoff sim signoff/bidrel.toml dc_codes --corner tt
+
+The tests run pytest on the product's Python code, then `signoff run` whole on
+each configuration in `signoff/`, and print `signoff/pending`:
+
+    make all && make test
+
+Continuous integration (`.ci/run`) installs the Python packages of
+`requirements.txt` and runs the second command.
+
+## 4. Tools
+
+The project needs ngspice with XSPICE and d_cosim, Verilator, Yosys with
+read_slang, Icarus Verilog, Python 3 with numpy, scipy and pytest, the SKY130
+kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last
+line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
+OPEN means that every failed item stands in `signoff/pending` with its reason,
+and the design is not signed off.
+
+## 5. Operating requirements
+
+The reference, bias and supplies must be settled before the calibration runs,
+because the trim code is kept until the next reset. rst_n must therefore stay
+low for at least 10 us after vdd, vref and vcm are applied. The table below
+gives the pins.
+
+| Pin | Direction | Function |
+|---|---|---|
+| vdda, vddd | supply | 1.62 to 1.98 V, analog and logic |
+| vss | supply | ground |
+| vin | input | 0 to 1.2 V, from 50 ohm or less |
+| vref | input | 1.2 V through 10 ohm with 100 nF at the pin |
+| vcm | input | 0.6 V through 1 kohm |
+| clk | input | 100 MHz, one conversion each ten clocks |
+| rst_n | input | asynchronous reset, low active, starts the calibration on release |
+| data[7:0] | output | code k for vin in [k, k+1) LSB, LSB = vref/256 |
+| valid | output | high for one clock when data is new |
+| cal_done | output | high from the end of calibration |
+| trim[4:0] | output | the comparator's trim code |
+
+## 6. Layout of the repository
+
+| Folder | Contents |
+|---|---|
+| `cells/` | analog blocks and the top `bidrel`, SPICE |
+| `rtl/` | controller, its d_cosim wrapper, testbenches, synthesis script |
+| `benches/` | ngspice benches, one a figure group |
+| `analysis/` | code capture and the benches' post-processing, Python |
+| `signoff/` | sign-off configuration, locked limits and the pending list |
+| `tests/` | pytest, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
+| `doc/` | design review table and design failures |
