@@ -173,16 +173,10 @@ xbank_p1_1 trim1_b p trim1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 xbank_p0_0 trim0_b p trim0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
-* Fixed units cancel the offset of the kickback, which moves the 0.51 pF
-* reference plate four times as far as the top plate.
-xbank_fixed0 vss p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_fixed1 vss p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_fixed2 vss p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_fixed3 vss p vss vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
-+ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+* Fixed capacitance cancels the offset of the kickback, which moves the
+* 0.51 pF reference plate four times as far as the top plate. About 2.6 units.
+xbank_fixed vss p vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15
++ ad=0.3219 as=0.3219 pd=2.8 ps=2.8
 
 * ----------------------------------------------------------------------------
 * Trim bank on Q
