@@ -92,7 +92,10 @@ xcontroller clk_logic rst_n dec_logic sample track d7 d6 d5 d4 d3 d2 d1 d0
 .control
 set num_threads=1
 save v(top) v(ref) v(clk_cmp) v(dec) v(cal_done) v(rst_n) v(vcm) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-tran 50p 2195n 0 200p
+* The latch integrates a few fC; with a 200 ps time step its decision came
+* out wrong by up to 20 mV. A 50 ps step holds it to the applied input.
+option abstol=1e-14 vntol=1e-7
+tran 20p 2195n 0 50p
 set wr_vecnames
 set wr_singlescale
 wrdata offset.txt v(top) v(ref) v(clk_cmp) v(dec) v(cal_done) v(rst_n) v(vcm) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

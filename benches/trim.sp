@@ -82,8 +82,8 @@ while upper - lower > resolution
   let minus = common - middle * 0.5e-3
   alter vinp dc = $&plus
   alter vinn dc = $&minus
-  tran 5p 4n 0 5p
-  meas tran decided find v(dec) at = 3.9n
+  tran 5p 3.9n 0 5p
+  meas tran decided find v(dec) at = 3.8n
   set decided = "$&decided"
   destroy tran1
   setplot const
@@ -129,8 +129,8 @@ while code < 32
       let minus = common - middle * 0.5e-3
       alter vinp dc = $&plus
       alter vinn dc = $&minus
-      tran 5p 4n 0 5p
-      meas tran decided find v(dec) at = 3.9n
+      tran 5p 3.9n 0 5p
+      meas tran decided find v(dec) at = 3.8n
       set decided = "$&decided"
       destroy tran1
       setplot const

@@ -287,6 +287,7 @@ xdecb_pb dec_b dec decb_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 * ----------------------------------------------------------------------------
 * Wire load estimate
 * ----------------------------------------------------------------------------
+cwire_tail tail vss 2f
 cwire_p    p    vss 3f
 cwire_q    q    vss 3f
 cwire_outn outn vss 2f
