@@ -45,9 +45,11 @@ When clk_cmp rises, the tail falls from about 1 V and the pair's gate
 capacitance pulls both plates down. The same charge moves the 0.51 pF
 reference plate four times as far as the 2.05 pF top plate, so the comparator
 saw about 6 mV more than was applied, and the trim range was off centre by
-that much (-36.9 mV to +25.1 mV at ss, -40 C). Four fixed units on node P
-move the trip point back, and because the units and the kickback both scale
-with the pair's Id/gm, the correction holds over corners.
+that much (-36.9 mV to +25.1 mV at ss, -40 C). A fixed MOS capacitor on node
+P (W = 1.11 um, about 2.6 bank units) moves the trip point back, and because
+the capacitor and the kickback both scale with the pair's Id/gm, the
+correction holds over corners: the raw trip point at code 16 is +0.06 mV at
+ss, -40 C and +1.7 mV at ff, 85 C (item 7, attempt 3).
 
 5. Weak trim drivers
 --------------------
@@ -63,3 +65,53 @@ bit weight (NMOS 4 um for bit 4).
 The first trim bench changed the input with ``alterparam`` and ``reset``,
 which reloads the whole kit each time, and a run took 14 minutes. It now
 alters the sources' values and runs in about 2.5 minutes.
+
+7. Trim reach against trim step
+-------------------------------
+
+The reach of +-30 mV at ss, -40 C and the largest step of 3.6 mV at ff, 85 C
+pull against each other: the trim's input-referred strength is 1.78 times
+larger at ff, 85 C than at ss, -40 C (the pair's Id/gm alone spreads by 1.5,
+and the MOS bank's capacitance swing adds the rest). A span of 60 mV over 31
+steps at ss, -40 C is 1.94 mV a step, so 3.45 mV at ff, 85 C on average, and
+the logarithmic end steps add 2 to 3 percent. Three attempts, each run with
+``signoff sim signoff/bidrel.toml trim --samples 0`` on the schematic
+(low / high / largest step, mV):
+
+- Attempt 1, minimum drivers, no fixed capacitor: ss, -40 C -36.9 / +25.1 /
+  2.39; ff, 85 C -60.8 / +45.5 / 3.58. Off centre by the kickback (item 4),
+  so the high reach failed; the step from code 15 to 16 was 1.0 mV (item 5).
+- Attempt 2, drivers sized with the bit weight, four fixed minimum units on P:
+  ss, -40 C -27.4 / +33.3 / 2.02; ff, 85 C -48.3 / +61.3 / 3.61. Over
+  corrected by about 3 mV, so the low reach failed, and the step was 0.01 mV
+  over.
+- Attempt 3, one fixed capacitor of 2.6 units: ss, -40 C -30.36 / +30.47 /
+  2.05; ss, 85 C -38.1 / +38.9 / 2.58; tt -43.2 / +44.8 / 3.02; ff, -40 C
+  -46.5 / +49.0 / 3.17; ff, 85 C -53.3 / +56.7 / 3.64. The reach is met, the
+  step misses by 0.04 mV at ff, 85 C.
+
+A smaller bank that meets the step at ff, 85 C would leave the reach at about
++-30.1 mV at ss, -40 C, with no margin for the extracted layout. The step row
+stays in ``signoff/pending`` with its best figure, 3.64 mV. A trim whose
+strength does not follow Vt (a bank of MIM units behind switches) is the
+next candidate.
+
+8. Wrong decisions in the whole-converter benches
+-------------------------------------------------
+
+At tt the first dc_codes run returned 41 for 37, 77 for 73, 132 for 128 and
+113 for 109. Saved waveforms showed the comparator keeping bit 3 of the 37
+conversion with the top plate 11.8 mV above the reference plate, and bit 0
+with 16.4 mV, while its calibrated trip point was within 0.3 mV of zero. The
+dc_codes and offset decks ran with a 200 ps largest time step, too coarse for
+the latch's integration of a few fC; with 50 ps the same decisions come out
+right and the conversions are exact. Both decks now step at 50 ps at most
+(about 1.5 times the run time).
+
+9. Time step too small at the end of a trim run
+-----------------------------------------------
+
+At ss, -40 C one run of the trim bisection stopped with "timestep too small"
+on the tail node at its last time point, which had no capacitance of its own
+besides the device junctions. The tail now carries its estimated wire load,
+2 fF, and the runs finish.
