@@ -157,5 +157,10 @@ in the following table.
      - moderate
      - ``rst_n`` must stay low for at least 10 us after the supplies and the
        reference are applied (datasheet requirement).
-     - Not covered yet. The calibration run with a discharged reference
-       capacitor is not built and stands in ``signoff/pending``.
+     - Startup bench (``benches/startup.sp``) at tt: the reference is
+       applied from 0 V and rst_n released 10 us later. Project rows
+       ``startup_drift`` (largest top-plate drift within one trim bit, at
+       most 0.2 mV, the margin of the offset budget) and ``startup_codes``
+       (codes 127 and 128 after that calibration). Its analysis is tested in
+       ``tests/test_startup.py``, where a release after 2 us fails the
+       drift limit.

@@ -1,0 +1,77 @@
+# ============================================================================
+# startup.py    calibration against a reference that is still charging
+# ============================================================================
+"""Figures of the startup bench: how far the reference still moves while the
+comparator is trimmed, and the codes converted after that calibration."""
+
+import argparse
+import os
+import sys
+
+from analysis.capture import CaptureError, read_capture, codes, trim_code
+from analysis.table import TableError, read_table, rising_crossings, value_at
+
+# The bench converts the code centres of these codes after calibration
+EXPECTED = (127, 128)
+
+# During calibration b7 holds the top plate on vref through half the array's
+# capacitance, so the top plate follows half of the reference's drift.
+B7_SHARE = 128 / 256
+
+# Each trim bit samples vcm on the top plate again, then votes five times:
+# seven clocks from one sampling to the bit's last vote. The reference's rise
+# within that window is what the search sees.
+BIT_WINDOW = 70e-9
+
+REFERENCE_COLUMNS = ("v(vref)", "v(vref_source)", "v(cal_done)", "v(rst_n)")
+
+
+def reference_figures(table, vdd):
+    """(shortfall of vref at reset release, largest top-plate drift within one trim bit), in volts."""
+    time = table["time"]
+    release = rising_crossings(time, table["v(rst_n)"], vdd / 2)
+    done = rising_crossings(time, table["v(cal_done)"], vdd / 2)
+    if release.size == 0:
+        raise TableError("rst_n never rises")
+    done = done[done > release[0]]
+    if done.size == 0:
+        raise TableError("cal_done never rises after reset release")
+    if done[0] - release[0] < BIT_WINDOW:
+        raise TableError("the calibration is shorter than one trim bit")
+    starts = time[(time >= release[0]) & (time <= done[0] - BIT_WINDOW)]
+    rise = value_at(time, table["v(vref)"], starts + BIT_WINDOW) - value_at(time, table["v(vref)"], starts)
+    shortfall = value_at(time, table["v(vref_source)"], release[0]) - value_at(time, table["v(vref)"], release[0])
+    drift = float(rise.max()) * B7_SHARE
+    return float(shortfall), drift
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(description=__doc__)
+    folder = os.environ.get("SIGNOFF_DIR", ".")
+    parser.add_argument("codes", nargs="?", default=os.path.join(folder, "codes.txt"))
+    parser.add_argument("reference", nargs="?", default=os.path.join(folder, "reference.txt"))
+    parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    arguments = parser.parse_args(argv)
+
+    try:
+        capture = read_capture(arguments.codes)
+        converted = codes(capture, arguments.vdd)
+        trim = trim_code(capture, arguments.vdd)
+        if len(converted) < len(EXPECTED):
+            raise CaptureError(f"{len(converted)} conversions captured, {len(EXPECTED)} expected")
+        shortfall, drift = reference_figures(read_table(arguments.reference, REFERENCE_COLUMNS), arguments.vdd)
+    except (CaptureError, TableError) as error:
+        print(f"startup: {error}", file=sys.stderr)
+        return 1
+
+    print(f"vref_error_mv = {shortfall * 1e3:.4f}")
+    print(f"cal_drift_mv = {drift * 1e3:.4f}")
+    print(f"trim_code = {trim}")
+    for target, code in zip(EXPECTED, converted):
+        print(f"code_{target} = {code}")
+    print(f"worst_error_lsb = {max(abs(code - target) for code, target in zip(converted, EXPECTED))}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
