@@ -14,11 +14,13 @@
 * ----------------------------------------------------------------------------
 * Low-Vt devices on both sides: with standard ones, at ss, 1.62 V, -40 C neither
 * conducts near vin = 0.85 V. The PMOS well sits on vref, not vdd, to cut its
-* body effect in that gap. The widths were swept for the flattest network.
-xtgn vin tg_n bot vss  sky130_fd_pr__nfet_01v8_lvt w=0.5 l=0.15 m={weight}
-+ ad=0.145 as=0.145 pd=1.58 ps=1.58
-xtgp vin tg_p bot vref sky130_fd_pr__pfet_01v8_lvt w=2.2 l=0.35 m={weight}
-+ ad=0.638 as=0.638 pd=4.98 ps=4.98
+* body effect in that gap. The width ratio was swept for the flattest network;
+* both are 10% wider than that sweep's 0.5 / 2.2 um, which left a span of
+* 51.9 ohm at ss, 1.62 V, -40 C.
+xtgn vin tg_n bot vss  sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 m={weight}
++ ad=0.1595 as=0.1595 pd=1.68 ps=1.68
+xtgp vin tg_p bot vref sky130_fd_pr__pfet_01v8_lvt w=2.42 l=0.35 m={weight}
++ ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 
 * ----------------------------------------------------------------------------
 * Reference and ground switches

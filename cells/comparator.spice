@@ -20,6 +20,16 @@ xinp p inp tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xinn q inn tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Neutralisation: the side that resolves pulls its drain to 0 through the
+* pair's gate-drain capacitance, which is larger in triode than on the way
+* back up, so each decision left charge on its plate and the trip point
+* followed the previous decision by 0.7 mV. Half-width native capacitors
+* from each plate to the opposite drain take the same charge when the other
+* side resolves, so the charge left no longer depends on the decision.
+xneu_p q inp q vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xneu_n p inn p vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 
 * ----------------------------------------------------------------------------
 * Latch
@@ -50,10 +60,10 @@ xrst_outp outp clk_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * ----------------------------------------------------------------------------
 * Sets the trim step against the bank's unit. Long channels keep it in
 * inversion while P and Q fall to the latch threshold.
-xcint_p vss p vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
-xcint_q vss q vss vss sky130_fd_pr__nfet_01v8 w=6 l=2
-+ ad=1.74 as=1.74 pd=12.58 ps=12.58
+xcint_p vss p vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=2
++ ad=1.682 as=1.682 pd=12.18 ps=12.18
+xcint_q vss q vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=2
++ ad=1.682 as=1.682 pd=12.18 ps=12.18
 
 * ----------------------------------------------------------------------------
 * Trim drivers
@@ -174,9 +184,10 @@ xbank_p0_0 trim0_b p trim0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 
 * Fixed capacitance cancels the offset of the kickback, which moves the
-* 0.51 pF reference plate four times as far as the top plate. About 2.6 units.
-xbank_fixed vss p vss vss sky130_fd_pr__nfet_01v8 w=1.11 l=0.15
-+ ad=0.3219 as=0.3219 pd=2.8 ps=2.8
+* 0.51 pF reference plate four times as far as the top plate. About 3.1 units,
+* which centres the reach at ss, -40 C with the neutralisation in place.
+xbank_fixed vss p vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.15
++ ad=0.3741 as=0.3741 pd=3.16 ps=3.16
 
 * ----------------------------------------------------------------------------
 * Trim bank on Q
