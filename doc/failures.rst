@@ -46,10 +46,10 @@ capacitance pulls both plates down. The same charge moves the 0.51 pF
 reference plate four times as far as the 2.05 pF top plate, so the comparator
 saw about 6 mV more than was applied, and the trim range was off centre by
 that much (-36.9 mV to +25.1 mV at ss, -40 C). A fixed MOS capacitor on node
-P (W = 1.11 um, about 2.6 bank units) moves the trip point back, and because
-the capacitor and the kickback both scale with the pair's Id/gm, the
-correction holds over corners: the raw trip point at code 16 is +0.06 mV at
-ss, -40 C and +1.7 mV at ff, 85 C (item 7, attempt 3).
+P (now W = 1.29 um, about 3.1 bank units) moves the trip point back, and
+because the capacitor and the kickback both scale with the pair's Id/gm, the
+correction holds over corners: the raw trip point at code 16 is +0.16 mV at
+ss, -40 C and +2.5 mV at ff, 85 C (item 7, attempt 5).
 
 5. Weak trim drivers
 --------------------
@@ -90,11 +90,25 @@ the logarithmic end steps add 2 to 3 percent. Three attempts, each run with
   -46.5 / +49.0 / 3.17; ff, 85 C -53.3 / +56.7 / 3.64. The reach is met, the
   step misses by 0.04 mV at ff, 85 C.
 
-A smaller bank that meets the step at ff, 85 C would leave the reach at about
-+-30.1 mV at ss, -40 C, with no margin for the extracted layout. The step row
-stays in ``signoff/pending`` with its best figure, 3.64 mV. A trim whose
-strength does not follow Vt (a bank of MIM units behind switches) is the
-next candidate.
+Two further attempts followed the neutralisation of item 10, which moved
+the trip points:
+
+- Attempt 4, neutralisation added, bank as in attempt 3: ss, -40 C -30.55 /
+  +28.68 / 1.98; ff, 85 C -53.1 / +54.5 / 3.55. The step is met, the high
+  reach missed by 1.3 mV: the centre moved by -0.94 mV and the span fell to
+  59.2 mV.
+- Attempt 5, integration capacitors 5.8 um wide instead of 6, fixed
+  capacitor 1.29 um: ss, -40 C -30.16 / +30.45 / 2.02; ss, 85 C -37.5 /
+  +38.9 / 2.55; tt -42.7 / +45.3 / 2.92; ff, -40 C -46.3 / +49.8 / 3.20;
+  ff, 85 C -52.6 / +57.5 / 3.64. The reach is met, the step misses by
+  0.04 mV.
+
+Each attempt that met one row missed the other by a few hundredths of the
+limit, so the trim strength's spread over corners, not the bank's size, is
+what stands in the way. The design keeps attempt 5, which meets the
+specification's reach, and the step row stays in ``signoff/pending`` with
+3.64 mV. A trim whose strength does not follow Vt (a bank of MIM units
+behind switches) is the next candidate.
 
 8. Wrong decisions in the whole-converter benches
 -------------------------------------------------
@@ -115,3 +129,28 @@ At ss, -40 C one run of the trim bisection stopped with "timestep too small"
 on the tail node at its last time point, which had no capacitance of its own
 besides the device junctions. The tail now carries its estimated wire load,
 2 fF, and the runs finish.
+
+10. Hysteresis of the comparator
+--------------------------------
+
+With the first full run, the residual offset reached 2.64 mV at ff, -40 C
+(sample 2), above the 2.5 mV limit, and most residuals were positive. The
+offset bench's staircase always rises. The deck of that run at tt, sample 2,
+was run again by hand with the staircase falling instead: the trip point
+read 0.36 mV against 1.77 mV rising, so it followed the previous decisions
+by about 0.7 mV either way. The side that resolves pulls its drain to 0
+through the input device's gate-drain capacitance, which is larger in
+triode than on the way back up in reset, so each decision left a charge on
+its floating plate that depended on the decision. Half-width native
+capacitors from each plate to the opposite drain now take the same charge
+when the other side resolves. The same pair of runs then read 0.28 mV rising
+and 0.33 mV falling.
+
+11. Input switch span at ss, -40 C
+----------------------------------
+
+The input transmission gate's resistance spread by 51.9 ohm over 0 to 1.2 V
+at ss, 1.62 V, -40 C, against 50 ohm. Both of its devices are now 10% wider,
+with the same ratio, and the span is 46.3 ohm (``signoff sim
+signoff/bidrel.toml input_switch``). The sampling settling error at ss stays
+below 0.004 LSB.
