@@ -62,9 +62,11 @@ The findings are listed in the following table.
        trim ratio of about 3.6 at code 31, which slows the decision past 3 ns
        at ss and gives end-code steps of 5 mV at ff_hot.
      - serious
-     - The input pair is sized for an inversion coefficient near 1 at
-       ss_cold. Reach at least 34 mV at ss_cold, largest step 3.6 mV or
-       less at every corner.
+     - The input pair (native, 4 / 0.5 um) is sized for an inversion
+       coefficient near 1 at ss_cold. The plan asked for a reach of 34 mV
+       at ss_cold with steps of 3.6 mV or less; the bank reaches -30.2 and
+       +30.4 mV there (the locked 30 mV is met, the plan's 34 mV is not) and
+       its largest step is 3.64 mV at ff_hot (see S3).
      - Decision bench (``decision.time_ns``) at ss_cold and ss_hot. Trim
        bench largest step (``trim.step_mv``) at every corner, held by the
        project row ``trim_step``. Operating points of the pair in the
@@ -149,7 +151,10 @@ in the following table.
      - The pair is sized for an Id/gm spread of 1.5 or less, and the largest
        step is a project row.
      - Project row ``trim_step`` (``trim.step_mv`` at most 3.6 mV) at every
-       corner.
+       corner. The pair's Id/gm spreads by 1.5, but the trim's strength by
+       1.8 with the MOS bank, and the step is 3.64 mV at ff_hot with the
+       locked reach met at ss_cold: still open, in ``signoff/pending``
+       (five attempts in ``doc/failures.rst``, item 7).
    * - S4
      - A calibration that starts while ``vref`` is still charging through
        10 ohm into 100 nF (1 us time constant) trims against a moving

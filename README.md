@@ -29,7 +29,44 @@ SystemVerilog in `rtl/`, run in ngspice through d_cosim and Verilator.
 
 ## 2. Results
 
-RESULTS_TABLE
+Every figure below comes from one whole run, `signoff run signoff/bidrel.toml`
+on 2026-12-25, on the schematic: no block is drawn yet, so nothing here is from
+an extracted layout, and no figure is from a model. Worst is over the corners
+named in the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where a
+row draws mismatch, over four samples at each.
+
+| Row | Limit | Worst | Where | Status |
+|---|---|---|---|---|
+| function_typical: eight DC codes after calibration | 1 LSB | 0 LSB | tt | met |
+| dc_codes: the same at every corner | 1 LSB | 0 LSB | all five | met |
+| residual_offset, worst of vcm and vcm +-30 mV | 2.5 mV | 2.26 mV | ff_cold, sample 3 | met |
+| residual_offset_stretch | 1.2 mV | 2.26 mV | ff_cold, sample 3 | missed (stretch) |
+| raw_offset at code 16, reported | none | -14.0 to +14.6 mV | 20 samples | reported |
+| calibration_clocks | 64 | 38 | all | met |
+| trim_range_low | -30 mV | -30.16 mV | ss_cold | met |
+| trim_range_high | +30 mV | +30.45 mV | ss_cold | met |
+| trim_step (project row) | 3.6 mV | 3.64 mV | ff_hot | missed, pending |
+| decision_time | 3 ns | 0.98 ns | ss_hot | met |
+| comparator_noise, an estimate from .noise | none | 541 uV at tt, 1278 uV worst | ss_cold | reported |
+| sampling_settling | 0.25 LSB | 0.0034 LSB | ss_hot | met |
+| dac_settling (project row) | 0.25 LSB | 0.017 LSB | ff_hot | met |
+| input_switch_span | 50 ohm | 46.3 ohm | ss_cold | met |
+| power, with the synthesized controller | 800 uW | 482 uW | tt | met |
+| startup_drift (project row) | 0.2 mV | 0.0022 mV | tt | met |
+| startup_codes (project row) | 1 LSB | 0 LSB | tt | met |
+| controller_bench, reset_test | 0 | 0 | RTL, gate level | met |
+| sndr, sfdr, inl, model_agreement | | | | model not built, pending |
+| route_violations, setup_slack, hold_slack | | | | flow not built, pending |
+
+The noise figure overstates the latch's noise: its operating point holds the
+pair at a bias that sits at mid-integration, with less current than in the
+transient. The rows above that are not met, and the parts not built (the
+drawn comparator, the model, the datasheet, the layout, logic and
+model-moving faults), stand in `signoff/pending`, so the verdict is at best
+SIGNOFF OPEN, which is not a sign-off. The whole run took about 35 minutes of wall time on 8
+cores and about 210 CPU-minutes, over the plan's budget of 150; the offset
+bench (20 runs of about 4 minutes) and the trim bench (25 runs of about
+3 minutes) take most of it.
 
 ## 3. Commands
 
