@@ -46,6 +46,8 @@ xdec_b dec_b 0 0 vdd vdd dec_b_load sky130_fd_sc_hd__buf_2
 
 .csparam supply = {vdd}
 .csparam common = {vcm}
+* 1 in a mismatch sample, 0 at nominal (the kit's switch, set by signoff)
+.csparam mismatch_run = {MC_MM_SWITCH}
 .option reltol = 1e-5 abstol = 1e-15 vntol = 1e-8
 
 .control
@@ -96,7 +98,11 @@ end
 let raw = (lower + upper) / 2
 alter vts dc = 0
 
-* codes 0 to 31
+* codes 0 to 31. A mismatch sample is judged on its raw offset alone (the
+* reach and step rows are judged at nominal), so it skips the codes.
+if mismatch_run > 0.5
+  let code = 32
+end
 while code < 32
   let bit = code - 2 * floor(code / 2)
   let level = bit * supply
@@ -158,16 +164,18 @@ end
 * Figures
 * ----------------------------------------------------------------------------
 
-let steps = trips[1,31] - trips[0,30]
-let low_mv = trips[0]
-let high_mv = trips[31]
-let step_mv = vecmax(steps)
-let least_step_mv = vecmin(steps)
 echo raw_mv = $&raw
-echo low_mv = $&low_mv
-echo high_mv = $&high_mv
-echo step_mv = $&step_mv
-echo least_step_mv = $&least_step_mv
+if mismatch_run < 0.5
+  let steps = trips[1,31] - trips[0,30]
+  let low_mv = trips[0]
+  let high_mv = trips[31]
+  let step_mv = vecmax(steps)
+  let least_step_mv = vecmin(steps)
+  echo low_mv = $&low_mv
+  echo high_mv = $&high_mv
+  echo step_mv = $&step_mv
+  echo least_step_mv = $&least_step_mv
+end
 .endc
 
 .end
