@@ -17,7 +17,7 @@ TRIM_BITS = ("v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)")
 COLUMNS = ("v(top)", "v(ref)", "v(clk_cmp)", "v(dec)", "v(cal_done)", "v(rst_n)", "v(vcm)") + TRIM_BITS
 
 # Input difference is read this long before clk_cmp rises, so kickback is not in it
-LEAD = 20e-12
+BEFORE_EDGE = 20e-12
 
 # The SR latch holds dec until clk_cmp falls, read it just before
 HOLD = 50e-12
@@ -47,7 +47,7 @@ def decisions(table, vdd, after):
         later = falls[falls > rise]
         if later.size == 0:
             break
-        before = rise - LEAD
+        before = rise - BEFORE_EDGE
         difference.append(value_at(time, table["v(top)"], before) - value_at(time, table["v(ref)"], before))
         decision.append(value_at(time, table["v(dec)"], later[0] - HOLD) > half)
         common.append(value_at(time, table["v(vcm)"], before))

@@ -19,7 +19,7 @@ startup: calibration from a discharged reference, rst_n released 10 us after vre
 * ----------------------------------------------------------------------------
 
 .param t_release = 10u
-.param lead = 100n
+.param pre_release = 100n
 .param tau_ref = {10 * 100n}
 
 vdda vdda 0 {vdd}
@@ -28,7 +28,7 @@ vddd vddd 0 {vdd}
 vref_source vref_source 0 {vref}
 rref        vref_source vref 10
 cref        vref 0 100n
-.ic v(vref) = {vref * (1 - exp(-(t_release - lead) / tau_ref))}
+.ic v(vref) = {vref * (1 - exp(-(t_release - pre_release) / tau_ref))}
 
 vcm_source vcm_source 0 {vcm}
 rcm        vcm_source vcm 1k
@@ -41,7 +41,7 @@ rcm        vcm_source vcm 1k
 * released at 100 ns, so cal_done rises at the 38th edge after it (472.5 ns).
 vclk  clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 rclk  clk_source clk 50
-vrst  rst_source 0 pwl(0 0 {lead} 0 {lead + 100p} {vdd})
+vrst  rst_source 0 pwl(0 0 {pre_release} 0 {pre_release + 100p} {vdd})
 rrst  rst_source rst_n 50
 
 * ----------------------------------------------------------------------------

@@ -8,9 +8,9 @@ Bidrel design review
 1. Findings of the first review
 -------------------------------
 
-The plan was reviewed before design work by reviewers who had only the
-specification and the plan. Each finding below is stated in the terms of this
-design, with the case that fails, its severity, the fix now in the circuit or the
+The findings below come from the design review of the plan, which was
+written from the specification and the plan before any design work. Each is
+stated in the terms of this design, with the case that fails, its severity, the fix now in the circuit or the
 logic, and the test or run that covers it. "Not covered yet" means that the part
 which carries the fix or the test is not built, and the item stands in
 ``signoff/pending``.
@@ -118,8 +118,9 @@ The findings are listed in the following table.
 2. Findings of the second review
 --------------------------------
 
-A second review worked four further cases through the design. They are listed
-in the following table.
+A second review of the plan gave four further cases, worked out on paper with
+nothing simulated. Each is listed in the following table with the bench or
+row of this design that now measures it.
 
 .. list-table::
    :header-rows: 1
