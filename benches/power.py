@@ -227,6 +227,9 @@ xdut vdda vddd 0 vin vref vcm clk rst_n
 .control
 set num_threads=1
 save {capture} v(vref) i(vdda) i(vddd) i(vref_sense) v(xdut.dec_logic)
+* A 200 ps step is kept here for run time: it integrates the supply charge,
+* but a decision near the trip point may come out otherwise than with the
+* 50 ps of the dc_codes deck, which changes only which bits switch.
 tran 50p {stop + 5:.4f}n 0 200p
 meas tran done_time when v(cal_done)={vdd / 2} rise=1
 let analog_power = -{vdd} * i(vdda)
