@@ -29,8 +29,9 @@ SystemVerilog in `rtl/`, run in ngspice through d_cosim and Verilator.
 
 ## 2. Results
 
-Every figure below comes from one whole run, `signoff run signoff/bidrel.toml`
-on 2026-12-25, on the schematic: no block is drawn yet, so nothing here is from
+Every figure below comes from one whole run of `signoff run signoff/bidrel.toml`,
+the one that continuous integration (`.ci/run`) made on a clean clone on
+2026-12-25, on the schematic: no block is drawn yet, so nothing here is from
 an extracted layout, and no figure is from a model. Worst is over the corners
 named in the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where a
 row draws mismatch, over four samples at each.
@@ -55,7 +56,8 @@ row draws mismatch, over four samples at each.
 | startup_drift (project row) | 0.2 mV | 0.0022 mV | tt | met |
 | startup_codes (project row) | 1 LSB | 0 LSB | tt | met |
 | controller_bench, reset_test | 0 | 0 | RTL, gate level | met |
-| sndr, sfdr, inl, model_agreement | | | | model not built, pending |
+| sndr, inl, model_agreement | | | | model not built, pending |
+| sfdr (stretch) | 55 dB | | | model not built; printed, gates nothing |
 | route_violations, setup_slack, hold_slack | | | | flow not built, pending |
 
 The noise figure overstates the latch's noise: its operating point holds the
