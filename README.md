@@ -65,10 +65,13 @@ pair at a bias that sits at mid-integration, with less current than in the
 transient. The rows above that are not met, and the parts not built (the
 drawn comparator, the model, the datasheet, the layout, logic and
 model-moving faults), stand in `signoff/pending`, so the verdict is at best
-SIGNOFF OPEN, which is not a sign-off. The whole run took about 35 minutes of wall time on 8
-cores and about 210 CPU-minutes, over the plan's budget of 150; the offset
-bench (20 runs of about 4 minutes) and the trim bench (25 runs of about
-3 minutes) take most of it.
+SIGNOFF OPEN, which is not a sign-off. In that CI run, the specification's benches took 17 minutes of
+wall time on 8 cores and about 111 CPU-minutes, and the planted fault
+another 3.4 minutes of wall time (five trim runs, about 16 CPU-minutes), so
+the whole job took 20.5 minutes and about 127 CPU-minutes, within the plan's
+budget of 150. The offset bench (20 runs of about 3.3 minutes) takes most of
+it; then dc_codes (five runs of about 3.3 minutes) and trim (five nominal
+runs of about 2.7 minutes and 20 mismatch samples of about 9 seconds).
 
 ## 3. Commands
 
