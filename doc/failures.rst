@@ -66,7 +66,7 @@ The first trim bench changed the input with ``alterparam`` and ``reset``,
 which reloads the whole kit each time, and a run took 14 minutes. It now
 alters the sources' values and runs in about 3 minutes at nominal. A
 mismatch sample, which the specification judges on its raw offset alone,
-bisects code 16 only and takes about 15 seconds.
+bisects code 16 only and takes about 10 seconds.
 
 7. Trim reach against trim step
 -------------------------------

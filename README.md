@@ -70,7 +70,7 @@ wall time on 8 cores and about 111 CPU-minutes, and the planted fault
 another 3.4 minutes of wall time (five trim runs, about 16 CPU-minutes), so
 the whole job took 20.5 minutes and about 127 CPU-minutes, within the plan's
 budget of 150. The offset bench (20 runs of about 3.3 minutes) takes most of
-it; then dc_codes (five runs of about 3.3 minutes) and trim (five nominal
+it; then dc_codes (five runs of about 3.4 minutes) and trim (five nominal
 runs of about 2.7 minutes and 20 mismatch samples of about 9 seconds).
 
 ## 3. Commands
