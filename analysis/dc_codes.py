@@ -20,6 +20,14 @@ def errors(codes, expected=EXPECTED):
     return [code - target for code, target in zip(codes, expected)]
 
 
+def print_codes(codes, expected=EXPECTED):
+    """Print each code against its target and the worst code error, as bench figures."""
+    code_errors = errors(codes, expected)
+    for target, code in zip(expected, codes):
+        print(f"code_{target} = {code}")
+    print(f"worst_error_lsb = {max(abs(error) for error in code_errors)}")
+
+
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "codes.txt"))
@@ -28,14 +36,12 @@ def main(argv=None):
 
     try:
         codes = read_codes(arguments.table, arguments.vdd)
-        code_errors = errors(codes)
+        errors(codes)
     except CaptureError as error:
         print(f"dc_codes: {error}", file=sys.stderr)
         return 1
 
-    for target, code in zip(EXPECTED, codes):
-        print(f"code_{target} = {code}")
-    print(f"worst_error_lsb = {max(abs(error) for error in code_errors)}")
+    print_codes(codes)
     return 0
 
 

@@ -9,6 +9,7 @@ import os
 import sys
 
 from analysis.capture import CaptureError, read_capture, codes, trim_code
+from analysis.dc_codes import errors, print_codes
 from analysis.table import TableError, read_table, rising_crossings, value_at
 
 # The bench converts the code centres of these codes after calibration
@@ -57,8 +58,7 @@ def main(argv=None):
         capture = read_capture(arguments.codes)
         converted = codes(capture, arguments.vdd)
         trim = trim_code(capture, arguments.vdd)
-        if len(converted) < len(EXPECTED):
-            raise CaptureError(f"{len(converted)} conversions captured, {len(EXPECTED)} expected")
+        errors(converted, EXPECTED)
         shortfall, drift = reference_figures(read_table(arguments.reference, REFERENCE_COLUMNS), arguments.vdd)
     except (CaptureError, TableError) as error:
         print(f"startup: {error}", file=sys.stderr)
@@ -67,9 +67,7 @@ def main(argv=None):
     print(f"vref_error_mv = {shortfall * 1e3:.4f}")
     print(f"cal_drift_mv = {drift * 1e3:.4f}")
     print(f"trim_code = {trim}")
-    for target, code in zip(EXPECTED, converted):
-        print(f"code_{target} = {code}")
-    print(f"worst_error_lsb = {max(abs(code - target) for code, target in zip(converted, EXPECTED))}")
+    print_codes(converted, EXPECTED)
     return 0
 
 
