@@ -62,11 +62,15 @@ The findings are listed in the following table.
        trim ratio of about 3.6 at code 31, which slows the decision past 3 ns
        at ss and gives end-code steps of 5 mV at ff_hot.
      - serious
-     - The input pair (native, 4 / 0.5 um) is sized for an inversion
-       coefficient near 1 at ss_cold. The plan asked for a reach of 34 mV
-       at ss_cold with steps of 3.6 mV or less; the bank reaches -30.2 and
-       +30.4 mV there (the locked 30 mV is met, the plan's 34 mV is not) and
-       its largest step is 3.64 mV at ff_hot (see S3).
+     - The input pair (native, 4 / 0.5 um) is out of weak inversion at
+       every corner. It runs in strong inversion, not near the inversion
+       coefficient of 1 that the plan asks for (``doc/failures.rst``, item
+       12): its Id/gm spreads by 1.43 over corners and the decision takes
+       0.98 ns at ss_hot, the two aims of that rule. The plan asked for a reach of 34 mV
+       at ss_cold with steps of 3.6 mV or less. In the whole signoff run of
+       CI on 2026-12-25 (schematic) the bank reaches -30.2 and +30.4 mV
+       there (the locked 30 mV is met, the plan's 34 mV is not) and its
+       largest step is 3.64 mV at ff_hot (see S3).
      - Decision bench (``decision.time_ns``) at ss_cold and ss_hot. Trim
        bench largest step (``trim.step_mv``) at every corner, held by the
        project row ``trim_step``. Operating points of the pair in the
@@ -153,7 +157,8 @@ row of this design that now measures it.
        step is a project row.
      - Project row ``trim_step`` (``trim.step_mv`` at most 3.6 mV) at every
        corner. The pair's Id/gm spreads by 1.5, but the trim's strength by
-       1.8 with the MOS bank, and the step is 3.64 mV at ff_hot with the
+       1.8 with the MOS bank, and the step is 3.64 mV at ff_hot (same
+       run as R4, schematic) with the
        locked reach met at ss_cold: still open, in ``signoff/pending``
        (five attempts in ``doc/failures.rst``, item 7).
    * - S4
@@ -162,7 +167,7 @@ row of this design that now measures it.
        reference.
      - moderate
      - ``rst_n`` must stay low for at least 10 us after the supplies and the
-       reference are applied (datasheet requirement).
+       reference are applied (README, operating requirements).
      - Startup bench (``benches/startup.sp``) at tt: the reference is
        applied from 0 V and rst_n released 10 us later. Project rows
        ``startup_drift`` (largest top-plate drift within one trim bit, at

@@ -21,6 +21,9 @@ worse (5.2). The pair is now the native nfet_03v3_nvt at W = 4 um, L = 0.5 um,
 whose Id/gm runs from 0.40 V to 0.60 V over the five corners, a ratio of 1.5.
 Its negative threshold lets the tail rise to about 1 V in reset, which adds
 kickback (item 4).
+The figures of this item come from operating-point runs of the pair alone
+at the five corners on the kit's models (schematic), made while it was sized
+and not kept as a bench.
 
 2. Hysteresis from the SR latch
 -------------------------------
@@ -138,7 +141,7 @@ besides the device junctions. The tail now carries its estimated wire load,
 With the first full run, the residual offset reached 2.64 mV at ff, -40 C
 (sample 2), above the 2.5 mV limit, and most residuals were positive. The
 offset bench's staircase always rises. The deck of that run at tt, sample 2,
-was run again by hand with the staircase falling instead: the trip point
+was run again on its own with the staircase falling instead: the trip point
 read 0.36 mV against 1.77 mV rising, so it followed the previous decisions
 by about 0.7 mV either way. The side that resolves pulls its drain to 0
 through the input device's gate-drain capacitance, which is larger in
@@ -156,3 +159,22 @@ at ss, 1.62 V, -40 C, against 50 ohm. Both of its devices are now 10% wider,
 with the same ratio, and the span is 46.3 ohm (``signoff sim
 signoff/bidrel.toml input_switch``). The sampling settling error at ss stays
 below 0.004 LSB.
+
+
+12. Input pair in strong inversion, not near an inversion coefficient of 1
+--------------------------------------------------------------------------
+
+The plan sizes the pair for an inversion coefficient near 1 at ss, -40 C. A
+DC sweep of one native device (4 / 0.5 um, drain at 1 V, source at 0 V) with
+the kit's models, a one-off deck not kept as a bench, gives gm/Id =
+2.41 /V at a gate of 0.6 V against a weak-inversion peak of 46.4 /V at ss,
+-40 C, and 1.68 /V against 23.6 /V at ff, 85 C: strong inversion, an
+inversion coefficient of a few hundred by the EKV relation. The cause is
+the native device's threshold near 0 V under gates held at vcm = 0.6 V; the
+comparator's comment and the review table had said the coefficient was near
+1. The pair is kept, because the two things that the rule is for are met:
+Id/gm spreads from 0.41 V to 0.59 V (1.43), under the 1.8 allowed, and the
+decision takes 0.98 ns at ss, 85 C against 3 ns (whole signoff run of CI on
+2026-12-25, schematic). The comment and the table now say strong inversion.
+A pair whose threshold sits near vcm at ss, -40 C is the way to the plan's
+coefficient, and it would have to keep the spread within 1.8.
