@@ -10,13 +10,28 @@
 + trim4 trim3 trim2 trim1 trim0
 
 * ----------------------------------------------------------------------------
+* Comparator
+* ----------------------------------------------------------------------------
+
+* The comparator, the array and the top switch come first, in the order of
+* the comparator benches, so that a seed draws the same mismatch for them in
+* every deck.
+xcomparator top ref clk_cmp trim4 trim3 trim2 trim1 trim0 trim_search dec dec_b vdda vss comparator
+xarray top ref b7 b6 b5 b4 b3 b2 b1 b0 bt vss cap_array
+xtop top ref vcm s_top vdda vss top_switch
+
+xdec dec vss vss vddd vddd dec_logic sky130_fd_sc_hd__buf_2
+* dummy load keeps the SR latch symmetric
+xdec_b dec_b vss vss vddd vddd dec_b_load sky130_fd_sc_hd__buf_2
+
+* ----------------------------------------------------------------------------
 * Clock and phases
 * ----------------------------------------------------------------------------
 
 xphases clk sample track clk_cmp clk_logic s_top s_bot s_conv vdda vss phases
 
 * ----------------------------------------------------------------------------
-* Sampling network and array
+* Sampling network
 * ----------------------------------------------------------------------------
 
 xbot7 vin vref b7 s_bot s_conv d7  vdda vss bottom_switch weight=128
@@ -30,18 +45,7 @@ xbot0 vin vref b0 s_bot s_conv d0  vdda vss bottom_switch weight=1
 * terminating unit goes to vss in every conversion
 xbott vin vref bt s_bot s_conv vss vdda vss bottom_switch weight=1
 
-xarray top ref b7 b6 b5 b4 b3 b2 b1 b0 bt vss cap_array
-xtop top ref vcm s_top vdda vss top_switch
 xdecap vcm vdda vss vcm_decap
-
-* ----------------------------------------------------------------------------
-* Comparator
-* ----------------------------------------------------------------------------
-
-xcomparator top ref clk_cmp trim4 trim3 trim2 trim1 trim0 trim_search dec dec_b vdda vss comparator
-xdec dec vss vss vddd vddd dec_logic sky130_fd_sc_hd__buf_2
-* dummy load keeps the SR latch symmetric
-xdec_b dec_b vss vss vddd vddd dec_b_load sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Controller
