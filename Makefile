@@ -13,7 +13,7 @@ NETLIST := build/synth/controller.v
 # Yosys's abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth controller-bench reset-test controller-check test lock clean
+.PHONY: all cosim synth controller-bench reset-test controller-check test package crossings lock clean
 
 all: cosim synth
 
@@ -24,15 +24,16 @@ all: cosim synth
 cosim: $(COSIM)
 
 # vlnggen names its output after the first .v source, so a .sv build comes
-# out as .so and is renamed here.
+# out as .so. It is built aside and renamed into place, so that a simulation
+# already running keeps the library it loaded.
 $(COSIM): rtl/controller_cosim.sv $(RTL)
-	rm -rf build/cosim
-	mkdir -p build/cosim
-	cd build/cosim && ngspice -- vlnggen --top-module controller_cosim \
+	rm -rf build/cosim_build
+	mkdir -p build/cosim_build build/cosim
+	cd build/cosim_build && ngspice -- vlnggen --top-module controller_cosim \
 		../../rtl/controller_cosim.sv ../../$(RTL) > vlnggen.log 2>&1 \
 		|| { cat vlnggen.log; exit 1; }
-	test -f build/cosim/.so || { cat build/cosim/vlnggen.log; exit 1; }
-	mv build/cosim/.so $@
+	test -f build/cosim_build/.so || { cat build/cosim_build/vlnggen.log; exit 1; }
+	mv -f build/cosim_build/.so $@
 
 # ----------------------------------------------------------------------------
 # Synthesis on sky130_fd_sc_hd
@@ -86,6 +87,26 @@ test:
 		signoff run $$config || status=1; \
 	done; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
+
+# ----------------------------------------------------------------------------
+# Records outside CI
+# ----------------------------------------------------------------------------
+
+# DAC settling and DC codes at ff_cold, with and without the package model.
+# Each run's figures and verdicts are kept in build/records/.
+package: all
+	mkdir -p build/records
+	status=0; \
+	signoff sim signoff/bidrel.toml settling dc_codes --corner ff_cold -j 2 \
+		--out build/signoff/package.none > build/records/package_none.txt 2>&1 || status=1; \
+	signoff sim records/package.toml settling dc_codes --corner ff_cold_package -j 2 \
+		--out build/signoff/package.model > build/records/package_model.txt 2>&1 || status=1; \
+	cat build/records/package_none.txt build/records/package_model.txt; exit $$status
+
+# dc_codes, trim and decision at the crossings of records/crossings.toml, six
+# runs at a time, written to doc/crossings.rst
+crossings: all
+	$(PYTHON) records/crossings.py
 
 # ----------------------------------------------------------------------------
 # Locked limits, copied from the specification's lock (not used by CI)

@@ -6,14 +6,32 @@ settling: sampling and DAC settling of the array, switches and vcm decoupling
 * ----------------------------------------------------------------------------
 * Supplies, reference and bias
 * ----------------------------------------------------------------------------
-vsupply vdd 0 {vdd}
+vsupply vdd_pin 0 {vdd}
 
 vref_source vref_source 0 {vref}
-rref        vref_source vref 10
-cref        vref 0 100n
+rref        vref_source vref_pin 10
+cref        vref_pin 0 100n
 
 vcm_source vcm_source 0 {vcm}
 rcm        vcm_source vcm 1k
+
+* ----------------------------------------------------------------------------
+* Package
+* ----------------------------------------------------------------------------
+* The package corner of records/package.toml sets package = 1: lead and bond
+* wire of 0.2 ohm and 1 nH on each pin, with 1 pF at the pad. At the default
+* of 0 the pins join the chip through 1 uohm. The package is switched by
+* element values because ngspice's .if loses the kit's parameters.
+.param package = 0
+rpkg_vdd  vdd_pin   vdd_bond   {package ? 0.2 : 1u}
+lpkg_vdd  vdd_bond  vdd        {package * 1n}
+cpkg_vdd  vdd       0          {package * 1p}
+rpkg_vref vref_pin  vref_bond  {package ? 0.2 : 1u}
+lpkg_vref vref_bond vref       {package * 1n}
+cpkg_vref vref      0          {package * 1p}
+rpkg_vss  0         vss_bond   {package ? 0.2 : 1u}
+lpkg_vss  vss_bond  vss        {package * 1n}
+cpkg_vss  vss       0          {package * 1p}
 
 * ----------------------------------------------------------------------------
 * Clock
@@ -102,16 +120,16 @@ vtrack track_source 0 pwl(0 {vdd}
 + {at(65)} 0 {at(65)+edge} {vdd}
 + {at(67)} {vdd} {at(67)+edge} 0)
 
-xsample_buffer sample_source 0 0 vdd vdd sample sky130_fd_sc_hd__buf_2
-xtrack_buffer  track_source  0 0 vdd vdd track  sky130_fd_sc_hd__buf_2
-xd7_buffer     d7_source     0 0 vdd vdd d7     sky130_fd_sc_hd__buf_2
-xd6_buffer     d6_source     0 0 vdd vdd d6     sky130_fd_sc_hd__buf_2
-xd5_buffer     dlow_source   0 0 vdd vdd d5     sky130_fd_sc_hd__buf_2
-xd4_buffer     dlow_source   0 0 vdd vdd d4     sky130_fd_sc_hd__buf_2
-xd3_buffer     dlow_source   0 0 vdd vdd d3     sky130_fd_sc_hd__buf_2
-xd2_buffer     dlow_source   0 0 vdd vdd d2     sky130_fd_sc_hd__buf_2
-xd1_buffer     dlow_source   0 0 vdd vdd d1     sky130_fd_sc_hd__buf_2
-xd0_buffer     dlow_source   0 0 vdd vdd d0     sky130_fd_sc_hd__buf_2
+xsample_buffer sample_source vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
+xtrack_buffer  track_source  vss vss vdd vdd track  sky130_fd_sc_hd__buf_2
+xd7_buffer     d7_source     vss vss vdd vdd d7     sky130_fd_sc_hd__buf_2
+xd6_buffer     d6_source     vss vss vdd vdd d6     sky130_fd_sc_hd__buf_2
+xd5_buffer     dlow_source   vss vss vdd vdd d5     sky130_fd_sc_hd__buf_2
+xd4_buffer     dlow_source   vss vss vdd vdd d4     sky130_fd_sc_hd__buf_2
+xd3_buffer     dlow_source   vss vss vdd vdd d3     sky130_fd_sc_hd__buf_2
+xd2_buffer     dlow_source   vss vss vdd vdd d2     sky130_fd_sc_hd__buf_2
+xd1_buffer     dlow_source   vss vss vdd vdd d1     sky130_fd_sc_hd__buf_2
+xd0_buffer     dlow_source   vss vss vdd vdd d0     sky130_fd_sc_hd__buf_2
 
 * ----------------------------------------------------------------------------
 * Input
@@ -127,44 +145,52 @@ rin vin_source vin 50
 * ----------------------------------------------------------------------------
 * Sampling network
 * ----------------------------------------------------------------------------
-xphases clk sample track clk_cmp clk_logic s_top s_bot s_conv vdd 0 phases
+xphases clk sample track clk_cmp clk_logic s_top s_bot s_conv vdd vss phases
 
-xbot7 vin vref b7 s_bot s_conv d7 vdd 0 bottom_switch weight=128
-xbot6 vin vref b6 s_bot s_conv d6 vdd 0 bottom_switch weight=64
-xbot5 vin vref b5 s_bot s_conv d5 vdd 0 bottom_switch weight=32
-xbot4 vin vref b4 s_bot s_conv d4 vdd 0 bottom_switch weight=16
-xbot3 vin vref b3 s_bot s_conv d3 vdd 0 bottom_switch weight=8
-xbot2 vin vref b2 s_bot s_conv d2 vdd 0 bottom_switch weight=4
-xbot1 vin vref b1 s_bot s_conv d1 vdd 0 bottom_switch weight=2
-xbot0 vin vref b0 s_bot s_conv d0 vdd 0 bottom_switch weight=1
-xbott vin vref bt s_bot s_conv 0  vdd 0 bottom_switch weight=1
+xbot7 vin vref b7 s_bot s_conv d7 vdd vss bottom_switch weight=128
+xbot6 vin vref b6 s_bot s_conv d6 vdd vss bottom_switch weight=64
+xbot5 vin vref b5 s_bot s_conv d5 vdd vss bottom_switch weight=32
+xbot4 vin vref b4 s_bot s_conv d4 vdd vss bottom_switch weight=16
+xbot3 vin vref b3 s_bot s_conv d3 vdd vss bottom_switch weight=8
+xbot2 vin vref b2 s_bot s_conv d2 vdd vss bottom_switch weight=4
+xbot1 vin vref b1 s_bot s_conv d1 vdd vss bottom_switch weight=2
+xbot0 vin vref b0 s_bot s_conv d0 vdd vss bottom_switch weight=1
+xbott vin vref bt s_bot s_conv vss vdd vss bottom_switch weight=1
 
-xarray top ref b7 b6 b5 b4 b3 b2 b1 b0 bt 0 cap_array
-xtop   top ref vcm s_top vdd 0 top_switch
-xdecap vcm vdd 0 vcm_decap
+xarray top ref b7 b6 b5 b4 b3 b2 b1 b0 bt vss cap_array
+xtop   top ref vcm s_top vdd vss top_switch
+xdecap vcm vdd vss vcm_decap
 
 * ----------------------------------------------------------------------------
 * Next-stage loads
 * ----------------------------------------------------------------------------
 * controller clock receiver and its wire
-xclk_receiver clk_logic 0 0 vdd vdd clk_received sky130_fd_sc_hd__buf_2
-cclk_logic    clk_logic 0 5f
+xclk_receiver clk_logic vss vss vdd vdd clk_received sky130_fd_sc_hd__buf_2
+cclk_logic    clk_logic vss 5f
 * comparator clock and input gates, estimates
-cclk_cmp clk_cmp 0 20f
-ctop_in  top     0 15f
-cref_in  ref     0 15f
+cclk_cmp clk_cmp vss 20f
+ctop_in  top     vss 15f
+cref_in  ref     vss 15f
 
 * ----------------------------------------------------------------------------
 * Analysis
 * ----------------------------------------------------------------------------
-.csparam supply = {vdd}
-.csparam lsb    = {vref/256}
+.csparam supply    = {vdd}
+.csparam lsb       = {vref/256}
+.csparam reference = {vref}
+.csparam packaged  = {package}
 
 .control
 set num_threads=1
-save v(top) v(ref) v(vcm) v(clk_cmp) v(s_top) v(s_bot) v(s_conv)
+save v(top) v(ref) v(vcm) v(vref) v(vdd) v(vss) v(clk_cmp) v(s_top) v(s_bot) v(s_conv)
++ v(b7) v(b6) v(b5) v(b4) v(b3) v(b2) v(b1) v(b0) v(bt)
 tran 50p 820n
 let half = supply / 2
+
+* Plates and vcm are taken against the chip ground, which moves under the
+* package model.
+let top_chip = v(top) - v(vss)
+let vcm_chip = v(vcm) - v(vss)
 
 * Phase gaps
 * Leaving sampling at clock 2 and entering it at clock 13, each edge taken as
@@ -188,26 +214,56 @@ echo "gap_conv_bot_ps = $&gap_conv_bot"
 let rise = (time gt 132.6n) * (time lt 262.5n)
 let fall = (time gt 392.6n) * (time lt 522.5n)
 let both = rise + fall
-let vcm_before_rise = vecmax(v(vcm) * (time lt 132.6n) * (time gt 130n))
-let vcm_before_fall = vecmax(v(vcm) * (time lt 392.6n) * (time gt 390n))
-let vcm_rise = vecmax(v(vcm) * rise) - vcm_before_rise
-let vcm_fall = vcm_before_fall - vecmin(v(vcm) * fall + 10 * (1 - fall))
+let vcm_before_rise = vecmax(vcm_chip * (time lt 132.6n) * (time gt 130n))
+let vcm_before_fall = vecmax(vcm_chip * (time lt 392.6n) * (time gt 390n))
+let vcm_rise = vecmax(vcm_chip * rise) - vcm_before_rise
+let vcm_fall = vcm_before_fall - vecmin(vcm_chip * fall + 10 * (1 - fall))
 let vcm_step = vcm_rise
 if vcm_fall > vcm_step
   let vcm_step = vcm_fall
 end
 let vcm_step = 1000 * vcm_step
-let top_min = vecmin(v(top) * both + 10 * (1 - both))
-let top_max = vecmax(v(top) * both - 10 * (1 - both))
+let top_min = vecmin(top_chip * both + 10 * (1 - both))
+let top_max = vecmax(top_chip * both - 10 * (1 - both))
 echo "vcm_step_mv = $&vcm_step"
 echo "top_min_v = $&top_min"
 echo "top_max_v = $&top_max"
+
+* Plates at a high input
+* Frames 2 and 3 release the plates at vin = 1.2 V. The bottom plates are
+* taken against vref, which carries the wells of their PMOS switches, and the
+* top plate against the substrate under its NMOS switches.
+let high = (time gt 132.6n) * (time lt 392.5n)
+let bottom_over = vecmax((v(b7) - v(vref)) * high - 10 * (1 - high))
+foreach plate b6 b5 b4 b3 b2 b1 b0 bt
+  let over = vecmax((v($plate) - v(vref)) * high - 10 * (1 - high))
+  if over > bottom_over
+    let bottom_over = over
+  end
+end
+let bottom_over = 1000 * bottom_over
+let top_low = vecmin(top_chip * high + 10 * (1 - high))
+echo "bottom_over_vref_mv = $&bottom_over"
+echo "top_low_v = $&top_low"
+
+* Chip-side reference and supplies
+* Largest departure from the pin voltages once the first conversion starts
+let running = time gt 22.5n
+let vref_bounce = 1000 * vecmax(abs(v(vref) - reference) * running)
+let vdd_bounce  = 1000 * vecmax(abs(v(vdd) - supply) * running)
+let vss_bounce  = 1000 * vecmax(abs(v(vss)) * running)
+echo "package_model = $&packaged"
+echo "vref_bounce_mv = $&vref_bounce"
+echo "vdd_bounce_mv = $&vdd_bounce"
+echo "vss_bounce_mv = $&vss_bounce"
 
 * Plates at the clk_cmp edge
 * On a uniform grid, searched from the clk falling edge of each listed clock
 * and interpolated between points. A clk_cmp found already high marks the
 * run broken, so the figures print as failed.
-linearize v(top) v(ref) v(clk_cmp)
+linearize v(top) v(ref) v(clk_cmp) v(vss)
+let top_grid = v(top) - v(vss)
+let ref_grid = v(ref) - v(vss)
 let step = time[1] - time[0]
 let half = supply / 2
 let broken = 0
@@ -222,8 +278,8 @@ foreach c 2 6 7 11 15 19 20 24 28 32 33 37 41 45 46 50 54 58 59 63 67 71 72 76 7
     let i = i + 1
   end
   let w = (half - v(clk_cmp)[i - 1]) / (v(clk_cmp)[i] - v(clk_cmp)[i - 1])
-  let top_now = v(top)[i - 1] + w * (v(top)[i] - v(top)[i - 1])
-  let ref_now = v(ref)[i - 1] + w * (v(ref)[i] - v(ref)[i - 1])
+  let top_now = top_grid[i - 1] + w * (top_grid[i] - top_grid[i - 1])
+  let ref_now = ref_grid[i - 1] + w * (ref_grid[i] - ref_grid[i - 1])
   let top_at[$c] = top_now
   let diff_at[$c] = top_now - ref_now
 end

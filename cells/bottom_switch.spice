@@ -3,11 +3,13 @@
 * ============================================================================
 * Every switch and final driver is a unit device repeated weight times (m on
 * kit devices, where mismatch does not matter), so each bit sees the same R C.
-* The first driver stages are tapered by weight/16 and weight/4.
+* The first driver stages are tapered from weight/16 to weight/2.
 
 .subckt bottom_switch vin vref bot s_bot s_conv d vdd vss weight=1
 .param small  = {max(1, weight/16)}
 .param medium = {max(1, weight/4)}
+.param eighth = {max(1, weight/8)}
+.param half   = {max(1, weight/2)}
 
 * ----------------------------------------------------------------------------
 * Input transmission gate
@@ -22,6 +24,15 @@ xtgn vin tg_n bot vss  sky130_fd_pr__nfet_01v8_lvt w=0.55 l=0.15 m={weight}
 xtgp vin tg_p bot vref sky130_fd_pr__pfet_01v8_lvt w=2.42 l=0.35 m={weight}
 + ad=0.7018 as=0.7018 pd=5.42 ps=5.42
 
+* Charge dummy: a copy of xtgp with source and drain on the plate. At a high
+* input the channel of xtgp leaves as tg_p rises, kicks vin up through the
+* 50 ohm source, and the floating plates followed it 0.4 to 0.6 V above the
+* vref wells. tg_d falls with tg_n, so the dummy takes up that charge while
+* xtgp lets it go. It rises only after tg_p has fallen, so the dummy's own
+* charge goes back to vin and not onto a floating plate.
+xtgd bot tg_d bot vref sky130_fd_pr__pfet_01v8_lvt w=2.42 l=0.35 m={weight}
++ ad=0.7018 as=0.7018 pd=5.42 ps=5.42
+
 * ----------------------------------------------------------------------------
 * Reference and ground switches
 * ----------------------------------------------------------------------------
@@ -34,9 +45,10 @@ xup   bot gate_p vref vref sky130_fd_pr__pfet_01v8 w=1.5 l=0.15 m={weight}
 * ----------------------------------------------------------------------------
 * Input gate drivers
 * ----------------------------------------------------------------------------
-xsb1n s_bot_b s_bot vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={small}
+* s_bot_b also drives the dummy gate driver, so this stage is weight/8
+xsb1n s_bot_b s_bot vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={eighth}
 + ad=0.189 as=0.189 pd=1.88 ps=1.88
-xsb1p s_bot_b s_bot vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m={small}
+xsb1p s_bot_b s_bot vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m={eighth}
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 xsb2n tg_n s_bot_b vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={medium}
 + ad=0.189 as=0.189 pd=1.88 ps=1.88
@@ -45,6 +57,20 @@ xsb2p tg_n s_bot_b vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m={medium}
 xsb3n tg_p tg_n vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={weight}
 + ad=0.189 as=0.189 pd=1.88 ps=1.88
 xsb3p tg_p tg_n vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m={weight}
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+
+* ----------------------------------------------------------------------------
+* Dummy gate driver: tg_d = not (s_bot_b or tg_p)
+* ----------------------------------------------------------------------------
+* The fall on s_bot_b is the timed edge. The rise through the stack is slow,
+* which is harmless at the start of the 20 ns window.
+xdg1n tg_d   s_bot_b vss    vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={half}
++ ad=0.189 as=0.189 pd=1.88 ps=1.88
+xdg2n tg_d   tg_p    vss    vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m={small}
++ ad=0.189 as=0.189 pd=1.88 ps=1.88
+xdg1p tg_d   tg_p    dg_mid vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m={medium}
++ ad=0.29 as=0.29 pd=2.58 ps=2.58
+xdg2p dg_mid s_bot_b vdd    vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m={medium}
 + ad=0.29 as=0.29 pd=2.58 ps=2.58
 
 * ----------------------------------------------------------------------------
@@ -92,6 +118,7 @@ xpd3p gate_n down_b vdd     vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m={weight}
 * ----------------------------------------------------------------------------
 cwire_tg_n   tg_n   vss {(0.5 + 0.2*weight)*1e-15}
 cwire_tg_p   tg_p   vss {(0.5 + 0.4*weight)*1e-15}
+cwire_tg_d   tg_d   vss {(0.5 + 0.4*weight)*1e-15}
 cwire_gate_n gate_n vss {(0.5 + 0.2*weight)*1e-15}
 cwire_gate_p gate_p vss {(0.5 + 0.2*weight)*1e-15}
 cwire_bot    bot    vss {(1.0 + 0.3*weight)*1e-15}

@@ -122,7 +122,7 @@ xcl2p conv_late conv_fb vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15
 * ----------------------------------------------------------------------------
 * Line drivers
 * ----------------------------------------------------------------------------
-* s_bot: 20 unit gates of the nine bottom switches, about 60 fF
+* s_bot: 35 unit gates of the nine bottom switches, about 105 fF
 xbd1n bot_1 bot_pre vss vss sky130_fd_pr__nfet_01v8 w=0.65 l=0.15 m=2
 + ad=0.189 as=0.189 pd=1.88 ps=1.88
 xbd1p bot_1 bot_pre vdd vdd sky130_fd_pr__pfet_01v8 w=1.0 l=0.15 m=2

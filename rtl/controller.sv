@@ -50,12 +50,14 @@ module controller (
   assign keep     = (votes == 2'd3) || (votes == 2'd2 && dec);
   assign bit_mask = 8'b1000_0000 >> (step - 4'd2);
 
+  // sample is high in reset, so the top switch holds both plates at vcm and
+  // clk_cmp stays low until the first trial releases them.
   always_ff @(posedge clk or negedge reset_n) begin
     if (!reset_n) begin
       step        <= START;
       trim_bit    <= 3'd4;
       votes       <= 2'd0;
-      sample      <= 1'b0;
+      sample      <= 1'b1;
       track       <= 1'b0;
       d           <= 8'b1000_0000;
       trim        <= 5'b00000;

@@ -33,7 +33,8 @@ module controller_reset_tb;
 
   wire [25:0] outputs = {cal_done, valid, data, trim_search, trim, d, track, sample};
 
-  localparam [25:0] RESET_LEVEL = {1'b0, 1'b0, 8'h00, 1'b1, 5'b00000, 8'h80, 1'b0, 1'b0};
+  // sample is high in reset: the top switch holds the plates at vcm
+  localparam [25:0] RESET_LEVEL = {1'b0, 1'b0, 8'h00, 1'b1, 5'b00000, 8'h80, 1'b0, 1'b1};
 
   // An output bit counts once, whether it was unknown or at the wrong level
   reg [25:0] bad;
@@ -41,6 +42,7 @@ module controller_reset_tb;
   integer    index;
   integer    edges;
   integer    done_clock;
+  integer    release_clock;
 
   task check_reset_levels;
     begin
@@ -61,8 +63,9 @@ module controller_reset_tb;
   // --------------------------------------------------------------------------
 
   initial begin
-    bad        = 26'd0;
-    done_clock = -1;
+    bad           = 26'd0;
+    done_clock    = -1;
+    release_clock = -1;
 
     // reset asserted at power-up, clock and decision unknown
     clk   = 1'bx;
@@ -86,6 +89,7 @@ module controller_reset_tb;
       #3 clk = 1'b1;
       #2 check_known;
       if (cal_done === 1'b1 && done_clock < 0) done_clock = edges;
+      if (sample === 1'b0 && release_clock < 0) release_clock = edges;
       #3 clk = 1'b0;
       #1 dec = ~dec;
       #1;
@@ -99,6 +103,7 @@ module controller_reset_tb;
     count = 0;
     for (index = 0; index < 26; index = index + 1) count = count + bad[index];
     $display("gate_cal_clocks = %0d", done_clock);
+    $display("gate_first_release_clock = %0d", release_clock);
     $display("reset_unknown_outputs = %0d", count);
     $finish;
   end

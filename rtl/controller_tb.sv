@@ -172,7 +172,7 @@ module controller_tb;
   endtask
 
   task automatic expect_reset_levels(input string phase);
-    check(sample == 1'b0 && track == 1'b0 && d == 8'h80 && trim == 5'd0 && trim_search == 1'b1
+    check(sample == 1'b1 && track == 1'b0 && d == 8'h80 && trim == 5'd0 && trim_search == 1'b1
           && data == 8'd0 && valid == 1'b0 && cal_done == 1'b0,
           $sformatf("%s: outputs not at their reset levels", phase));
   endtask
@@ -194,13 +194,14 @@ module controller_tb;
   endtask
 
   // Two synchronizer clocks, one start clock, then seven clocks a trim bit:
-  // two sampling with track low, five decisions.
+  // two sampling with track low, five decisions. The plates sample from reset
+  // on, and the first trial code is applied two clocks before its release.
   task automatic calibrate(input logic [4:0] exp_code);
     logic [4:0] kept = 5'd0;
     logic [4:0] trial_code;
     int         ones;
 
-    repeat (2) expect_clock("reset release", 0, 0, 8'h80, 5'd0, 1, 0, 0);
+    repeat (2) expect_clock("reset release", 1, 0, 8'h80, 5'd0, 1, 0, 0);
     for (int bit_index = 4; bit_index >= 0; bit_index--) begin
       trial      = 4 - bit_index;
       trial_code = kept | (5'd1 << bit_index);
