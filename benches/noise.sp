@@ -7,21 +7,33 @@ noise: input-referred comparator noise, an estimate from .noise
 * and is labelled as such.
 
 * ----------------------------------------------------------------------------
-* Supplies and clock
+* Comparator, array and top switch
+* ----------------------------------------------------------------------------
+* These three come first and in this order, so that a seed draws the same
+* part here as in the converter. Trim code 16.
+xdut inp inn clk_cmp trim_high 0 0 0 0 0 dec dec_b vdd 0 comparator
+xarray inp inn b7 b6 b5 b4 b3 b2 b1 b0 bt 0 cap_array
+xtop inp inn vcm_switch s_top vdd 0 top_switch
+
+xb1 dec   0 0 vdd vdd dec_logic   sky130_fd_sc_hd__buf_2
+xb2 dec_b 0 0 vdd vdd dec_b_logic sky130_fd_sc_hd__buf_2
+
+vtrim_high trim_high 0 {vdd}
+
+* ----------------------------------------------------------------------------
+* Supplies, clock and plates
 * ----------------------------------------------------------------------------
 
 vsupply vdd 0 {vdd}
 
-vcm_source vcm_source 0 {vcm}
+vs_top  s_top 0 0
+vcm_pin vcm_source 0 {vcm}
+rcm_pin vcm_source vcm_switch 1k
 
 * The transient uses the pulse, the operating point the dc value.
 vclk clk_source 0 dc 0 pulse(0 {vdd} 1n 100p 100p 10n 20n)
 rclk clk_source clk_cmp 50
 cclk_cmp clk_cmp 0 10f
-
-* ----------------------------------------------------------------------------
-* Plates
-* ----------------------------------------------------------------------------
 
 * The plates float in the converter. Here they are driven through 50 ohm so
 * that .noise has a path from the input, and the 2 x 50 ohm add about
@@ -29,19 +41,27 @@ cclk_cmp clk_cmp 0 10f
 vinput vcm_source inp_source dc 0 ac 1
 rinp   inp_source inp 50
 rinn   vcm_source inn 50
-cinp   inp 0 2.05p
-cinn   inn 0 0.51p
 
-* ----------------------------------------------------------------------------
-* Comparator and loads
-* ----------------------------------------------------------------------------
+* bottom plates as in calibration
+vref_pin vref 0 {vref}
+rb7 vref b7 96
+rb6 b6 0 125
+rb5 b5 0 250
+rb4 b4 0 500
+rb3 b3 0 1k
+rb2 b2 0 2k
+rb1 b1 0 4k
+rb0 b0 0 8k
+rbt bt 0 8k
 
-* trim code 16
-vtrim_high trim_high 0 {vdd}
-xdut inp inn clk_cmp trim_high 0 0 0 0 0 dec dec_b vdd 0 comparator
-
-xb1 dec   0 0 vdd vdd dec_logic   sky130_fd_sc_hd__buf_2
-xb2 dec_b 0 0 vdd vdd dec_b_logic sky130_fd_sc_hd__buf_2
+* Integration current
+* In DC with clk_cmp high nothing holds P and Q up, so they collapse and the
+* pair leaves saturation. These noiseless sources feed P and Q instead, and
+* are set so that P sits at its mid-integration voltage. With its gates at
+* vcm, its drains at that voltage and the tail fully on, the pair then carries
+* the integration's current.
+ihold_p vdd xdut.p dc 0
+ihold_q vdd xdut.q dc 0
 
 * ----------------------------------------------------------------------------
 * Analysis
@@ -51,15 +71,13 @@ xb2 dec_b 0 0 vdd vdd dec_b_logic sky130_fd_sc_hd__buf_2
 
 .control
 set num_threads=1
-option sparse
 option reltol=1e-5 abstol=1e-15 vntol=1e-8
 
 * Integration time
 * Balanced input, from the clk_cmp edge until the outp and outn common mode
 * has fallen by a tenth of the supply, which is where the latch NMOS have
-* taken over from the input pair. P is read halfway through, as the drain
-* voltage that the pair sees in the middle of integration.
-tran 5p 3n 0 5p
+* taken over from the input pair. P is read halfway through.
+tran 5p 4n 0 5p
 let half = supply / 2
 let index = vector(length(time))
 let i = vecmin(index + 1e9 * (1 - (v(clk_cmp) gt half)))
@@ -85,18 +103,18 @@ let middle = $middle_now
 let bandwidth = $bandwidth_now
 
 * Bias
-* At DC with clk_cmp at the supply the stack current collapses P to tens of
-* millivolts and puts the pair in triode, which is far from integration. The
-* clk_cmp level is bisected instead until the balanced P sits at the
-* mid-integration voltage, so the pair is saturated as in integration. Its
-* current is then limited by the latch loads and is lower than in
-* integration, so the estimate errs high.
-let low = 0
-let high = supply
+* clk_cmp high as in integration, and the feed current bisected on a
+* logarithmic scale until the balanced P sits at the mid-integration voltage.
+alter vclk dc = $&supply
+let low = -8
+let high = -2
 let step = 0
-while step < 20
-  let gate = (low + high) / 2
-  alter vclk dc = $&gate
+let current = 0
+while step < 24
+  let exponent = (low + high) / 2
+  let current = 10 ^ exponent
+  alter ihold_p dc = $&current
+  alter ihold_q dc = $&current
   op
   let p_now = v(xdut.p)
   set p_read = "$&p_now"
@@ -104,14 +122,27 @@ while step < 20
   setplot const
   destroy $run
   if $p_read > middle
-    let low = gate
+    let high = exponent
   else
-    let high = gate
+    let low = exponent
   end
   let step = step + 1
 end
-let gate = (low + high) / 2
-alter vclk dc = $&gate
+let current = 10 ^ ((low + high) / 2)
+alter ihold_p dc = $&current
+alter ihold_q dc = $&current
+op
+let p_now = v(xdut.p)
+set p_read = "$&p_now"
+set run = $curplot
+setplot const
+destroy $run
+let p_bias = $p_read
+if abs(p_bias - middle) > 0.01
+  echo "P settled at $&p_bias V against $&middle V"
+  echo "input_uv = failed"
+  quit 1
+end
 
 * Input-referred noise
 * Differential P - Q against the input, integrated from 1 kHz to 1/(2 t_int),
@@ -125,13 +156,13 @@ let input_uv = $total_now
 let integration_ps = 1e12 * integration
 let bandwidth_ghz = 1e-9 * bandwidth
 let middle_v = middle
-let gate_v = gate
+let feed_ua = 1e6 * current
 
 * Figures
 echo "input_uv = $&input_uv"
 echo "integration_ps = $&integration_ps"
 echo "bandwidth_ghz = $&bandwidth_ghz"
 echo "middle_v = $&middle_v"
-echo "clk_cmp_v = $&gate_v"
+echo "feed_ua = $&feed_ua"
 .endc
 .end

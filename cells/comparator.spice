@@ -5,7 +5,10 @@
 * low-Vt pair sits in weak inversion at ss, -40 C (IC about 0.06) and its
 * Id/gm spreads by 2.1 over corners, the native pair by 1.5, and the trim
 * strength follows Id/gm. Its negative threshold lets the tail node rise to
-* about 1 V while the latch resets.
+* about 1 V while the latch resets. The trim bank and the integration
+* capacitance are vpp cells of the same kind, so their ratio, which sets the
+* trim step with the pair's Id/gm, follows the cap setting only through the
+* MOS capacitance that P and Q also carry.
 
 .subckt comparator inp inn clk_cmp trim4 trim3 trim2 trim1 trim0 trim_search
 + dec dec_b vdd vss
@@ -13,13 +16,15 @@
 * ----------------------------------------------------------------------------
 * Tail and input pair
 * ----------------------------------------------------------------------------
-xtail tail clk_cmp vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
+xtail tail clk_cmp vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-* binned native size; strong inversion with the gates at 0.6 V: gm/Id 2.4 /V
-* at ss, -40 C (46 /V in weak inversion), Id/gm 0.41 to 0.59 V over corners
-xinp p inp tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5
+* Binned native size, in strong inversion with the gates at 0.6 V. At the
+* integration's bias (318, 354 and 390 uA) Id/gm is 0.45 V at ss, -40 C,
+* 0.57 V at tt and 0.69 V at ff, 85 C (gm/Id 2.2, 1.8 and 1.4 /V). The trim
+* strength, which follows it, grows by about 3 % for vcm + 30 mV.
+xinp p inp tail vss sky130_fd_pr__nfet_03v3_nvt w=4.0 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinn q inn tail vss sky130_fd_pr__nfet_03v3_nvt w=4 l=0.5
+xinn q inn tail vss sky130_fd_pr__nfet_03v3_nvt w=4.0 l=0.5
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 * Neutralisation: the side that resolves pulls its drain to 0 through the
 * pair's gate-drain capacitance, which is larger in triode than on the way
@@ -59,18 +64,37 @@ xrst_outp outp clk_cmp vdd vdd sky130_fd_pr__pfet_01v8 w=1 l=0.15
 * ----------------------------------------------------------------------------
 * Integration capacitance
 * ----------------------------------------------------------------------------
-* Sets the trim step against the bank's unit. Long channels keep it in
-* inversion while P and Q fall to the latch threshold.
-xcint_p vss p vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=2
-+ ad=1.682 as=1.682 pd=12.18 ps=12.18
-xcint_q vss q vss vss sky130_fd_pr__nfet_01v8 w=5.8 l=2
-+ ad=1.682 as=1.682 pd=12.18 ps=12.18
+* 11 cells of 7.8 fF a node set the trim step against the bank's unit. They
+* follow the cap setting as the bank's cell does (1.225 and 0.775 of typical
+* at cap high and low, against 1.214 and 0.786), and being linear they keep
+* the step the same over the fall of P and Q.
+xcint_p0 vss p vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_p1 vss p vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_p2 vss p vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_p3 vss p vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_p4 vss p vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_p5 vss p vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_p6 vss p vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_p7 vss p vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_p8 vss p vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_p9 vss p vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_p10 vss p vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_q0 vss q vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_q1 vss q vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_q2 vss q vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_q3 vss q vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_q4 vss q vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_q5 vss q vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_q6 vss q vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_q7 vss q vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_q8 vss q vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_q9 vss q vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
+xcint_q10 vss q vss sky130_fd_pr__cap_vpp_04p4x04p6_m1m2_noshield
 
 * ----------------------------------------------------------------------------
 * Trim drivers
 * ----------------------------------------------------------------------------
-* Widths follow the bit weight. A weak driver lets the falling node drag the
-* bank's channel with it, and the bit-4 step came out at a third of the others.
+* Widths follow the bit weight, so every gate line settles alike.
 xtrim4_in trim4_b trim4 vss vss sky130_fd_pr__nfet_01v8 w=4 l=0.15
 + ad=1.16 as=1.16 pd=8.58 ps=8.58
 xtrim4_ip trim4_b trim4 vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
@@ -119,146 +143,285 @@ xsearch_p search_b trim_search vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * ----------------------------------------------------------------------------
 * Trim bank on P
 * ----------------------------------------------------------------------------
-* Minimum varactors, gate on the node and channel on the driver. A set bit
-* pulls the channel low and adds the unit's inversion capacitance to P.
-xbank_p4_0 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* A unit is a vpp cell from P to its own node (unit_p4_0 and so on), a PMOS
+* switch from that node to vdd and a second vpp cell from it to vss. A set bit
+* turns the switch on, holds the unit node at vdd and puts the whole 0.78 fF
+* on P. With the switch off the unit node floats and P sees the two cells in
+* series (about 0.44 fF). The unit node sits at vdd in reset and only falls
+* with P, so no junction conducts and every decision leaves the same charge.
+* A switch to vss would leave a node that the falling P pulls below vss. The vpp cell of 1.8 um is used because
+* the smallest MIM unit that the kit's generator draws (2 um, about 9 fF) is
+* many times the 0.7 fF step. The kit ships a model but no layout for this
+* cell, so it must be drawn for the comparator's layout.
+xbank_p4_0_c unit_p4_0 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_0_s unit_p4_0 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_1 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_0_d vss unit_p4_0 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_1_c unit_p4_1 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_1_s unit_p4_1 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_2 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_1_d vss unit_p4_1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_2_c unit_p4_2 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_2_s unit_p4_2 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_3 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_2_d vss unit_p4_2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_3_c unit_p4_3 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_3_s unit_p4_3 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_4 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_3_d vss unit_p4_3 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_4_c unit_p4_4 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_4_s unit_p4_4 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_5 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_4_d vss unit_p4_4 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_5_c unit_p4_5 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_5_s unit_p4_5 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_6 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_5_d vss unit_p4_5 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_6_c unit_p4_6 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_6_s unit_p4_6 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_7 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_6_d vss unit_p4_6 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_7_c unit_p4_7 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_7_s unit_p4_7 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_8 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_7_d vss unit_p4_7 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_8_c unit_p4_8 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_8_s unit_p4_8 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_9 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_8_d vss unit_p4_8 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_9_c unit_p4_9 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_9_s unit_p4_9 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_10 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_9_d vss unit_p4_9 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_10_c unit_p4_10 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_10_s unit_p4_10 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_11 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_10_d vss unit_p4_10 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_11_c unit_p4_11 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_11_s unit_p4_11 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_12 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_11_d vss unit_p4_11 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_12_c unit_p4_12 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_12_s unit_p4_12 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_13 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_12_d vss unit_p4_12 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_13_c unit_p4_13 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_13_s unit_p4_13 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_14 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_13_d vss unit_p4_13 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_14_c unit_p4_14 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_14_s unit_p4_14 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p4_15 trim4_b p trim4_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_14_d vss unit_p4_14 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_15_c unit_p4_15 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p4_15_s unit_p4_15 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p3_0 trim3_b p trim3_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p4_15_d vss unit_p4_15 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_0_c unit_p3_0 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_0_s unit_p3_0 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p3_1 trim3_b p trim3_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p3_0_d vss unit_p3_0 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_1_c unit_p3_1 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_1_s unit_p3_1 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p3_2 trim3_b p trim3_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p3_1_d vss unit_p3_1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_2_c unit_p3_2 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_2_s unit_p3_2 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p3_3 trim3_b p trim3_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p3_2_d vss unit_p3_2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_3_c unit_p3_3 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_3_s unit_p3_3 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p3_4 trim3_b p trim3_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p3_3_d vss unit_p3_3 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_4_c unit_p3_4 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_4_s unit_p3_4 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p3_5 trim3_b p trim3_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p3_4_d vss unit_p3_4 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_5_c unit_p3_5 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_5_s unit_p3_5 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p3_6 trim3_b p trim3_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p3_5_d vss unit_p3_5 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_6_c unit_p3_6 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_6_s unit_p3_6 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p3_7 trim3_b p trim3_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p3_6_d vss unit_p3_6 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_7_c unit_p3_7 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p3_7_s unit_p3_7 trim3_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p2_0 trim2_b p trim2_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p3_7_d vss unit_p3_7 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p2_0_c unit_p2_0 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p2_0_s unit_p2_0 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p2_1 trim2_b p trim2_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p2_0_d vss unit_p2_0 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p2_1_c unit_p2_1 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p2_1_s unit_p2_1 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p2_2 trim2_b p trim2_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p2_1_d vss unit_p2_1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p2_2_c unit_p2_2 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p2_2_s unit_p2_2 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p2_3 trim2_b p trim2_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p2_2_d vss unit_p2_2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p2_3_c unit_p2_3 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p2_3_s unit_p2_3 trim2_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p1_0 trim1_b p trim1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p2_3_d vss unit_p2_3 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p1_0_c unit_p1_0 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p1_0_s unit_p1_0 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p1_1 trim1_b p trim1_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p1_0_d vss unit_p1_0 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p1_1_c unit_p1_1 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p1_1_s unit_p1_1 trim1_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_p0_0 trim0_b p trim0_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_p1_1_d vss unit_p1_1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p0_0_c unit_p0_0 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_p0_0_s unit_p0_0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-
-* Fixed capacitance cancels the offset of the kickback, which moves the
-* 0.51 pF reference plate four times as far as the top plate. About 3.1 units,
-* which centres the reach at ss, -40 C with the neutralisation in place.
-xbank_fixed vss p vss vss sky130_fd_pr__nfet_01v8 w=1.29 l=0.15
-+ ad=0.3741 as=0.3741 pd=3.16 ps=3.16
+xbank_p0_0_d vss unit_p0_0 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+* Fixed units, always on, centre the reach against the kickback, which moves
+* the 64-unit reference plate four times as far as the top plate. Each moves
+* the trip point by about half a step.
+xfixed_p0_c fixed_p0 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xfixed_p0_s fixed_p0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfixed_p0_d vss fixed_p0 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xfixed_p1_c fixed_p1 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xfixed_p1_s fixed_p1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfixed_p1_d vss fixed_p1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 
 * ----------------------------------------------------------------------------
 * Trim bank on Q
 * ----------------------------------------------------------------------------
-* Same units driven from the buffered bit, so Q carries 31 - c of them.
-xbank_q4_0 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+* Same units switched by the buffered bit, so Q carries 31 - c of them.
+xbank_q4_0_c unit_q4_0 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_0_s unit_q4_0 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_1 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_0_d vss unit_q4_0 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_1_c unit_q4_1 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_1_s unit_q4_1 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_2 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_1_d vss unit_q4_1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_2_c unit_q4_2 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_2_s unit_q4_2 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_3 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_2_d vss unit_q4_2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_3_c unit_q4_3 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_3_s unit_q4_3 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_4 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_3_d vss unit_q4_3 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_4_c unit_q4_4 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_4_s unit_q4_4 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_5 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_4_d vss unit_q4_4 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_5_c unit_q4_5 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_5_s unit_q4_5 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_6 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_5_d vss unit_q4_5 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_6_c unit_q4_6 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_6_s unit_q4_6 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_7 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_6_d vss unit_q4_6 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_7_c unit_q4_7 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_7_s unit_q4_7 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_8 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_7_d vss unit_q4_7 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_8_c unit_q4_8 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_8_s unit_q4_8 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_9 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_8_d vss unit_q4_8 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_9_c unit_q4_9 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_9_s unit_q4_9 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_10 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_9_d vss unit_q4_9 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_10_c unit_q4_10 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_10_s unit_q4_10 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_11 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_10_d vss unit_q4_10 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_11_c unit_q4_11 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_11_s unit_q4_11 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_12 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_11_d vss unit_q4_11 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_12_c unit_q4_12 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_12_s unit_q4_12 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_13 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_12_d vss unit_q4_12 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_13_c unit_q4_13 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_13_s unit_q4_13 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_14 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_13_d vss unit_q4_13 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_14_c unit_q4_14 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_14_s unit_q4_14 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q4_15 trim4_buf q trim4_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_14_d vss unit_q4_14 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_15_c unit_q4_15 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q4_15_s unit_q4_15 trim4_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q3_0 trim3_buf q trim3_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q4_15_d vss unit_q4_15 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_0_c unit_q3_0 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_0_s unit_q3_0 trim3_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q3_1 trim3_buf q trim3_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q3_0_d vss unit_q3_0 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_1_c unit_q3_1 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_1_s unit_q3_1 trim3_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q3_2 trim3_buf q trim3_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q3_1_d vss unit_q3_1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_2_c unit_q3_2 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_2_s unit_q3_2 trim3_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q3_3 trim3_buf q trim3_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q3_2_d vss unit_q3_2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_3_c unit_q3_3 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_3_s unit_q3_3 trim3_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q3_4 trim3_buf q trim3_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q3_3_d vss unit_q3_3 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_4_c unit_q3_4 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_4_s unit_q3_4 trim3_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q3_5 trim3_buf q trim3_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q3_4_d vss unit_q3_4 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_5_c unit_q3_5 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_5_s unit_q3_5 trim3_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q3_6 trim3_buf q trim3_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q3_5_d vss unit_q3_5 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_6_c unit_q3_6 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_6_s unit_q3_6 trim3_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q3_7 trim3_buf q trim3_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q3_6_d vss unit_q3_6 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_7_c unit_q3_7 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q3_7_s unit_q3_7 trim3_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q2_0 trim2_buf q trim2_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q3_7_d vss unit_q3_7 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q2_0_c unit_q2_0 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q2_0_s unit_q2_0 trim2_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q2_1 trim2_buf q trim2_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q2_0_d vss unit_q2_0 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q2_1_c unit_q2_1 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q2_1_s unit_q2_1 trim2_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q2_2 trim2_buf q trim2_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q2_1_d vss unit_q2_1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q2_2_c unit_q2_2 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q2_2_s unit_q2_2 trim2_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q2_3 trim2_buf q trim2_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q2_2_d vss unit_q2_2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q2_3_c unit_q2_3 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q2_3_s unit_q2_3 trim2_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q1_0 trim1_buf q trim1_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q2_3_d vss unit_q2_3 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q1_0_c unit_q1_0 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q1_0_s unit_q1_0 trim1_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q1_1 trim1_buf q trim1_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q1_0_d vss unit_q1_0 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q1_1_c unit_q1_1 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q1_1_s unit_q1_1 trim1_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
-xbank_q0_0 trim0_buf q trim0_buf vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_q1_1_d vss unit_q1_1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q0_0_c unit_q0_0 q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_q0_0_s unit_q0_0 trim0_buf vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbank_q0_0_d vss unit_q0_0 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 * search unit, on while the calibration runs
-xbank_search search_b q search_b vss sky130_fd_pr__nfet_01v8 w=0.42 l=0.15
+xbank_search_c unit_search q vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xbank_search_s unit_search search_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xbank_search_d vss unit_search vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 
 * ----------------------------------------------------------------------------
 * Output inverters
