@@ -13,7 +13,7 @@ NETLIST := build/synth/controller.v
 # Yosys's abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth controller-bench reset-test controller-check test package crossings lock clean
+.PHONY: all cosim synth controller-bench reset-test controller-check test package noisy-calibration crossings lock clean
 
 all: cosim synth
 
@@ -86,6 +86,7 @@ test:
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || status=1; \
 	done; \
+	$(PYTHON) -m analysis.same_part build/signoff/bidrel/spec/values.csv || status=1; \
 	echo "---- signoff/pending"; cat signoff/pending; exit $$status
 
 # ----------------------------------------------------------------------------
@@ -102,6 +103,12 @@ package: all
 	signoff sim records/package.toml settling dc_codes --corner ff_cold_package -j 2 \
 		--out build/signoff/package.model > build/records/package_model.txt 2>&1 || status=1; \
 	cat build/records/package_none.txt build/records/package_model.txt; exit $$status
+
+# One calibration with seeded comparator noise against the same part without
+# it, at tt and ss_cold
+noisy-calibration: all
+	signoff sim records/calibration.toml noisy_calibration --corner ss_cold --samples 0
+	signoff sim records/calibration.toml noisy_calibration --corner tt --samples 0
 
 # dc_codes, trim and decision at the crossings of records/crossings.toml, six
 # runs at a time, written to doc/crossings.rst

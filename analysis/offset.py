@@ -1,7 +1,7 @@
 # ============================================================================
-# offset.py    residual offset from a calibrated comparator run
+# offset.py    residual offset of the calibrated converter
 # ============================================================================
-"""Trip points of the comparator after calibration, from the offset bench's table."""
+"""Input-referred offset at the 127/128 transition, from the offset bench's table."""
 
 import argparse
 import math
@@ -9,68 +9,59 @@ import os
 import sys
 from dataclasses import dataclass
 
-import numpy as np
-
+from analysis.capture import DATA_BITS, TRIM_BITS, CaptureError, codes, pulse_middles, trim_code
 from analysis.table import TableError, falling_crossings, read_table, rising_crossings, value_at
 
-TRIM_BITS = ("v(trim4)", "v(trim3)", "v(trim2)", "v(trim1)", "v(trim0)")
-COLUMNS = ("v(top)", "v(ref)", "v(clk_cmp)", "v(dec)", "v(cal_done)", "v(rst_n)", "v(vcm)") + TRIM_BITS
+COLUMNS = ("v(vin)", "v(vcm)", "v(xdut.s_top)", "v(rst_n)", "v(valid)", *DATA_BITS, "v(cal_done)", *TRIM_BITS)
 
-# Input difference is read this long before clk_cmp rises, so kickback is not in it
-BEFORE_EDGE = 20e-12
+# Common-mode shift of each level in units of the bench's shift, and the
+# conversions of each level, in the order of the bench
+LEVELS = (("nominal", 0), ("cm_high", 1), ("cm_low", -1))
+CONVERSIONS = 6
 
-# The SR latch holds dec until clk_cmp falls, read it just before
-HOLD = 50e-12
+# vin and vcm are read this long before the top switch opens
+BEFORE_OPEN = 500e-12
 
-# Decisions taken while vcm still settles towards a new level are left out
-SETTLED = 5e-3
+# Largest bracket accepted, the servo's last step with room for its error
+RESOLUTION = 0.26e-3
+
+# vcm at every sampling instant of a level must lie this close to the level
+VCM_SETTLED = 0.5e-3
+
+# vin must hold this still over the last STILL_TIME of each sampling phase
+STILL = 20e-6
+STILL_TIME = 2e-9
+
+
+class BoundError(TableError):
+    """A level whose codes never straddle the transition."""
 
 
 @dataclass
-class Trip:
+class Conversion:
+    vin: float
+    vcm: float
+    code: int
+
+
+@dataclass
+class Level:
+    name: str
     common_mode: float
-    trip: float
-    bound: bool
-    decisions: int
+    below: float
+    above: float
+
+    @property
+    def transition(self):
+        return (self.below + self.above) / 2
 
 
-def decisions(table, vdd, after):
-    """(input difference, decision, vcm) for every comparator firing after `after`."""
-    time = table["time"]
-    half = vdd / 2
-    rises = rising_crossings(time, table["v(clk_cmp)"], half)
-    falls = falling_crossings(time, table["v(clk_cmp)"], half)
-    rises = rises[rises > after]
+# ----------------------------------------------------------------------------
+# Conversions
+# ----------------------------------------------------------------------------
 
-    difference, decision, common = [], [], []
-    for rise in rises:
-        later = falls[falls > rise]
-        if later.size == 0:
-            break
-        before = rise - BEFORE_EDGE
-        difference.append(value_at(time, table["v(top)"], before) - value_at(time, table["v(ref)"], before))
-        decision.append(value_at(time, table["v(dec)"], later[0] - HOLD) > half)
-        common.append(value_at(time, table["v(vcm)"], before))
-    return np.array(difference), np.array(decision, dtype=bool), np.array(common)
-
-
-def trip_point(difference, decision):
-    """Midpoint between the highest difference decided 0 and the lowest decided 1.
-
-    Where every decision agrees the trip lies beyond the staircase, and the nearest
-    end of the staircase is returned with bound set: the magnitude is then a lower bound.
-    """
-    ones = difference[decision]
-    zeros = difference[~decision]
-    if ones.size and zeros.size:
-        return (zeros.max() + ones.min()) / 2, False
-    if ones.size:
-        return ones.min(), True
-    return zeros.max(), True
-
-
-def trips(table, vdd, vcm, shift):
-    """Trip point at each common mode of the run: vcm, vcm + shift, vcm - shift."""
+def calibration_span(table, vdd):
+    """Reset release and the first rise of cal_done after it."""
     time = table["time"]
     release = rising_crossings(time, table["v(rst_n)"], vdd / 2)
     if release.size == 0:
@@ -79,64 +70,153 @@ def trips(table, vdd, vcm, shift):
     done = done[done > release[0]]
     if done.size == 0:
         raise TableError("calibration never ends")
+    return release[0], done[0]
 
-    difference, decision, common = decisions(table, vdd, done[0])
-    targets = np.array([vcm, vcm + shift, vcm - shift])
-    distance = np.abs(common[:, None] - targets[None, :])
-    group = np.argmin(distance, axis=1)
-    settled = distance.min(axis=1) < SETTLED
+
+def conversions(table, vdd, done):
+    """(vin, vcm, code) of every conversion after calibration, in order.
+
+    Each valid pulse is paired with the one opening of the top switch between
+    it and the previous pulse, where that conversion's sampling ended.
+    """
+    time = table["time"]
+    openings = falling_crossings(time, table["v(xdut.s_top)"], vdd / 2)
+    openings = openings[openings > done]
+    middles = pulse_middles(table, vdd)
+    try:
+        converted = codes(table, vdd)
+    except CaptureError as error:
+        raise TableError(str(error)) from None
 
     result = []
-    for index, target in enumerate(targets):
-        chosen = (group == index) & settled
-        if chosen.sum() < 4:
-            raise TableError(f"fewer than four decisions at a common mode of {target:.3f} V")
-        trip, bound = trip_point(difference[chosen], decision[chosen])
-        result.append(Trip(target, trip, bound, int(chosen.sum())))
-    return release[0], done[0], result
+    previous = done
+    for middle, code in zip(middles, converted):
+        if middle < done:
+            continue
+        inside = openings[(openings > previous) & (openings < middle)]
+        if inside.size != 1:
+            raise TableError(f"{inside.size} top-switch openings before the valid pulse at {middle * 1e9:.1f} ns")
+        instant = inside[0] - BEFORE_OPEN
+        vin = float(value_at(time, table["v(vin)"], instant))
+        earlier = float(value_at(time, table["v(vin)"], instant - STILL_TIME))
+        if abs(vin - earlier) > STILL:
+            raise TableError(f"vin still moves by {abs(vin - earlier) * 1e6:.0f} uV as sampling ends at {instant * 1e9:.1f} ns")
+        vcm = float(value_at(time, table["v(vcm)"], instant))
+        result.append(Conversion(vin, vcm, code))
+        previous = middle
+    return result
 
 
-def trim_code(table, vdd):
-    bits = [table[name][-1] > vdd / 2 for name in TRIM_BITS]
-    return sum(int(bit) << (4 - index) for index, bit in enumerate(bits))
+# ----------------------------------------------------------------------------
+# Transitions
+# ----------------------------------------------------------------------------
+
+def bracket(name, common_mode, items, midscale=128):
+    """The tightest pair of inputs on either side of the midscale transition."""
+    below = [item.vin for item in items if item.code < midscale]
+    above = [item.vin for item in items if item.code >= midscale]
+    if not below:
+        raise BoundError(f"{name}: every code is {midscale} or more down to vin = {min(above) * 1e3:.3f} mV")
+    if not above:
+        raise BoundError(f"{name}: every code is below {midscale} up to vin = {max(below) * 1e3:.3f} mV")
+    low, high = max(below), min(above)
+    if low >= high:
+        raise TableError(f"{name}: code below {midscale} at {low * 1e3:.3f} mV and not below at {high * 1e3:.3f} mV")
+    if high - low > RESOLUTION:
+        raise TableError(f"{name}: bracket of {(high - low) * 1e3:.3f} mV, wider than {RESOLUTION * 1e3:.2f} mV")
+    return Level(name, common_mode, low, high)
 
 
-def worst(trip_list):
-    """The trip of largest magnitude."""
-    return max(trip_list, key=lambda item: abs(item.trip))
+def levels(items, vcm, shift):
+    """The bracket of each level, after checking that vcm has settled to it."""
+    if len(items) < len(LEVELS) * CONVERSIONS:
+        raise TableError(f"{len(items)} conversions, {len(LEVELS) * CONVERSIONS} expected")
+    result = []
+    for index, (name, sign) in enumerate(LEVELS):
+        group = items[index * CONVERSIONS:(index + 1) * CONVERSIONS]
+        target = vcm + sign * shift
+        error = max(abs(item.vcm - target) for item in group)
+        if error > VCM_SETTLED:
+            raise TableError(f"{name}: vcm lies {error * 1e3:.3f} mV from {target:.3f} V while sampling")
+        result.append(bracket(name, target, group))
+    return result
 
 
-def figures(path, vdd, vcm, shift, period):
+def worst(offsets):
+    """The offset of largest magnitude."""
+    return max(offsets, key=abs)
+
+
+# ----------------------------------------------------------------------------
+# Figures
+# ----------------------------------------------------------------------------
+
+def calibration_figures(table, vdd, period):
+    """cal_clocks and trim_code of one run. Raises TableError."""
+    release, done = calibration_span(table, vdd)
+    try:
+        trim = trim_code(table, vdd)
+    except CaptureError as error:
+        raise TableError(str(error)) from None
+    return {"cal_clocks": math.ceil((done - release) / period - 1e-6), "trim_code": trim}, done
+
+
+def offset_figures(table, vdd, vref, vcm, shift, done):
+    """The residual figures in mV, and the conversions they came from. Raises TableError."""
+    items = conversions(table, vdd, done)
+    ideal = vref / 2
+    offsets = {level.name: (level.transition - ideal) * 1e3 for level in levels(items, vcm, shift)}
+    values = {
+        "residual_mv": abs(worst(offsets.values())),
+        "residual_nominal_mv": offsets["nominal"],
+        "residual_cm_high_mv": offsets["cm_high"],
+        "residual_cm_low_mv": offsets["cm_low"],
+    }
+    return values, items
+
+
+def figures(path, vdd, vref, vcm, shift, period):
+    """Every figure of one run, and its conversions. Raises TableError."""
     table = read_table(path, COLUMNS)
-    release, done, result = trips(table, vdd, vcm, shift)
-    nominal, high, low = result
-    return {
-        "residual_mv": abs(worst(result).trip) * 1e3,
-        "residual_nominal_mv": nominal.trip * 1e3,
-        "residual_cm_high_mv": high.trip * 1e3,
-        "residual_cm_low_mv": low.trip * 1e3,
-        "cal_clocks": math.ceil((done - release) / period - 1e-6),
-        "trim_code": trim_code(table, vdd),
-    }, [item for item in result if item.bound]
+    calibration, done = calibration_figures(table, vdd, period)
+    values, items = offset_figures(table, vdd, vref, vcm, shift, done)
+    return {**values, **calibration}, items
 
 
 def main(argv=None):
     parser = argparse.ArgumentParser(description=__doc__)
     parser.add_argument("table", nargs="?", default=os.path.join(os.environ.get("SIGNOFF_DIR", "."), "offset.txt"))
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
+    parser.add_argument("--vref", type=float, default=float(os.environ.get("SIGNOFF_VREF", "1.2")))
     parser.add_argument("--vcm", type=float, default=float(os.environ.get("SIGNOFF_VCM", "0.6")))
     parser.add_argument("--shift", type=float, default=0.03)
     parser.add_argument("--period", type=float, default=10e-9)
     arguments = parser.parse_args(argv)
 
     try:
-        values, bounds = figures(arguments.table, arguments.vdd, arguments.vcm, arguments.shift, arguments.period)
+        table = read_table(arguments.table, COLUMNS)
+        calibration, done = calibration_figures(table, arguments.vdd, arguments.period)
     except TableError as error:
         print(f"offset: {error}", file=sys.stderr)
+        print("residual_mv = failed")
+        return 1
+    for name, value in calibration.items():
+        print(f"{name} = {value}")
+
+    # A level without a bracket still leaves the calibration figures above
+    try:
+        values, items = offset_figures(table, arguments.vdd, arguments.vref, arguments.vcm, arguments.shift, done)
+    except BoundError as error:
+        print(f"offset: {error}, so its offset is only bounded", file=sys.stderr)
+        print("residual_mv = failed")
+        return 1
+    except TableError as error:
+        print(f"offset: {error}", file=sys.stderr)
+        print("residual_mv = failed")
         return 1
 
-    for item in bounds:
-        print(f"note: the trip at {item.common_mode:.3f} V lies beyond the staircase, its magnitude is a lower bound")
+    for number, item in enumerate(items):
+        print(f"conversion {number:2d}  vin {item.vin * 1e3:9.4f} mV  vcm {item.vcm * 1e3:8.3f} mV  code {item.code}")
     for name, value in values.items():
         print(f"{name} = {value:.4g}")
     return 0

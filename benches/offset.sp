@@ -1,13 +1,14 @@
-offset: residual comparator offset after calibration, at vcm and vcm +-30 mV
+offset: input-referred offset at the 127/128 transition after calibration, at vcm and vcm +-30 mV (whole converter)
 * ============================================================================
-* offset.sp    residual offset after the start-up calibration
+* offset.sp    residual offset of the calibrated converter
 * ============================================================================
 
+.include $ROOT/cells/bidrel.spice
 .include $ROOT/cells/controller.spice
 .model controller_cosim_model d_cosim simulation="$ROOT/build/cosim/controller_cosim.so" delay=300p
 
 * ----------------------------------------------------------------------------
-* Supplies, reference and bias
+* Supplies and reference
 * ----------------------------------------------------------------------------
 
 vdda vdda 0 {vdd}
@@ -17,88 +18,128 @@ vref_source vref_source 0 {vref}
 rref        vref_source vref 10
 cref        vref 0 100n
 
-* vcm moves by +30 mV, then -30 mV, after the nominal measurement. The 1 kohm
-* and the on-chip decoupling settle in about 80 ns, so each level is given
-* three conversions before it is measured.
-.param t0 = 392.5n
-.param shift = 30m
-vcm_source vcm_source 0 pwl(0 {vcm} {t0 + 400n} {vcm} {t0 + 401n} {vcm + shift}
-+ {t0 + 1100n} {vcm + shift} {t0 + 1101n} {vcm - shift})
-rcm vcm_source vcm 1k
-
 * ----------------------------------------------------------------------------
 * Clock and reset
 * ----------------------------------------------------------------------------
 
 * Rising edges at 2.5 ns + k 10 ns. Reset is released at 20 ns, so cal_done
-* rises at 392.5 ns (t0) and conversion n samples from t0 + n 100 ns.
+* rises at t0 = 392.5 ns, conversion n samples from t0 + n 100 ns and its
+* valid pulse starts at t0 + (n + 1) 100 ns.
 vclk  clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 rclk  clk_source clk 50
 vrst  rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst  rst_source rst_n 50
 
-* ----------------------------------------------------------------------------
-* Bottom plates
-* ----------------------------------------------------------------------------
-
-* Held at the mid-scale code, as in calibration: b7 on vref, the rest on vss.
-* After each release, b1, b0 and bt (four units) ramp so that the top plate
-* crosses 2 mV in eight decisions of 0.25 mV. Conversions 0 to 3 cover -4 to
-* +4 mV at vcm, 7 to 10 at vcm + 30 mV, 14 to 17 at vcm - 30 mV.
-.param gain = 66
-.param step = {0.25m * gain}
-.param ramp_end = 95n
-.param ramp_start = 25n
-vramp bramp 0 pwl(0 0
-+ {t0 + 0n + 22n} 0 {t0 + 0n + 23n} {-16 * step} {t0 + 0n + 95n} {-9 * step} {t0 + 0n + 99n} {-9 * step} {t0 + 0n + 100n} 0
-+ {t0 + 100n + 22n} 0 {t0 + 100n + 23n} {-8 * step} {t0 + 100n + 95n} {-1 * step} {t0 + 100n + 99n} {-1 * step} {t0 + 100n + 100n} 0
-+ {t0 + 200n + 22n} 0 {t0 + 200n + 23n} {0 * step} {t0 + 200n + 95n} {7 * step} {t0 + 200n + 99n} {7 * step} {t0 + 200n + 100n} 0
-+ {t0 + 300n + 22n} 0 {t0 + 300n + 23n} {8 * step} {t0 + 300n + 95n} {15 * step} {t0 + 300n + 99n} {15 * step} {t0 + 300n + 100n} 0
-+ {t0 + 700n + 22n} 0 {t0 + 700n + 23n} {-16 * step} {t0 + 700n + 95n} {-9 * step} {t0 + 700n + 99n} {-9 * step} {t0 + 700n + 100n} 0
-+ {t0 + 800n + 22n} 0 {t0 + 800n + 23n} {-8 * step} {t0 + 800n + 95n} {-1 * step} {t0 + 800n + 99n} {-1 * step} {t0 + 800n + 100n} 0
-+ {t0 + 900n + 22n} 0 {t0 + 900n + 23n} {0 * step} {t0 + 900n + 95n} {7 * step} {t0 + 900n + 99n} {7 * step} {t0 + 900n + 100n} 0
-+ {t0 + 1000n + 22n} 0 {t0 + 1000n + 23n} {8 * step} {t0 + 1000n + 95n} {15 * step} {t0 + 1000n + 99n} {15 * step} {t0 + 1000n + 100n} 0
-+ {t0 + 1400n + 22n} 0 {t0 + 1400n + 23n} {-16 * step} {t0 + 1400n + 95n} {-9 * step} {t0 + 1400n + 99n} {-9 * step} {t0 + 1400n + 100n} 0
-+ {t0 + 1500n + 22n} 0 {t0 + 1500n + 23n} {-8 * step} {t0 + 1500n + 95n} {-1 * step} {t0 + 1500n + 99n} {-1 * step} {t0 + 1500n + 100n} 0
-+ {t0 + 1600n + 22n} 0 {t0 + 1600n + 23n} {0 * step} {t0 + 1600n + 95n} {7 * step} {t0 + 1600n + 99n} {7 * step} {t0 + 1600n + 100n} 0
-+ {t0 + 1700n + 22n} 0 {t0 + 1700n + 23n} {8 * step} {t0 + 1700n + 95n} {15 * step} {t0 + 1700n + 99n} {15 * step} {t0 + 1700n + 100n} 0 )
-rramp bramp bfine 50
-
-rb7 vref b7 50
-rb6 b6 0 50
-rb5 b5 0 50
-rb4 b4 0 50
-rb3 b3 0 50
-rb2 b2 0 50
-rb1 bfine b1 50
-rb0 bfine b0 50
-rbt bfine bt 50
+.param t0    = 392.5n
+.param shift = 30m
 
 * ----------------------------------------------------------------------------
-* Converter core
+* Common mode
 * ----------------------------------------------------------------------------
 
-xphases clk sample track clk_cmp clk_logic s_top s_bot s_conv vdda 0 phases
-xarray top ref b7 b6 b5 b4 b3 b2 b1 b0 bt 0 cap_array
-xtop top ref vcm s_top vdda 0 top_switch
-xdecap vcm vdda 0 vcm_decap
-xcomparator top ref clk_cmp trim4 trim3 trim2 trim1 trim0 trim_search dec dec_b vdda 0 comparator
-xdec dec 0 0 vddd vddd dec_logic sky130_fd_sc_hd__buf_2
-xdec_b dec_b 0 0 vddd vddd dec_b_load sky130_fd_sc_hd__buf_2
-xcontroller clk_logic rst_n dec_logic sample track d7 d6 d5 d4 d3 d2 d1 d0
-+ trim4 trim3 trim2 trim1 trim0 trim_search
-+ data7 data6 data5 data4 data3 data2 data1 data0 valid cal_done vddd 0 controller
+* Conversions 0 to 5 run at vcm, 6 to 11 at vcm + 30 mV, 12 to 17 at
+* vcm - 30 mV. The level changes 1 ns after the valid pulse of the last
+* conversion of a level, once its decisions are made.
+vcm_source vcm_source 0 pwl(0 {vcm}
++ {t0 + 601n} {vcm}         {t0 + 601.1n} {vcm + shift}
++ {t0 + 1201n} {vcm + shift} {t0 + 1201.1n} {vcm - shift})
+rcm vcm_source vcm 1k
+
+* The 1 kohm and the 80 pF decoupling settle in about 80 ns, longer than one
+* conversion. For 13 ns after each change the bench adds the current of a
+* 20 ohm path from the new level, a time constant of about 2 ns at every
+* decap corner. It is off 6 ns before the sampling phase ends, so each level
+* is measured with the 1 kohm source alone.
+vassist assist 0 pwl(0 0
++ {t0 + 601n} 0 {t0 + 601.5n} 1 {t0 + 614n} 1 {t0 + 614.5n} 0
++ {t0 + 1201n} 0 {t0 + 1201.5n} 1 {t0 + 1214n} 1 {t0 + 1214.5n} 0)
+bassist 0 vcm i = v(assist) * (v(vcm_source) - v(vcm)) / 20
+
+* ----------------------------------------------------------------------------
+* Input servo
+* ----------------------------------------------------------------------------
+
+* vin is the bench integrator int above vref / 2. After each conversion a
+* current window moves it by a fixed step, down when the code just converted
+* is 128 or more (data7 high) and up otherwise. Steps of 4, 2, 1, 0.5 and
+* 0.25 mV bisect +-7.75 mV around 128 LSB in the six conversions of a level,
+* and the integrator is cleared to 0 after the sixth. The window opens 2 ns
+* after valid, while data7 holds the code just converted, and closes 14 ns
+* before the next sampling phase ends.
+*
+* The step sizes only steer the search. The transition is taken from the vin
+* pin as each sampling phase ends, paired with the code of that conversion,
+* so an error in a step moves the bracket but never the reading. A level is
+* void unless its codes straddle 128.
+.param cint = 1n
+.param w1   = 2n
+.param w2   = 6n
+.param e    = 200p
+
+vstep step 0 pwl(0 0
++ {t0 + 100n + w1} 0 {t0 + 100n + w1 + e} 4m {t0 + 100n + w2} 4m {t0 + 100n + w2 + e} 0
++ {t0 + 200n + w1} 0 {t0 + 200n + w1 + e} 2m {t0 + 200n + w2} 2m {t0 + 200n + w2 + e} 0
++ {t0 + 300n + w1} 0 {t0 + 300n + w1 + e} 1m {t0 + 300n + w2} 1m {t0 + 300n + w2 + e} 0
++ {t0 + 400n + w1} 0 {t0 + 400n + w1 + e} 0.5m {t0 + 400n + w2} 0.5m {t0 + 400n + w2 + e} 0
++ {t0 + 500n + w1} 0 {t0 + 500n + w1 + e} 0.25m {t0 + 500n + w2} 0.25m {t0 + 500n + w2 + e} 0
++ {t0 + 700n + w1} 0 {t0 + 700n + w1 + e} 4m {t0 + 700n + w2} 4m {t0 + 700n + w2 + e} 0
++ {t0 + 800n + w1} 0 {t0 + 800n + w1 + e} 2m {t0 + 800n + w2} 2m {t0 + 800n + w2 + e} 0
++ {t0 + 900n + w1} 0 {t0 + 900n + w1 + e} 1m {t0 + 900n + w2} 1m {t0 + 900n + w2 + e} 0
++ {t0 + 1000n + w1} 0 {t0 + 1000n + w1 + e} 0.5m {t0 + 1000n + w2} 0.5m {t0 + 1000n + w2 + e} 0
++ {t0 + 1100n + w1} 0 {t0 + 1100n + w1 + e} 0.25m {t0 + 1100n + w2} 0.25m {t0 + 1100n + w2 + e} 0
++ {t0 + 1300n + w1} 0 {t0 + 1300n + w1 + e} 4m {t0 + 1300n + w2} 4m {t0 + 1300n + w2 + e} 0
++ {t0 + 1400n + w1} 0 {t0 + 1400n + w1 + e} 2m {t0 + 1400n + w2} 2m {t0 + 1400n + w2 + e} 0
++ {t0 + 1500n + w1} 0 {t0 + 1500n + w1 + e} 1m {t0 + 1500n + w2} 1m {t0 + 1500n + w2 + e} 0
++ {t0 + 1600n + w1} 0 {t0 + 1600n + w1 + e} 0.5m {t0 + 1600n + w2} 0.5m {t0 + 1600n + w2 + e} 0
++ {t0 + 1700n + w1} 0 {t0 + 1700n + w1 + e} 0.25m {t0 + 1700n + w2} 0.25m {t0 + 1700n + w2 + e} 0)
+
+vclear clear 0 pwl(0 0
++ {t0 + 600n + w1} 0 {t0 + 600n + w1 + e} 1 {t0 + 600n + w2} 1 {t0 + 600n + w2 + e} 0
++ {t0 + 1200n + w1} 0 {t0 + 1200n + w1 + e} 1 {t0 + 1200n + w2} 1 {t0 + 1200n + w2 + e} 0)
+
+* The trapezoid of vstep has the area step (w2 - w1). The clearing
+* conductance of 10 S gives a time constant of 100 ps on cint. rint gives int
+* a path at DC. Without it the operating point fails, ngspice silently starts
+* from a transient one, and the calibration at ss_cold reached another code.
+* It leaks about 20 nV in a run.
+cint   int 0 {cint}
+rint   int 0 1G
+bservo 0 int i = {cint / (w2 - w1)} * v(step) * (v(data7) > {vdd / 2} ? -1 : 1)
++              - 10 * v(clear) * v(int)
+bvin   vin_source 0 v = {vref / 2} + v(int)
+rin    vin_source vin 50
+
+* ----------------------------------------------------------------------------
+* Converter
+* ----------------------------------------------------------------------------
+
+xdut vdda vddd 0 vin vref vcm clk rst_n
++ data7 data6 data5 data4 data3 data2 data1 data0 valid cal_done
++ trim4 trim3 trim2 trim1 trim0 bidrel
+
+* pin loads of the microcontroller's input logic
+cl_data7 data7 0 5f
+cl_data6 data6 0 5f
+cl_data5 data5 0 5f
+cl_data4 data4 0 5f
+cl_data3 data3 0 5f
+cl_data2 data2 0 5f
+cl_data1 data1 0 5f
+cl_data0 data0 0 5f
+cl_valid valid 0 5f
+cl_done  cal_done 0 5f
 
 .control
 set num_threads=1
-save v(top) v(ref) v(clk_cmp) v(dec) v(cal_done) v(rst_n) v(vcm) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-* The latch integrates a few fC; with a 200 ps time step its decision came
-* out wrong by up to 20 mV. A 50 ps step holds it to the applied input.
+save v(vin) v(vcm) v(xdut.s_top) v(rst_n) v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+* The latch integrates a few fC, so its decisions follow the time step. At
+* tt, a 10 ps step with reltol 1e-5 gave the same 18 codes as these settings,
+* and residual_mv 1.12524 mV against 1.12523 mV.
 option abstol=1e-14 vntol=1e-7
-tran 20p 2195n 0 50p
+tran 20p 2205n 0 50p
 set wr_vecnames
 set wr_singlescale
-wrdata offset.txt v(top) v(ref) v(clk_cmp) v(dec) v(cal_done) v(rst_n) v(vcm) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
+wrdata offset.txt v(vin) v(vcm) v(xdut.s_top) v(rst_n) v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 
 .end

@@ -119,7 +119,14 @@ gives the pins.
 | cal_done | output | high from the end of calibration |
 | trim[4:0] | output | the comparator's trim code |
 
-## 6. Layout of the repository
+## 6. Stability and start-up
+
+The converter has no feedback amplifier and no self-biased block. The
+mid-scale bias and the reference come from outside the chip, and the
+comparator is a dynamic latch that starts every decision from its reset, so
+no stability or start-up row applies.
+
+## 7. Layout of the repository
 
 | Folder | Contents |
 |---|---|
