@@ -175,3 +175,159 @@ row of this design that now measures it.
        (codes 127 and 128 after that calibration). Its analysis is tested in
        ``tests/test_startup.py``, where a release after 2 us fails the
        drift limit.
+
+3. Findings of the review of the first cut
+------------------------------------------
+
+The landed first cut was reviewed as a whole, from its netlists, benches and
+pending list and from the waveforms of the whole-converter dc_codes deck at
+tt, ss_cold and ff_cold. Its twelve findings are listed in the following
+table. The figures quoted in the table come from single ``signoff sim`` runs
+on the schematic, named in ``doc/failures.rst``, unless the README's results
+table is named.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - C1
+     - The offset bench drove the bottom plates from ideal rails and an ideal
+       ramp to -264 mV, which no switch junction allows, so it measured the
+       comparator's trip after a calibration-style sample and never the
+       injection difference between calibration and conversion.
+     - serious
+     - The offset bench converts with the whole top level: vin through
+       50 ohm, the real bottom switches, array and top switch. A bench servo
+       bisects the 127/128 transition to 0.25 mV at vcm and vcm +-30 mV, and
+       the figure is input-referred (transition minus 128 LSB). A run at
+       10 ps and reltol 1e-5 moved it by 0.00001 mV at tt
+       (``doc/failures.rst``, item 25).
+     - Offset bench (``offset.residual_mv``) at five corners and four
+       samples, locked row ``residual_offset``. Its analysis is tested in
+       ``tests/test_offset.py``.
+   * - C2
+     - The trim, decision and noise benches loaded the comparator with ideal
+       2.05 pF and 0.51 pF. On 256 and 64 kit MIM units the reach at
+       ss_cold fell to -29.16 mV, under the locked -30 mV.
+     - serious
+     - Every comparator bench loads it with ``cap_array`` and the open
+       ``top_switch``. The bank was redesigned (C12) and reaches beyond
+       +-33 mV at ss_cold on the schematic, the margin kept for extraction.
+     - Locked rows ``trim_range_low`` and ``trim_range_high`` at five
+       corners. Project rows ``trim_margin_low`` and ``trim_margin_high``
+       (+-33 mV at ss_cold).
+   * - C3
+     - The trip point moves with the common mode, more the further the code
+       is from 16. Half the largest step plus that movement passes 2.5 mV at
+       the far codes.
+     - serious
+     - The trim bench prints a residual bound for every code the search can
+       end on: half the largest step, the code's trip movement over vcm
+       +-30 mV and the vote's noise allowance (sigma / 1.875, the slope of a
+       majority of five). The bound is not met at the far codes: the trim
+       strength follows the strong-inversion pair's Id/gm, which grows
+       about 3 % for vcm + 30 mV. Three attempts are recorded in
+       ``doc/failures.rst``, item 15.
+     - Project row ``residual_bound`` (``trim.bound_mv``, 2.5 mV at five
+       corners), open in ``signoff/pending``. The analysis is tested in
+       ``tests/test_trim.py``.
+   * - C4
+     - The noise estimate was taken at an operating point below the
+       integration's current, and at 1278 uV (ss_cold) broke the plan's
+       0.5 mV budget.
+     - serious
+     - The noise bench holds clk_cmp high and feeds P and Q with noiseless
+       sources until P sits at its mid-integration voltage, so the pair
+       carries the integration's current. With the new bank the estimate is
+       within 0.5 mV at four corners and 525 uV at ff_hot
+       (``doc/failures.rst``, item 16).
+     - Noise bench (``noise.input_uv``, an estimate from .noise) at five
+       corners, reported row ``comparator_noise``.
+   * - C5
+     - One seed drew a different part in each deck, so the raw offset, the
+       trim table and the residual came from different comparators.
+     - moderate
+     - Mismatch follows instance order, so every deck that holds the
+       comparator places it first, then ``cap_array`` and ``top_switch``.
+       Each mismatch sample of the trim bench bisects all 32 codes and
+       prints the code that the controller's search reaches on that table
+       (``trim.predicted_code``).
+     - Reported rows ``calibrated_code`` and ``predicted_code`` at five
+       corners and four samples, compared after the run by
+       ``analysis/same_part.py`` (within one code, in ``make test``), which
+       is tested in ``tests/test_same_part.py``.
+   * - C6
+     - At a high input the input switches' PMOS channel charge lifted the
+       bottom plates 0.5 V above the PMOS wells on vref, and the top plate
+       fell to -0.21 V at ss_cold when s_conv fired.
+     - serious
+     - A full-width dummy PMOS on each bottom plate takes up that charge
+       while the gate's PMOS lets it go (``doc/failures.rst``, item 19).
+     - Settling bench figures ``bottom_over_vref_mv`` and ``top_low_v``,
+       held by the project rows ``bottom_plate_excursion`` (200 mV) and
+       ``top_plate_low`` (-0.25 V) at five corners.
+   * - C7
+     - The transient is noiseless, so every vote was 5 of 5, and the closest
+       decision at ss_cold pulled the output that should stay high to 60 %
+       of vdd.
+     - moderate
+     - None needed in the circuit. Decisions 10 uV and 1 uV beyond the trip
+       point at ss_cold show that set and clear never rise together and that
+       dec settles before the controller samples it.
+     - Metastable bench, project rows ``metastable_overlap`` and
+       ``metastable_settle`` at ss_cold. One calibration with seeded
+       trrandom noise sized from .noise, ``make noisy-calibration`` (outside
+       CI), lands on the noiseless code (``doc/failures.rst``, item 27).
+   * - C8
+     - The controller reset opened the top switch, so the plates floated
+       near 0 V and the comparator fired on them during reset.
+     - moderate
+     - ``sample`` is 1 in reset, so the top switch holds both plates at vcm
+       and clk_cmp stays low.
+     - Controller testbench and gate-level reset test (``make
+       controller-check``, locked rows ``controller_bench`` and
+       ``reset_test``), both checking the new reset value.
+   * - C9
+     - The reference had no on-chip decoupling and the benches no package,
+       while the reference current peaks at 15 to 21 mA in edges of 100 to
+       200 ps.
+     - moderate
+     - The settling and dc_codes decks carry a package switch (0.2 ohm,
+       1 nH, 1 pF on vref and each supply). At ff_cold with the package the
+       DAC settles to 0.064 LSB and four DC codes read one low, within the
+       1 LSB row. Undamped on-chip decoupling made the DAC error worse,
+       because it rings with the bond wires, so none is kept
+       (``doc/failures.rst``, item 20).
+     - ``make package`` (outside CI), recorded. A damped decoupling network
+       is open in ``signoff/pending``.
+   * - C10
+     - The pending list left out the capture's FFT and histogram and the
+       crossings, and no row held the top switch opening first.
+     - minor
+     - The capture analysis stands in ``signoff/pending``. The crossings are
+       run by ``make crossings`` and recorded in ``doc/crossings.rst``.
+     - Project rows ``top_switch_first`` (150 ps) and
+       ``conversion_after_bottom`` (100 ps) at ff_cold, from the settling
+       bench.
+   * - C11
+     - The first vote of each trial sees 0.11 to 0.19 mV more than votes 2
+       to 5.
+     - minor
+     - None. The difference stays within the kickback term of the offset
+       budget.
+     - None needed. The offset bench measures the residual on the whole
+       converter, which includes it.
+   * - C12
+     - The MOS-varactor bank's own capacitance swing gave 1.25 of the 1.78
+       spread of trim strength, so the largest step missed 3.6 mV at
+       ff_hot.
+     - serious
+     - A bank of the kit's vpp capacitors behind PMOS switches, on
+       integration capacitance of vpp cells, spreads the trim strength by
+       about 1.37 from ss_cold to ff_hot (``doc/failures.rst``, item 14).
+     - Project row ``trim_step`` at five corners, now met.

@@ -171,10 +171,370 @@ the kit's models, a one-off deck not kept as a bench, gives gm/Id =
 -40 C, and 1.68 /V against 23.6 /V at ff, 85 C: strong inversion, an
 inversion coefficient of a few hundred by the EKV relation. The cause is
 the native device's threshold near 0 V under gates held at vcm = 0.6 V; the
-comparator's comment and the review table had said the coefficient was near
-1. The pair is kept, because the two things that the rule is for are met:
+comparator's comment and the review table had said the coefficient was
+near 1. The pair is kept, because the two things that the rule is for are met:
 Id/gm spreads from 0.41 V to 0.59 V (1.43), under the 1.8 allowed, and the
 decision takes 0.98 ns at ss, 85 C against 3 ns (whole signoff run of CI on
 2026-12-25, schematic). The comment and the table now say strong inversion.
 A pair whose threshold sits near vcm at ss, -40 C is the way to the plan's
 coefficient, and it would have to keep the spread within 1.8.
+
+
+13. Trim reach on the array's plates
+------------------------------------
+
+The trim, decision and noise benches loaded the comparator with ideal
+capacitors of 2.05 pF and 0.51 pF. They now load it with cap_array and the
+open top_switch, placed right after the comparator so that a seed draws the
+same part as in the converter, with the bottom plates as in calibration (b7
+on vref, the rest on vss) through their switches' on resistance. The open top
+switch leaks against the 1 Mohm that sets each plate, so the trip points
+are now read on the plates rather than on the sources. On these loads the varactor bank of
+item 7 read -42.10 / +45.94 mV with a largest step of 2.91 mV at tt (the new
+trim bench, run directly in ngspice with the signoff header of tt, not through
+``signoff sim``). At ss, -40 C, with the ideal capacitors replaced by 256
+and 64 kit MIM units, the same bank read -29.16 / +31.48 mV, so the low
+reach missed the 30 mV required.
+
+
+14. Trim bank of fixed capacitors
+---------------------------------
+
+The MOS-varactor bank's own capacitance swing added 1.25 to the spread of the
+trim strength from ss, -40 C to ff, 85 C. It is replaced by units of the
+kit's vpp cell of 1.8 um (0.78 fF), switched by PMOS devices, and the
+integration capacitance by vpp cells of 4.4 um of the same kind. Every
+figure below is low / high / largest step (mV) from the trim bench (or a
+three-code version of it) run directly in ngspice with the signoff header of
+the corner, on the schematic.
+
+- Attempt 1, unit in series with a PMOS switch on the node, 10 integration
+  cells a node: ss, -40 C beyond -90 / +90 (the search's range). The switch's
+  own channel doubles the unit's swing to about 1.3 fF.
+- Attempt 2, unit from the node to x with the switch from x to vdd, 10 cells:
+  ss, -40 C -75.7 / +66.1. Still twice as strong as needed.
+- Attempt 3, a second vpp cell from x to vss, which puts the unit in series
+  with it when off (swing about 0.34 fF), 12 cells: ss, -40 C -39.4 / +28.1,
+  5.6 mV off centre from the kickback of the unequal plates.
+- Attempt 4, 11 cells and two units always on at P: ss, -40 C -35.74 /
+  +35.66 / 2.32; ff, 85 C -50.43 / +47.30 / 3.33. Decision 1.07 ns at ss,
+  -40 C and 1.19 ns at ss, 85 C. This design is kept. Through ``signoff
+  sim`` of the trim bench it reads ss, -40 C -35.74 / +35.68 / 2.32;
+  ss, 85 C -41.99 / +42.40 / 2.74; tt -43.78 / +42.57 / 2.80; ff, -40 C
+  -44.45 / +41.35 / 2.85; ff, 85 C -50.49 / +47.32 / 3.27.
+- Attempt 5, as attempt 4 with a 1.5 um tail: the trip point of code 0 moved
+  by 3.1 % for vcm + 30 mV at ff, 85 C against 2.8 %, because the pair's
+  overdrive falls. Not kept.
+- Attempt 6, two vpp cells for each capacitor of a unit and 22 cells: ss,
+  -40 C -40.3 / +40.6; ff, 85 C -60.2 / +58.0; decision 1.80 ns at ss, 85 C.
+  The ratio follows the cap setting less (ss, -40 C at cap low -40.5 /
+  +36.5), but the spread over the five corners grows from 1.37 to 1.46
+  because the cap setting at ff no longer offsets part of the pair's, and the
+  decision is slower. Not kept.
+
+With attempt 4, the crossings read -34.3 / +29.7 at ss, -40 C with cap low
+and -53.4 / +56.0 at ff, 85 C with cap high (three codes only): the MOS
+capacitance on P and Q, about a sixth of each node, keeps the ratio from
+following the cap setting fully, and the kickback offset grows by about
+2 mV at cap low.
+
+
+15. Trip point against common mode at the far codes
+---------------------------------------------------
+
+The residual bound (half the largest step, plus the code's trip movement over
+vcm +-30 mV, plus the vote's noise allowance) reads 3.48 mV at code 31 at
+ff, 85 C against 2.5 mV, and stays within 2.5 mV only for codes 11 to 20.
+Code 0 moves by -1.51 mV for vcm + 30 mV (2.8 % of its trip point). The
+trim strength follows the pair's Id/gm, which grows with the overdrive in
+strong inversion. A weaker tail (attempt 5 of item 14) made the relative
+movement worse. The cause stays open: a pair nearer moderate inversion at
+vcm = 0.6 V spreads its Id/gm over corners far beyond the 1.8 allowed
+(item 1).
+
+
+16. Noise estimate at the integration's current
+-----------------------------------------------
+
+The noise bench bisected the clk_cmp level until P sat at its
+mid-integration voltage, which left the tail partly off and the pair at less
+than the integration's current. clk_cmp is now held high as in integration,
+and noiseless sources feed P and Q until P sits at that voltage, so the pair
+carries the integration's current. With the bank of item 14 the estimate
+is 298 uV at ss, -40 C, 416 uV at tt and 525 uV at ff, 85 C, over the plan's
+0.5 mV at ff, 85 C, where the pair's Id/gm and the temperature are highest
+and the integration is shortest (283 ps).
+
+
+17. Memory from a short reset in the metastability bench
+--------------------------------------------------------
+
+The first version of the metastability bench fired the measured clock 2 ns
+after the kicked one. At ss, -40 C its trip point read -3.43 mV after a 0
+and +3.70 mV after a 1, and the varactor bank of item 7 read 2.12 and
+2.81 mV on the same bench. A transient at tt showed P and Q about 3 mV short
+of the supply when the second clock came, by an amount that followed the
+first decision, because the reset PMOS had not finished charging them. The
+bench now leaves 5 ns of reset, as the converter does, and the two trip
+points read 1.095 and 1.309 mV (``signoff sim`` of the metastable bench at
+ss_cold).
+
+
+18. Trip points known to about 0.1 mV
+-------------------------------------
+
+Two trim runs at ff, 85 C on the same schematic, one read 2.9 ns and one
+2.5 ns after the clock edge with slightly different brackets, gave trip
+points that differ by up to 0.17 mV, and largest steps of 3.33 and 3.27 mV.
+The search's resolution (0.025 mV) is not the limit. The largest step is
+therefore known to about 0.1 mV, which is a third of its margin to 3.6 mV.
+
+
+19. Bottom plates lifted above vref when the input switches open
+----------------------------------------------------------------
+
+At a high input the PMOS of the input transmission gate is the last device
+conducting. As tg_p rose, its channel charge left into vin and kicked it up
+through the 50 ohm source (to 1.67 V at ff, -40 C), and the floating plates
+followed it until the PMOS cut off. The plates then sat 0.37 to 0.64 V above
+the PMOS wells on vref, and when s_conv fired the top plate fell as low as
+-0.23 V at ss, -40 C.
+
+The settling bench now prints the largest bottom-plate voltage above vref
+(bottom_over_vref_mv) and the lowest top-plate voltage (top_low_v) over
+frames 2 and 3, which release the plates at vin = 1.2 V. Before the fix
+(``signoff sim /tmp/sampling/sampling.toml settling --corner X``, schematic):
+
+=======  ===================  =========
+Corner   bottom_over_vref_mv  top_low_v
+=======  ===================  =========
+tt       542.8                -0.134
+ss_cold  370.6                -0.232
+ff_cold  588.1                -0.161
+=======  ===================  =========
+
+ss_hot and ff_hot were not run on the whole bench before the fix. A short
+copy of the settling deck (first release only, vin = 1.2 V, not kept) gave
+472 mV and 638 mV above vref there.
+
+Attempts, each on that short deck at vin = 1.2 V (first release), figures
+as the plate excursion above vref at ss, -40 C and ff, -40 C:
+
+1. Final tg_p pull-up with l = 0.6 um, slowing the rise: 246 mV and 493 mV.
+   tg_p then completed after s_conv rose. Rejected.
+2. Final tg_p pull-up at weight/16: 137 mV and 226 mV, with tg_p completing
+   0.6 ns after s_conv (make before break). Rejected.
+3. Half-width dummy PMOS on the plate, gated by an inverter from tg_p:
+   273 mV and 388 mV. The dummy acts after the plate has followed vin.
+4. Full-width dummy PMOS on vin, gated by tg_n: the kick on vin is gone
+   (1.200 V peak) but the plates still rise 203 mV and 348 mV.
+5. Full-width dummy PMOS on the plate, gated by tg_n: under 1 mV at the
+   release at all five corners. The whole bench then read 430 to 466 mV,
+   because the dummy turned off at the start of sampling while the plate
+   still floated at vref, before the PMOS of the gate turned on.
+6. As 5, with the dummy gate driven by tg_d = not (s_bot_b or tg_p), which
+   falls with tg_n and rises only after tg_p has fallen. Kept.
+
+After the fix (``signoff sim /tmp/sampling/sampling.toml settling --corner
+tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``, schematic):
+
+=======  ===================  =========  =========  ===========
+Corner   bottom_over_vref_mv  top_low_v  error_lsb  dac_error_lsb
+=======  ===================  =========  =========  ===========
+tt       95.8                 -0.133     0.0042     0.00090
+ss_cold  93.9                 -0.144     0.0016     0.00083
+ss_hot   103.8                -0.118     0.0023     0.00097
+ff_cold  82.6                 -0.169     0.0022     0.00077
+ff_hot   94.7                 -0.115     0.0095     0.0171
+=======  ===================  =========  =========  ===========
+
+The residue of about 0.1 V comes at the start of sampling. input_switch reads
+46.301 ohm at ss_cold, as before, because the dummy is off while sampling.
+s_bot_b now drives the dummy gate driver too, so its stage is weight/8. On
+leaving sampling at ff_cold, s_bot falls 241.6 ps after s_top and s_conv
+rises 236.7 ps after s_bot. dc_codes reads every code exactly at all five
+corners, and power at tt reads 560.1 uW (reference 66.7 uW) against 482 uW
+in the last CI run. The comparator in the work tree had changed since that
+run too, so the dummy's own share of the increase was not separated.
+
+
+20. Package model on vref and the supplies
+------------------------------------------
+
+With 0.2 ohm, 1 nH and 1 pF on vref, vdd and vss at ff, 1.98 V, -40 C, the
+chip-side reference moves by up to 432 mV from its pin voltage, vdd by 327 mV
+and vss by 383 mV. The figures below come from the settling deck (the
+``package`` switch, corner ff_cold_package of records/package.toml) and a copy
+of the dc_codes deck with the same switch (the proposed change to that deck),
+schematic, nominal part:
+
+======================  ============  ===============
+Figure                  ff_cold       ff_cold_package
+======================  ============  ===============
+dac_error_lsb           0.00077       0.064
+error_lsb               0.0022        0.050
+bottom_over_vref_mv     82.6          367.4
+top_low_v               -0.169        -0.239
+vref_bounce_mv          0.19          431.9
+vdd_bounce_mv           0.00004       326.8
+vss_bounce_mv           0.00004       383.3
+dc_codes worst error    0 LSB         1 LSB
+======================  ============  ===============
+
+The plates and vcm are taken against the chip's vss, which moves with the
+package. Taken against the board ground, as the deck first did, the same run
+read a DAC error of 0.50 LSB, which the comparator does not see. DAC settling
+meets its row with the package. The DC codes meet theirs only at the limit:
+codes 2, 37, 73 and 109 read one low (2 to 1, 37 to 36, 73 to 72, 109 to 108),
+and that cause was not found. The bounce also lifts the bottom plates to
+367 mV above the chip-side vref.
+
+On-chip decoupling was tried in copies of the settling deck, not kept:
+
+============================================  =============  ==============
+Decoupling                                    dac_error_lsb  vref_bounce_mv
+============================================  =============  ==============
+none                                          0.064          431.9
+190 pF MOS, vref to vss                       1.346          156.2
+190 pF vref to vss, 190 pF vdd to vss         0.633          86.6
+as above, plus 380 pF of 5 x 15 um cells      0.642          89.2
+============================================  =============  ==============
+
+Each capacitor cuts the bounce but forms a tank with the 2 nH of the vref and
+vss bond wires (about 260 MHz with 190 pF), and its ring is still there at the
+comparator clock edge, so the DAC error grows. No decoupling block was kept.
+A decoupling network must be damped near sqrt(L/C) before it can help, and
+the DC codes with the package are open. Commands:
+``signoff sim /tmp/sampling/package_tmp.toml settling --corner ff_cold_package``
+(and the benches settling_decap, settling_supply, settling_damped and
+dc_codes_pkg of that scratch configuration). The dc_codes run with the
+package took 1014 CPU seconds against 266 at tt without it.
+
+
+21. Plates floating in reset
+----------------------------
+
+The controller reset sample low, so the top switch was open through reset,
+the top and reference plates started near 0 V, and clk_cmp fired on them
+(vcm at -3.0 mV at the first trial at ss, -40 C). sample is now high in
+reset: the top switch holds both plates at vcm and clk_cmp stays low. The
+first trial still applies its code two clocks before release and releases
+at the fifth edge after rst_n rises, as a conversion does. The controller
+bench (26498 checks) and the gate-level reset test pass with the new value
+(``make controller-check``). Run against the old controller, the bench
+fails 226 of its checks, at every reset and release. dc_codes at tt with the new
+controller and input switch reads every code exactly.
+
+
+22. Offset bench read vin while the top switch opened
+-----------------------------------------------------
+
+The offset bench converts with the top level ``bidrel``, so vin reaches the array through 50 ohm and the real bottom switches, and a bench servo bisects the 127/128 transition at vcm and vcm +-30 mV. The offset runs below are single runs of ``signoff sim`` at one corner, nominal, on the schematic, with a scratch configuration that includes signoff/bidrel.toml and adds each variant of the deck as a bench.
+
+vin was first read 100 ps before s_top crossed vdd / 2. At that instant the
+pin has already moved by +0.1 mV, coupled back through the array as the top
+switch starts to open. vin is flat to within 0.2 uV from 2.5 ns to 0.3 ns
+before that crossing, so it is now read 500 ps before it, and the analysis
+fails a conversion whose vin moves by more than 20 uV over the 2 ns before.
+
+
+23. vcm above its source in the offset bench
+--------------------------------------------
+
+At tt the vcm pin sits 0.06 to 0.25 mV above the 1 kohm source in every
+level, rising over the first three conversions after each change of level.
+This is the converter's own sampling charge through the 1 kohm, not a
+settling error, because the same pattern repeats at each level. The analysis
+accepts 0.5 mV from the source level. With a common-mode term near
+0.03 mV/mV this stands for about 15 uV of offset.
+
+
+24. Operating point lost through the offset servo's integrator
+--------------------------------------------------------------
+
+The first deck left the integrator node int without a DC path. The operating
+point failed (singular matrix at int, gmin and source stepping failed) and
+ngspice went on from a transient operating point, as the tool notes warn.
+The calibration then took another path: at ss_cold the offset bench
+calibrated to 16 while the noisy calibration deck, on the same cells and
+controller build, calibrated the same part to 15 without noise, with the
+bench's settings and also with 10 ps and reltol 1e-5 (a 400 ns run of that
+deck, ``cal_quiet_fine``). A 1 Gohm resistor from int to ground now gives the
+operating point, which leaks about 20 nV over a run. With it the bench
+calibrates to 15 at ss_cold, as the noisy deck does, and residual_mv there
+is 1.125 mV instead of 1.875 mV. At tt both decks gave code 16 and 1.125 mV.
+Every offset figure made before that fix is void, and the runs of items 4
+and 5 were made again.
+
+
+25. Offset bench time step and tolerance
+----------------------------------------
+
+The fixed deck was run at tt with its own settings (50 ps largest step,
+ngspice's default reltol of 1e-3) and, started at the same moment on the
+same cells and controller build, with ``option ... reltol=1e-5`` and
+``tran 10p 2205n 0 10p`` in a copy of the deck (bench ``offset_fine``):
+
+    signoff sim /tmp/offset/offset.toml offset --corner tt --samples 0
+    signoff sim /tmp/offset/offset.toml offset_fine --corner tt --samples 0
+
+=====================  ===========  ===========  ===========  ===========  =========
+Settings               residual     nominal      cm_high      cm_low       CPU
+=====================  ===========  ===========  ===========  ===========  =========
+50 ps, reltol 1e-3     1.12523      -1.12523     -1.12520     -0.87520     6 m 41 s
+10 ps, reltol 1e-5     1.12524      -1.12524     -1.12521     -0.87521     33 m 38 s
+=====================  ===========  ===========  ===========  ===========  =========
+
+Figures are in mV. All 18 codes are the same in both runs, so residual_mv
+moves by 0.00001 mV, well inside 0.1 mV. Note that the reading is a bracket
+of 0.25 mV, so a setting either leaves every code as it was or moves a level
+by 0.25 mV or more. The same pair on the first deck, whose operating point
+had failed (item 3), gave 0.6252 and 0.6253 mV, with one code flipped at
+vcm - 30 mV, where that transition lay on a sampled input (599.50 mV).
+Runs with a 100 ps step and with reltol 1e-4 were also made, but the
+controller build and the bottom switch changed in the work tree between
+them, so they say nothing about the settings alone and are not used.
+
+
+26. Offset bench run time
+-------------------------
+
+A run of the fixed deck takes 6 min 41 s of CPU at tt and 7 min 4 s at
+ss_cold, against an aim of 4 minutes at tt. 63 % of the 58 300 time points
+of a tt run are at the 50 ps limit, and the rest sit in the comparator's
+decisions. The 18 conversions and the 38-clock calibration make 2205 ns.
+Five conversions a level (steps of 2, 1, 0.5 and 0.25 mV, a range of
++-3.75 mV) would save 300 ns, about 13 %. A transition beyond that range
+would be reported as a bound and fail, and it would lie outside the 2.5 mV
+limit in any case. At 20 runs, the bench now needs about 140 CPU-minutes,
+against about 66 for the deck it replaces.
+
+
+27. Calibration with seeded noise
+---------------------------------
+
+The noisy calibration deck (``signoff sim records/calibration.toml
+noisy_calibration --corner C --samples 0``) calibrated each part twice, with
+the seeded source and with it at zero. The rms is that of the source over
+the calibration, 37 draws. These runs were sized with the first comparator's
+estimates (541 uV at tt, 1278 uV at ss_cold), over twice the present ones, and
+the deck now holds the estimates of the vpp trim bank.
+
+=========  ==========  =========  =====  =========  ========
+Corner     noise_rms   rms seen   noisy  noiseless  CPU
+=========  ==========  =========  =====  =========  ========
+ss_cold    1278 uV     1262 uV    15     15         2 m 19 s
+tt         541 uV      534 uV     16     16         2 m 21 s
+=========  ==========  =========  =====  =========  ========
+
+In the noiseless run at tt every vote of the search was 5 of 5. The
+noiseless codes equal the codes of the fixed offset bench on the same cells
+(16 at tt, 15 at ss_cold), so the copy of the top level in the noisy deck
+simulates the same converter. No mismatch is drawn at nominal, and no
+mismatch sample was run with this deck, so the same draw for a seed is not
+shown here.
+
+At a corner with no estimate in the deck the source level is -1 and the deck
+prints ``noisy_trim_code = failed`` and exits with 1 after the first
+transient. This was run once at ff_hot, where ``signoff sim`` reported the
+row as not measured and exited with 1.

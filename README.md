@@ -82,12 +82,24 @@ at the typical corner, printing the codes:
     make all && signoff sim signoff/bidrel.toml dc_codes --corner tt
 
 The tests run pytest on the product's Python code, then `signoff run` whole on
-each configuration in `signoff/`, and print `signoff/pending`:
+each configuration in `signoff/`, compare each mismatch sample's calibrated trim
+code with the code that its own trim table predicts (`analysis/same_part.py`),
+and print `signoff/pending`:
 
     make all && make test
 
 Continuous integration (`.ci/run`) installs the Python packages of
 `requirements.txt` and runs the second command.
+
+Three longer runs are kept outside continuous integration, each with its own
+configuration in `records/`, and their results are recorded in
+`doc/failures.rst` and `doc/crossings.rst`. The table below lists them.
+
+| Target | Runs |
+|---|---|
+| `make package` | settling and dc_codes at ff_cold with and without a package model of 0.2 ohm, 1 nH and 1 pF on vref and each supply |
+| `make noisy-calibration` | one calibration at tt and ss_cold with seeded comparator noise, against the same part without it |
+| `make crossings` | dc_codes, trim and decision at eight process, supply, temperature and passive crossings, written to `doc/crossings.rst` |
 
 ## 4. Tools
 
@@ -136,4 +148,5 @@ no stability or start-up row applies.
 | `analysis/` | code capture and the benches' post-processing, Python |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `doc/` | design review table and design failures |
+| `records/` | configurations of the runs kept outside continuous integration, and the crossings script |
+| `doc/` | design review table, design failures and crossings |
