@@ -65,12 +65,11 @@ The findings are listed in the following table.
      - The input pair (native, 4 / 0.5 um) is out of weak inversion at
        every corner. It runs in strong inversion, not near the inversion
        coefficient of 1 that the plan asks for (``doc/failures.rst``, item
-       12): its Id/gm spreads by 1.43 over corners and the decision takes
-       0.98 ns at ss_hot, the two aims of that rule. The plan asked for a reach of 34 mV
-       at ss_cold with steps of 3.6 mV or less. In the whole signoff run of
-       CI on 2026-12-25 (schematic) the bank reaches -30.2 and +30.4 mV
-       there (the locked 30 mV is met, the plan's 34 mV is not) and its
-       largest step is 3.64 mV at ff_hot (see S3).
+       12), and at the integration's current its Id/gm runs from 0.45 V
+       (ss_cold) to 0.69 V (ff_hot). With the vpp trim bank of C12 the reach
+       at ss_cold exceeds the plan's +-34 mV (C2), and the largest step
+       is within 3.6 mV at every corner
+       (README, results).
      - Decision bench (``decision.time_ns``) at ss_cold and ss_hot. Trim
        bench largest step (``trim.step_mv``) at every corner, held by the
        project row ``trim_step``. Operating points of the pair in the
@@ -156,11 +155,10 @@ row of this design that now measures it.
      - The pair is sized for an Id/gm spread of 1.5 or less, and the largest
        step is a project row.
      - Project row ``trim_step`` (``trim.step_mv`` at most 3.6 mV) at every
-       corner. The pair's Id/gm spreads by 1.5, but the trim's strength by
-       1.8 with the MOS bank, and the step is 3.64 mV at ff_hot (same
-       run as R4, schematic) with the
-       locked reach met at ss_cold: still open, in ``signoff/pending``
-       (five attempts in ``doc/failures.rst``, item 7).
+       corner. With the MOS-varactor bank the trim strength spread by 1.78
+       and the step missed by 0.04 mV at ff_hot after five attempts
+       (``doc/failures.rst``, item 7). The vpp bank of C12 spreads it by
+       about 1.37 and meets the row.
    * - S4
      - A calibration that starts while ``vref`` is still charging through
        10 ohm into 100 nF (1 us time constant) trims against a moving

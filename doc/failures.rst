@@ -518,7 +518,10 @@ noisy_calibration --corner C --samples 0``) calibrated each part twice, with
 the seeded source and with it at zero. The rms is that of the source over
 the calibration, 37 draws. These runs were sized with the first comparator's
 estimates (541 uV at tt, 1278 uV at ss_cold), over twice the present ones, and
-the deck now holds the estimates of the vpp trim bank.
+the deck now holds the estimates of the vpp trim bank. With those
+(``make noisy-calibration`` on the committed comparator, schematic) the
+source's rms over the calibration read 294 uV at ss_cold and 411 uV at tt, and
+both parts calibrated to their noiseless codes (15 and 16).
 
 =========  ==========  =========  =====  =========  ========
 Corner     noise_rms   rms seen   noisy  noiseless  CPU
