@@ -242,15 +242,118 @@ following the cap setting fully, and the kickback offset grows by about
 15. Trip point against common mode at the far codes
 ---------------------------------------------------
 
-The residual bound (half the largest step, plus the code's trip movement over
-vcm +-30 mV, plus the vote's noise allowance) reads 3.48 mV at code 31 at
-ff, 85 C against 2.5 mV, and stays within 2.5 mV only for codes 11 to 20.
-Code 0 moves by -1.51 mV for vcm + 30 mV (2.8 % of its trip point). The
-trim strength follows the pair's Id/gm, which grows with the overdrive in
-strong inversion. A weaker tail (attempt 5 of item 14) made the relative
-movement worse. The cause stays open: a pair nearer moderate inversion at
-vcm = 0.6 V spreads its Id/gm over corners far beyond the 1.8 allowed
-(item 1).
+With the bank of item 14 the trim bench's residual bound read 2.78 (ss,
+-40 C), 3.26 (ss, 85 C), 3.20 (tt), 3.22 (ff, -40 C) and 3.53 mV (ff, 85 C)
+against 2.5 mV, worst at code 31 at every corner. The trim strength follows
+the pair's Id/gm, and with the 4 um tail in triode (its drain near 0.15 V)
+the tail node follows only about a sixth of a common-mode step. A probe
+transient at code 16 (Id and gm of the input device read where P has fallen
+by 0.25 V) gives an Id/gm that rises by 3.3 % at ff, 85 C and 4.0 % at ss,
+-40 C for vcm + 30 mV.
+
+Three designs were tried. Every figure below was run directly in ngspice
+with the signoff header of the corner (a copy of the header that ``signoff sim`` writes), on the schematic. Four decks were
+used: the trim bench, a three-code version of it (codes 0, 16 and 31), a
+ten-search version (codes 0, 15, 16 and 31 at vcm, codes 0, 16 and 31 at
+vcm + 30 mV and vcm - 30 mV) and the decision bench. The table below gives
+low / high / largest step, the movement over vcm +30 / -30 mV at codes 0, 16
+and 31, and the bound, in mV.
+
+=========  =========  ========================  =============  =============  =============  =======
+Design     Corner     Low / high / step         Code 0         Code 16        Code 31        Bound
+=========  =========  ========================  =============  =============  =============  =======
+item 14    ss, -40 C  -35.74 / +35.68 / 2.32    -1.29 / +1.32  +0.11 / n.m.   +1.44 / n.m.   2.78
+item 14    ff, 85 C   -50.49 / +47.32 / 3.27    -1.41 / +1.45  +0.03 / n.m.   +1.53 / n.m.   3.53
+1          ss, -40 C  -33.78 / +33.68 / n.m.    n.m.           n.m.           n.m.           n.m.
+1          ff, 85 C   -47.52 / +42.66 / >=2.92  -1.10 / +1.14  +0.20 / -0.24  +1.43 / -1.49  >2.95
+2          ss, -40 C  -37.45 / +34.94 / >=2.33  -0.42 / +0.41  +0.10 / -0.09  +0.55 / -0.56  >1.73
+2          ff, 85 C   -55.91 / +47.38 / >=3.34  -0.49 / +0.53  +0.14 / -0.16  +0.71 / -0.72  >2.39
+3          ss, -40 C  -35.72 / +37.85 / 2.40    -0.38 / +0.37  +0.13 / -0.14  +0.61 / -0.59  1.91
+3          ff, 85 C   -39.96 / +36.17 / 2.53    -0.24 / +0.26  +0.14 / -0.14  +0.54 / -0.61  2.05
+=========  =========  ========================  =============  =============  =============  =======
+
+The figures of the design of item 14 other than its movements are from
+``signoff sim`` of the trim bench, and its movements are from a first run of
+the ten-search deck that made no search at vcm - 30 mV for codes 16 and 31
+(n.m. is not measured). Where
+only codes 15 and 16 were measured, the largest step is at least their step,
+and the bound is given before the noise allowance as a lower limit.
+
+- Attempt 1, a pair nearer moderate inversion: native 8 / 0.5 um pair with
+  4 / 0.5 um neutralisation, the 4 um tail, 7 integration cells a node and
+  three fixed units. Id/gm falls to 0.36 V at ss, -40 C and 0.56 V at ff,
+  85 C, but the tail is still in triode and Id/gm still rises by 3.6 % and
+  3.4 % for vcm + 30 mV. The bound at ff, 85 C is at least 1.46 + 1.49 =
+  2.95 mV before the noise allowance. Not kept.
+- Attempt 2, a tail whose current depends less on vcm: 12 / 0.5 um pair with
+  6 / 0.5 um neutralisation and a 1.5 um tail, which stays in saturation
+  through the integration (drain 0.46 to 0.58 V at mid-integration against a
+  Vdsat of 0.27 to 0.43 V). Id/gm rises by 0.8 % and 0.9 % for vcm + 30 mV,
+  but falls to 0.12 V at ss, -40 C and 0.21 V at ff, 85 C (spread 1.71), so
+  every bank unit holds two vpp cells on each side and only one integration
+  cell a node is left, with six fixed units. The movement falls to a third,
+  but the step at ff, 85 C grows to at least 3.34 mV, because the node is
+  now mostly the bank's vpp cells and the cap setting no longer offsets the
+  pair's spread. The bound at ff, 85 C is at least 1.67 + 0.72 = 2.39 mV
+  before a noise allowance of about 0.18 mV. Not kept.
+- Attempt 3, trim capacitance that does not follow the cap setting: as
+  attempt 2 with both capacitors from each unit node to vss made of NMOS
+  gates (0.42 / 0.3 um), no integration cells and seven fixed units. The
+  off unit then follows the cap setting more steeply than the vpp cells
+  alone, which takes out most of the pair's spread between ss, -40 C and
+  ff, 85 C. This design meets the bound at every corner (table below).
+
+The trim bench on attempt 3 reads the figures below. Every code is within
+2.5 mV at every corner, and the bound is worst at code 31.
+
+=========  =======================  ========  ==========  ==========
+Corner     Low / high / step (mV)   Raw (mV)  Noise (uV)  Bound (mV)
+=========  =======================  ========  ==========  ==========
+ss, -40 C  -35.72 / +37.85 / 2.40   +0.93     181         1.91
+ss, 85 C   -43.13 / +46.74 / 2.93   +1.62     254         2.45
+tt         -39.64 / +39.95 / 2.60   +0.03     256         2.06
+ff, -40 C  -34.12 / +31.19 / 2.17   -1.55     256         1.76
+ff, 85 C   -39.96 / +36.17 / 2.53   -2.01     340         2.05
+=========  =======================  ========  ==========  ==========
+
+The decision takes 0.87 ns at ss, -40 C and 0.99 ns at ss, 85 C (decision
+bench). The pair's Id/gm is 0.122 V at ss, -40 C, 0.163 V at tt and 0.208 V
+at ff, 85 C, a spread of 1.70. Three margins are small. The bound at ss,
+85 C is 0.05 mV under 2.5 mV, which is less than the 0.1 mV to which a trip
+point is known (item 18). The high reach at ff, -40 C is 1.2 mV over 30 mV
+on the schematic, and the extracted P and Q capacitance will lower it. The
+raw offset moves from -2.0 mV at ff, 85 C to +1.6 mV at ss, 85 C, so the
+fixed units cannot centre every corner at once.
+
+A variant with one vpp cell and one NMOS gate from each unit node to vss
+read -45.04 / +48.93 / 3.08 and a bound of 2.55 mV at ss, 85 C (and -40.62 /
++38.56 / 2.60, bound 2.09 at ff, -40 C), so it was not kept.
+
+The metastable bench fails on attempt 3 at ss, -40 C with "trip point above
+the fine window". The trip point after a kicked first decision lies 0.39 mV
+from the single-decision trip point (2.07 mV), beyond the bench's +-0.3 mV
+fine window. On the kept design it lies 0.18 mV away. Attempt 2 fails the
+same way, so the wider pair and the saturated tail are the cause, not the
+MOS capacitors. A copy of the bench with a +-3 mV window reads 2.247 and
+2.457 mV after a 0 and a 1 (the same 0.21 mV apart as on the kept design),
+an overlap of 0 ps and a settling of 2.16 ns. Both trip points move by
+about 0.28 mV on the second clock, which points at more kickback charge from
+the wider pair left on the plates. It must be checked against the budget for
+kickback and injection, calibration against conversion (0.2 mV), on the
+offset bench.
+
+Attempt 3 is not kept, for two reasons. Its unit node floats while the
+switch is off, as in every unit of this bank, but it now carries NMOS gate
+capacitance, whose value follows that node's DC level. That level is set only
+by leakage over the hold time of the trim code (until the next reset), so
+the off capacitance, and with it the trim step, can drift away from what a
+nanosecond transient shows. The linear vpp cells of item 14 do not depend on
+it. Its reach at ff, -40 C is also 1.2 mV over 30 mV on the schematic, which
+leaves no margin for the capacitance that extraction adds on P and Q. The
+design of item 14 is kept, and the residual bound stays open with its best
+figure of that design, 3.53 mV at ff, 85 C. A bank whose off state is linear
+with attempt 3's pair and saturated tail (the movement of attempt 2 with the
+cap-setting balance of attempt 3) is the next candidate.
 
 
 16. Noise estimate at the integration's current
