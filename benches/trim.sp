@@ -165,11 +165,26 @@ while job < jobs
     let lower = trips[0] + 1.5
     let upper = trips[0] + 3.5
   end
+  * The banks add as capacitors do, so a code is predicted from the code
+  * without its lowest set bit plus that bit's own step, taken from the
+  * nearest pair of codes that differ in it alone. A mismatch sample's steps
+  * alternate by 0.2 mV, which a straight line through the two codes before
+  * misses. Powers of two have no such pair and get the wider bracket.
   if job > 1
     if job < 32
-      let middle = 2 * trips[code - 1] - trips[code - 2]
-      let lower = middle - 0.2
-      let upper = middle + 0.2
+      let weight = 1
+      while floor(code / weight) - 2 * floor(code / (2 * weight)) = 0
+        let weight = 2 * weight
+      end
+      if code = weight
+        let middle = 2 * trips[code - 1] - trips[code - 2]
+        let width = 0.4
+      else
+        let middle = trips[code - weight] + trips[code - 2 * weight] - trips[code - 3 * weight]
+        let width = 0.1
+      end
+      let lower = middle - width
+      let upper = middle + width
     end
   end
   if job = 32
@@ -199,6 +214,11 @@ while job < jobs
     if code > 1
       let middle = trips[code] + 2 * moved[code - 1] - moved[code - 2]
     end
+    * The movement is extrapolated over three codes because each one carries
+    * the rounding of both tables.
+    if code > 3
+      let middle = trips[code] + moved[code - 1] + (moved[code - 1] - moved[code - 4]) / 3
+    end
     let lower = middle - width
     let upper = middle + width
   end
@@ -209,13 +229,18 @@ while job < jobs
   while missed > 0
     let edge_low = lower
     let edge_high = upper
-    while upper - lower > resolution
+    while upper - lower > resolution + 1e-9
       let middle = (lower + upper) / 2
       let plus = common + shift * 1e-3 + middle * 0.5e-3
       let minus = common + shift * 1e-3 - middle * 0.5e-3
       alter vinp dc = $&plus
       alter vinn dc = $&minus
-      tran 5p 3n 0 5p
+      * A 20 ps cap on the step gives the trip points of a 5 ps cap within
+      * 0.01 mV at tt and ss_cold (codes 0, 16 and 31 bisected to 2 uV),
+      * where 50 ps moved them by up to 0.07 mV and reltol = 1e-4 by 0.14 mV.
+      * The read stays at 3 ns because dec settles as late as 2.4 ns at
+      * ss_cold.
+      tran 5p 3n 0 20p
       let last = length(time) - 1
       let decided_now = v(dec)[last]
       let plate_now = 1e3 * (v(inp)[0] - v(inn)[0])
