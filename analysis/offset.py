@@ -16,8 +16,7 @@ COLUMNS = ("v(vin)", "v(vcm)", "v(xdut.s_top)", "v(rst_n)", "v(valid)", *DATA_BI
 
 # Common-mode shift of each level in units of the bench's shift, and the
 # conversions of each level, in the order of the bench
-LEVELS = (("nominal", 0), ("cm_high", 1), ("cm_low", -1))
-CONVERSIONS = 6
+LEVELS = (("nominal", 0, 5), ("cm_high", 1, 4), ("cm_low", -1, 4))
 
 # vin and vcm are read this long before the top switch opens
 BEFORE_OPEN = 500e-12
@@ -129,11 +128,14 @@ def bracket(name, common_mode, items, midscale=128):
 
 def levels(items, vcm, shift):
     """The bracket of each level, after checking that vcm has settled to it."""
-    if len(items) < len(LEVELS) * CONVERSIONS:
-        raise TableError(f"{len(items)} conversions, {len(LEVELS) * CONVERSIONS} expected")
+    expected = sum(count for _, _, count in LEVELS)
+    if len(items) < expected:
+        raise TableError(f"{len(items)} conversions, {expected} expected")
     result = []
-    for index, (name, sign) in enumerate(LEVELS):
-        group = items[index * CONVERSIONS:(index + 1) * CONVERSIONS]
+    first = 0
+    for name, sign, count in LEVELS:
+        group = items[first:first + count]
+        first += count
         target = vcm + sign * shift
         error = max(abs(item.vcm - target) for item in group)
         if error > VCM_SETTLED:

@@ -37,12 +37,12 @@ rrst  rst_source rst_n 50
 * Common mode
 * ----------------------------------------------------------------------------
 
-* Conversions 0 to 5 run at vcm, 6 to 11 at vcm + 30 mV, 12 to 17 at
+* Conversions 0 to 4 run at vcm, 5 to 8 at vcm + 30 mV, 9 to 12 at
 * vcm - 30 mV. The level changes 1 ns after the valid pulse of the last
 * conversion of a level, once its decisions are made.
 vcm_source vcm_source 0 pwl(0 {vcm}
-+ {t0 + 601n} {vcm}         {t0 + 601.1n} {vcm + shift}
-+ {t0 + 1201n} {vcm + shift} {t0 + 1201.1n} {vcm - shift})
++ {t0 + 501n} {vcm}         {t0 + 501.1n} {vcm + shift}
++ {t0 + 901n} {vcm + shift} {t0 + 901.1n} {vcm - shift})
 rcm vcm_source vcm 1k
 
 * The 1 kohm and the 80 pF decoupling settle in about 80 ns, longer than one
@@ -51,8 +51,8 @@ rcm vcm_source vcm 1k
 * decap corner. It is off 6 ns before the sampling phase ends, so each level
 * is measured with the 1 kohm source alone.
 vassist assist 0 pwl(0 0
-+ {t0 + 601n} 0 {t0 + 601.5n} 1 {t0 + 614n} 1 {t0 + 614.5n} 0
-+ {t0 + 1201n} 0 {t0 + 1201.5n} 1 {t0 + 1214n} 1 {t0 + 1214.5n} 0)
++ {t0 + 501n} 0 {t0 + 501.5n} 1 {t0 + 514n} 1 {t0 + 514.5n} 0
++ {t0 + 901n} 0 {t0 + 901.5n} 1 {t0 + 914n} 1 {t0 + 914.5n} 0)
 bassist 0 vcm i = v(assist) * (v(vcm_source) - v(vcm)) / 20
 
 * ----------------------------------------------------------------------------
@@ -61,9 +61,12 @@ bassist 0 vcm i = v(assist) * (v(vcm_source) - v(vcm)) / 20
 
 * vin is the bench integrator int above vref / 2. After each conversion a
 * current window moves it by a fixed step, down when the code just converted
-* is 128 or more (data7 high) and up otherwise. Steps of 4, 2, 1, 0.5 and
-* 0.25 mV bisect +-7.75 mV around 128 LSB in the six conversions of a level,
-* and the integrator is cleared to 0 after the sixth. The window opens 2 ns
+* is 128 or more (data7 high) and up otherwise. Steps of 2, 1, 0.5 and
+* 0.25 mV bisect +-3.75 mV around 128 LSB in the five conversions at vcm,
+* which holds any transition within the 2.5 mV limit. Each shifted level
+* starts where the level before it left vin and bisects +-1.75 mV in four
+* conversions with steps of 1, 0.5 and 0.25 mV, because the common mode
+* moves the transition by well under a millivolt. The window opens 2 ns
 * after valid, while data7 holds the code just converted, and closes 14 ns
 * before the next sampling phase ends.
 *
@@ -77,35 +80,24 @@ bassist 0 vcm i = v(assist) * (v(vcm_source) - v(vcm)) / 20
 .param e    = 200p
 
 vstep step 0 pwl(0 0
-+ {t0 + 100n + w1} 0 {t0 + 100n + w1 + e} 4m {t0 + 100n + w2} 4m {t0 + 100n + w2 + e} 0
-+ {t0 + 200n + w1} 0 {t0 + 200n + w1 + e} 2m {t0 + 200n + w2} 2m {t0 + 200n + w2 + e} 0
-+ {t0 + 300n + w1} 0 {t0 + 300n + w1 + e} 1m {t0 + 300n + w2} 1m {t0 + 300n + w2 + e} 0
-+ {t0 + 400n + w1} 0 {t0 + 400n + w1 + e} 0.5m {t0 + 400n + w2} 0.5m {t0 + 400n + w2 + e} 0
-+ {t0 + 500n + w1} 0 {t0 + 500n + w1 + e} 0.25m {t0 + 500n + w2} 0.25m {t0 + 500n + w2 + e} 0
-+ {t0 + 700n + w1} 0 {t0 + 700n + w1 + e} 4m {t0 + 700n + w2} 4m {t0 + 700n + w2 + e} 0
-+ {t0 + 800n + w1} 0 {t0 + 800n + w1 + e} 2m {t0 + 800n + w2} 2m {t0 + 800n + w2 + e} 0
-+ {t0 + 900n + w1} 0 {t0 + 900n + w1 + e} 1m {t0 + 900n + w2} 1m {t0 + 900n + w2 + e} 0
-+ {t0 + 1000n + w1} 0 {t0 + 1000n + w1 + e} 0.5m {t0 + 1000n + w2} 0.5m {t0 + 1000n + w2 + e} 0
-+ {t0 + 1100n + w1} 0 {t0 + 1100n + w1 + e} 0.25m {t0 + 1100n + w2} 0.25m {t0 + 1100n + w2 + e} 0
-+ {t0 + 1300n + w1} 0 {t0 + 1300n + w1 + e} 4m {t0 + 1300n + w2} 4m {t0 + 1300n + w2 + e} 0
-+ {t0 + 1400n + w1} 0 {t0 + 1400n + w1 + e} 2m {t0 + 1400n + w2} 2m {t0 + 1400n + w2 + e} 0
-+ {t0 + 1500n + w1} 0 {t0 + 1500n + w1 + e} 1m {t0 + 1500n + w2} 1m {t0 + 1500n + w2 + e} 0
-+ {t0 + 1600n + w1} 0 {t0 + 1600n + w1 + e} 0.5m {t0 + 1600n + w2} 0.5m {t0 + 1600n + w2 + e} 0
-+ {t0 + 1700n + w1} 0 {t0 + 1700n + w1 + e} 0.25m {t0 + 1700n + w2} 0.25m {t0 + 1700n + w2 + e} 0)
++ {t0 + 100n + w1} 0 {t0 + 100n + w1 + e} 2m {t0 + 100n + w2} 2m {t0 + 100n + w2 + e} 0
++ {t0 + 200n + w1} 0 {t0 + 200n + w1 + e} 1m {t0 + 200n + w2} 1m {t0 + 200n + w2 + e} 0
++ {t0 + 300n + w1} 0 {t0 + 300n + w1 + e} 0.5m {t0 + 300n + w2} 0.5m {t0 + 300n + w2 + e} 0
++ {t0 + 400n + w1} 0 {t0 + 400n + w1 + e} 0.25m {t0 + 400n + w2} 0.25m {t0 + 400n + w2 + e} 0
++ {t0 + 600n + w1} 0 {t0 + 600n + w1 + e} 1m {t0 + 600n + w2} 1m {t0 + 600n + w2 + e} 0
++ {t0 + 700n + w1} 0 {t0 + 700n + w1 + e} 0.5m {t0 + 700n + w2} 0.5m {t0 + 700n + w2 + e} 0
++ {t0 + 800n + w1} 0 {t0 + 800n + w1 + e} 0.25m {t0 + 800n + w2} 0.25m {t0 + 800n + w2 + e} 0
++ {t0 + 1000n + w1} 0 {t0 + 1000n + w1 + e} 1m {t0 + 1000n + w2} 1m {t0 + 1000n + w2 + e} 0
++ {t0 + 1100n + w1} 0 {t0 + 1100n + w1 + e} 0.5m {t0 + 1100n + w2} 0.5m {t0 + 1100n + w2 + e} 0
++ {t0 + 1200n + w1} 0 {t0 + 1200n + w1 + e} 0.25m {t0 + 1200n + w2} 0.25m {t0 + 1200n + w2 + e} 0)
 
-vclear clear 0 pwl(0 0
-+ {t0 + 600n + w1} 0 {t0 + 600n + w1 + e} 1 {t0 + 600n + w2} 1 {t0 + 600n + w2 + e} 0
-+ {t0 + 1200n + w1} 0 {t0 + 1200n + w1 + e} 1 {t0 + 1200n + w2} 1 {t0 + 1200n + w2 + e} 0)
-
-* The trapezoid of vstep has the area step (w2 - w1). The clearing
-* conductance of 10 S gives a time constant of 100 ps on cint. rint gives int
+* The trapezoid of vstep has the area step (w2 - w1). rint gives int
 * a path at DC. Without it the operating point fails, ngspice silently starts
 * from a transient one, and the calibration at ss_cold reached another code.
 * It leaks about 20 nV in a run.
 cint   int 0 {cint}
 rint   int 0 1G
 bservo 0 int i = {cint / (w2 - w1)} * v(step) * (v(data7) > {vdd / 2} ? -1 : 1)
-+              - 10 * v(clear) * v(int)
 bvin   vin_source 0 v = {vref / 2} + v(int)
 rin    vin_source vin 50
 
@@ -133,10 +125,11 @@ cl_done  cal_done 0 5f
 set num_threads=1
 save v(vin) v(vcm) v(xdut.s_top) v(rst_n) v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * The latch integrates a few fC, so its decisions follow the time step. At
-* tt, a 10 ps step with reltol 1e-5 gave the same 18 codes as these settings,
-* and residual_mv 1.12524 mV against 1.12523 mV.
+* tt, a 10 ps step with reltol 1e-5 gave the same 18 codes as these settings
+* on the six-conversion levels this servo had before, and residual_mv
+* 1.12524 mV against 1.12523 mV.
 option abstol=1e-14 vntol=1e-7
-tran 20p 2205n 0 50p
+tran 20p 1705n 0 50p
 set wr_vecnames
 set wr_singlescale
 wrdata offset.txt v(vin) v(vcm) v(xdut.s_top) v(rst_n) v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

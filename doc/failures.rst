@@ -609,8 +609,12 @@ decisions. The 18 conversions and the 38-clock calibration make 2205 ns.
 Five conversions a level (steps of 2, 1, 0.5 and 0.25 mV, a range of
 +-3.75 mV) would save 300 ns, about 13 %. A transition beyond that range
 would be reported as a bound and fail, and it would lie outside the 2.5 mV
-limit in any case. At 20 runs, the bench now needs about 140 CPU-minutes,
-against about 66 for the deck it replaces.
+limit in any case. At 20 runs, the bench needed about 140 CPU-minutes,
+against about 66 for the deck it replaces. The servo now takes five
+conversions at vcm (+-3.75 mV) and four at each shifted level, which starts
+where the level before it left vin and bisects +-1.75 mV, so a run
+simulates 1705 ns instead of 2205 ns. A shifted level whose transition lies
+beyond its range is reported as a failure, never as a figure.
 
 
 27. Calibration with seeded noise
@@ -644,3 +648,164 @@ At a corner with no estimate in the deck the source level is -1 and the deck
 prints ``noisy_trim_code = failed`` and exits with 1 after the first
 transient. This was run once at ff_hot, where ``signoff sim`` reported the
 row as not measured and exited with 1.
+
+
+28. Trim bench run time
+-----------------------
+
+A nominal run of the trim bench took 5 min 20 s of CPU at tt and 5 min 22 s
+at ss_cold, and two mismatch samples at tt took 5 min 46 s together. Three
+causes were found:
+
+- Every decision ran 3 ns at a fixed 5 ps step, about 620 time points and
+  0.86 s a run.
+- The bisection compared the bracket with the resolution in floating point,
+  so 0.4 mV / 16 came out just above 0.025 mV and about half of the searches
+  made one run more than needed (five in place of four at vcm, three in place
+  of two at vcm +-30 mV).
+- A code's bracket was centred on a straight line through the two codes
+  before it. In a mismatch sample the steps alternate by about 0.2 mV with the
+  bank units' own mismatch, so the line missed the +-0.2 mV bracket and the
+  search had to widen it (165 and 214 runs for samples 1 and 2, against 144
+  with no miss).
+
+The deck now caps the step at 20 ps, compares with 1e-9 mV of slack, and
+predicts each code from the code without its lowest set bit plus that bit's
+step from the nearest pair of codes that differ in it alone, in a bracket of
++-0.1 mV (+-0.4 mV at 2, 4, 8 and 16, which have no such pair). The vcm
++-30 mV tables extrapolate the movement against the vcm table over three
+codes instead of two, because each movement carries the rounding of both
+tables. The read at 3 ns, the resolutions (0.025 mV at vcm, 0.05 mV at vcm
++-30 mV) and the tolerances are unchanged.
+
+28.1 Settings
+~~~~~~~~~~~~~
+
+Codes 0, 16 and 31 at vcm were bisected to 2 uV with each setting, in a copy
+of the deck's search run directly with ngspice on the netlist that
+``signoff sim`` wrote for nominal tt and ss_cold (schematic). Each column is
+30 decisions. The trip points are in mV.
+
+==========================  =======  =========  ========  =========  ========
+Settings (tt)               CPU      code 0     code 16   code 31    verdict
+==========================  =======  =========  ========  =========  ========
+5 ps, 3 ns (as before)      25.6 s   -43.7784   0.7954    42.5712    reference
+20 ps, 3 ns                 11.5 s   -43.7864   0.7954    42.5712    adopted
+20 ps, 2 ns                 9.7 s    -43.7864   0.7954    42.5712    see below
+50 ps, 3 ns                 9.3 s    -43.7364   0.7954    42.6372    rejected
+50 ps, 2 ns, trtol = 1      13.9 s   -43.7644   0.7954    42.6332    rejected
+20 ps, reltol = 1e-4        8.1 s    -43.9204   0.7874    42.6852    rejected
+20 ps, 2 ns, abstol 1e-12,  9.3 s    -43.7864   0.7954    42.5712    not used
+vntol 1e-6
+==========================  =======  =========  ========  =========  ========
+
+==========================  =======  =========  ========  =========  ========
+Settings (ss_cold)          CPU      code 0     code 16   code 31    verdict
+==========================  =======  =========  ========  =========  ========
+5 ps, 3 ns (as before)      27.3 s   -35.7324   1.1274    35.6652    reference
+20 ps, 3 ns                 10.7 s   -35.7224   1.1274    35.6652    adopted
+20 ps, 2 ns                 8.9 s    -35.7164   1.1354    35.6592    rejected
+==========================  =======  =========  ========  =========  ========
+
+The 20 ps cap moves code 0 by 0.008 mV at tt and 0.010 mV at ss_cold and
+leaves codes 16 and 31 where they were. A larger cap is not rescued by a
+tighter trtol, and reltol = 1e-4 moves the trip points by up to 0.14 mV. The
+2 ns span is right at tt, where dec settles within 1.5 ns, but at ss_cold a
+high decision settles to a tenth of the supply only 1.7 ns to 2.4 ns into
+the run, and at 2 ns dec was still between the rails (0.29 V to 1.43 V) in
+the last runs of the code 16 search, so the span stays 3 ns. The looser
+abstol and vntol saved 5 % and were not adopted.
+
+28.2 Whole bench against the former deck
+~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~~
+
+The former deck was run as a scratch bench (``trim_base``, a copy of the
+deck before the change) and the new one as ``trim``, from /work/main with
+``/usr/bin/time``:
+
+    signoff sim /tmp/speed/speed.toml trim_base --corner tt --samples 0 -j 1
+    signoff sim /tmp/speed/speed.toml trim --corner tt --samples 0 -j 1
+
+and the same at ss_cold, and for samples 1 and 2 at tt a configuration whose
+rows on ``trim_base_mc`` and ``trim_new_mc`` (the two decks) have two
+samples. The post-processing of analysis/trim.py was run on each log. The
+differences are the largest over the 32 codes of each table.
+
+=======================  =========  =========  =========  =========  =========
+Figure                   tt         ss_cold    sample 1   sample 2   unit
+=======================  =========  =========  =========  =========  =========
+trip, vcm                0.019      0.024      0.026      0.028      mV
+trip, vcm + 30 mV        0.032      0.042      (none)     (none)     mV
+trip, vcm - 30 mV        0.040      0.046      (none)     (none)     mV
+raw_mv, former           -0.6074    -0.0371    -14.965    -6.0911    mV
+raw_mv, new              -0.6151    -0.0371    -14.949    -6.0981    mV
+predicted_code           16, 16     16, 16     21, 21     18, 18
+bound_mv, former         3.1961     2.7803     (none)     (none)     mV
+bound_mv, new            3.1985     2.8117     (none)     (none)     mV
+runs, former             357        369        165        214
+runs, new                269        269        122        122
+CPU, former              5 m 20 s   5 m 22 s   5 m 46 s for both
+CPU, new                 1 m 41 s   1 m 32 s   1 m 31 s for both
+=======================  =========  =========  =========  =========  =========
+
+Every difference lies within the rounding of the two searches (0.025 mV at
+vcm, 0.05 mV at vcm +-30 mV), the predicted codes are the same, and the
+calibrated codes of the same samples in the offset bench at tt are 21 and 18.
+The two samples of each deck ran in one command (the former one at a time,
+the new one side by side), so only their sum is known. The 5 ps reference
+runs of 28.1 were not repeated at the other three corners, and no planted
+fault was run with the new deck.
+
+Note that residual_bound misses its 2.5 mV limit with both decks (3.20 mV
+at tt and 2.81 mV at ss_cold, code 31). The miss comes from the design, not
+from the search.
+
+
+29. Offset bench time step without the 50 ps cap
+------------------------------------------------
+
+The offset bench was run at tt, sample 1 (schematic), from the netlist that
+``signoff sim`` wrote for that sample at 07:43 (run folder
+``lead.sim.offset``), with only the option and tran lines changed, directly
+with ngspice. That netlist holds the deck and cells of the present
+benches/offset.sp, whose own run of the same sample is the reference. The
+post-processing of analysis/offset.py was run on each table.
+
+=========================================  =========  =======  =========================
+Settings (tt, sample 1)                    CPU        points   result
+=========================================  =========  =======  =========================
+50 ps cap (the deck)                       not timed  57 716   trim 21, 0.8752 mV
+200 ps cap, chgtol = 1e-17                 > 13 m     (none)   stopped
+200 ps cap, chgtol = 1e-16, gear           > 13 m     (none)   stopped
+200 ps cap, trtol = 1                      4 m 36 s   30 774   trim 24, codes wrong
+200 ps cap, chgtol = 3e-15                 5 m 57 s   40 581   trim 21, 6 codes differ
+200 ps cap, chgtol = 1e-15                 7 m 8 s    50 579   trim 21, same 18 codes
+200 ps cap, chgtol = 1e-15, gear           8 m 55 s   (kept)   not post-processed
+=========================================  =========  =======  =========================
+
+The reference's CPU time was not measured here. 6 min 41 s was measured
+for a nominal tt run of the same deck (item 26). With a 200 ps cap and
+trtol = 1 the calibration ended on code 24 and the conversions read 127 to
+132 where the reference read 127 and 128, so truncation-error control with
+the default chgtol (10 fC) does not see the latch's integration, whose
+difference between the two sides is a few fC. With chgtol = 1e-15 the truncation
+error does see it: every code and the trim code are as in the reference and
+residual_mv is 0.8749 mV against 0.8752 mV. That run takes fewer time points
+but no less CPU. With chgtol = 3e-15 the first conversion at vcm - 30 mV
+read 127 in place of 128 (vin 600.0 mV), and that level's figure moved by
+0.25 mV. Tighter chgtol values ran longer still and were stopped.
+No setting found here halves the offset bench, and the deck is unchanged.
+
+
+30. Trim bench at ff_hot
+------------------------
+
+The new trim deck was also run once at ff_hot (``signoff sim
+/tmp/speed/speed.toml trim --corner ff_hot --samples 0``), with no run of
+the former deck to compare. It took 3 min 10 s of CPU and 492 runs. At that
+corner the trip points depart from superposition by up to 0.12 mV (code 6
+lay 0.12 mV from its prediction), so 8 of the 30 vcm codes and about half
+of the vcm +-30 mV codes missed their brackets and were searched again. A
+bracket of +-0.2 mV for the vcm +-30 mV tables (three runs in place of two)
+would avoid most of those misses and was not tried. The other corners
+(ss_hot, ff_cold) were not run with the new deck.

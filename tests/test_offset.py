@@ -27,16 +27,16 @@ def run_figures(path):
 
 def test_committed_case():
     values, items = run_figures(CASES / "offset_known.txt")
-    assert len(items) == 18
+    assert len(items) == 13
     assert values["residual_nominal_mv"] == pytest.approx(1.375, abs=1e-6)
-    assert values["residual_cm_high_mv"] == pytest.approx(-0.625, abs=1e-6)
-    assert values["residual_cm_low_mv"] == pytest.approx(2.125, abs=1e-6)
-    assert values["residual_mv"] == pytest.approx(2.125, abs=1e-6)
+    assert values["residual_cm_high_mv"] == pytest.approx(0.625, abs=1e-6)
+    assert values["residual_cm_low_mv"] == pytest.approx(1.875, abs=1e-6)
+    assert values["residual_mv"] == pytest.approx(1.875, abs=1e-6)
     assert values["trim_code"] == 0b10011
     assert values["cal_clocks"] == 38
 
 
-@pytest.mark.parametrize("transition", [-7.6e-3, -3.3e-3, -0.1e-3, 0.05e-3, 2.4e-3, 7.6e-3])
+@pytest.mark.parametrize("transition", [-3.6e-3, -3.3e-3, -0.1e-3, 0.05e-3, 2.4e-3, 3.6e-3])
 def test_reading_within_an_eighth_of_a_millivolt(tmp_path, transition):
     values = run_figures(case.write(tmp_path / "run.txt", [transition] * 3))[0]
     for name in ("residual_nominal_mv", "residual_cm_high_mv", "residual_cm_low_mv"):
@@ -52,15 +52,15 @@ def test_sign_is_kept(tmp_path):
 
 
 @pytest.mark.parametrize("transitions", [
-    [0.2e-3, -2.0e-3, 0.5e-3],
-    [-2.0e-3, 0.2e-3, 0.5e-3],
-    [0.5e-3, 0.2e-3, -2.0e-3],
-    [2.0e-3, -0.7e-3, 0.5e-3],
-    [0.7e-3, 0.5e-3, 2.0e-3],
+    [0.2e-3, -1.0e-3, 0.5e-3],
+    [-1.0e-3, 0.2e-3, 0.5e-3],
+    [0.5e-3, 0.2e-3, -1.0e-3],
+    [1.0e-3, -0.4e-3, 0.5e-3],
+    [0.4e-3, 0.5e-3, 1.0e-3],
 ])
 def test_worst_in_any_order(tmp_path, transitions):
     values = run_figures(case.write(tmp_path / "run.txt", transitions))[0]
-    assert values["residual_mv"] == pytest.approx(2.0, abs=0.13)
+    assert values["residual_mv"] == pytest.approx(1.0, abs=0.13)
 
 
 def test_ideal_transition_follows_vref(tmp_path):
@@ -87,7 +87,7 @@ def test_beyond_range_prints_failed(capsys):
 
 
 def test_wide_bracket_fails(tmp_path):
-    path = case.write(tmp_path / "run.txt", [0.3e-3] * 3, steps=(4e-3, 2e-3, 1e-3, 0.5e-3, 0.0))
+    path = case.write(tmp_path / "run.txt", [0.3e-3] * 3, steps=((2e-3, 1e-3, 0.5e-3, 0.0), (1e-3, 0.5e-3, 0.0), (1e-3, 0.5e-3, 0.0)))
     with pytest.raises(TableError):
         run_figures(path)
 
@@ -114,7 +114,7 @@ def test_vcm_within_band_passes(tmp_path):
 
 
 def test_too_few_conversions_fail(tmp_path):
-    conversions = case.servo([0.5e-3] * 3)[:17]
+    conversions = case.servo([0.5e-3] * 3)[:12]
     with pytest.raises(TableError):
         run_figures(case.write(tmp_path / "run.txt", None, conversions=conversions))
 

@@ -15,7 +15,8 @@ EDGE = 100e-12
 
 RELEASE = 20e-9
 DONE = 392.5e-9
-STEPS = (4e-3, 2e-3, 1e-3, 0.5e-3, 0.25e-3)
+# steps of each level, as the bench's servo makes them
+STEPS = ((2e-3, 1e-3, 0.5e-3, 0.25e-3), (1e-3, 0.5e-3, 0.25e-3), (1e-3, 0.5e-3, 0.25e-3))
 LEVELS = (0, 1, -1)
 
 NAMES = ("time", "v(vin)", "v(vcm)", "v(xdut.s_top)", "v(rst_n)", "v(valid)",
@@ -29,27 +30,29 @@ def bits(value, width):
 
 def servo(transitions, steps=STEPS):
     """(vin, code) of each conversion, as the bench's bisection would run them.
-    A level's transition is given in volts from vref / 2."""
+    A level's transition is given in volts from vref / 2. The first level starts
+    at vref / 2, and each later one where the level before it left vin."""
     conversions = []
-    for transition in transitions:
-        vin = VREF / 2
-        for step in (*steps, 0.0):
+    vin = VREF / 2
+    for transition, level_steps in zip(transitions, steps):
+        for index, step in enumerate((*level_steps, 0.0)):
             code = 128 if vin >= VREF / 2 + transition else 127
             conversions.append((vin, code))
-            vin += -step if code >= 128 else step
+            if index < len(level_steps):
+                vin += -step if code >= 128 else step
     return conversions
 
 
 def rows(conversions, trim, vcm_errors, release=RELEASE, done=DONE):
     """Piecewise-constant rows: the top switch opens 20 ns into each
     conversion, valid follows 80 ns later, and vin moves 4 ns after valid."""
-    per_level = len(conversions) // len(LEVELS) or 1
+    counts = [len(level_steps) + 1 for level_steps in STEPS]
     state = {"vin": VREF / 2, "vcm": VCM, "top": VDD, "rst": 0.0, "valid": 0.0, "data": 0, "done": 0.0}
     events = [(0.0, {})]
     events.append((release, {"rst": VDD}))
     events.append((done, {"done": VDD, "top": VDD}))
     for index, (vin, code) in enumerate(conversions):
-        level = min(index // per_level, len(LEVELS) - 1)
+        level = min(sum(index >= sum(counts[:k + 1]) for k in range(len(counts))), len(LEVELS) - 1)
         start = done + index * 10 * PERIOD
         events.append((start + 4e-9, {"vin": vin, "vcm": VCM + LEVELS[level] * SHIFT + vcm_errors[level]}))
         events.append((start + 2 * PERIOD, {"top": 0.0}))
@@ -92,5 +95,5 @@ def write(path, transitions, trim=0b10011, vcm_errors=(0.0, 0.0, 0.0), steps=STE
 
 if __name__ == "__main__":
     here = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)
-    write(here / "offset_known.txt", [1.3e-3, -0.6e-3, 2.1e-3], trim=0b10011)
+    write(here / "offset_known.txt", [1.3e-3, 0.6e-3, 1.9e-3], trim=0b10011)
     write(here / "offset_beyond_range.txt", [9e-3, 0.4e-3, -0.2e-3], trim=0b01110)
