@@ -809,3 +809,20 @@ of the vcm +-30 mV codes missed their brackets and were searched again. A
 bracket of +-0.2 mV for the vcm +-30 mV tables (three runs in place of two)
 would avoid most of those misses and was not tried. The other corners
 (ss_hot, ff_cold) were not run with the new deck.
+
+
+31. Trim reach at ss, -40 C with the passives low
+-------------------------------------------------
+
+``make crossings`` (doc/crossings.rst, schematic, nominal part) read a trim
+reach of -34.31 / +29.72 mV at ss, 1.62 V, -40 C with res and cap low,
+against +30 mV for the high reach. The vpp cells of the bank and of the
+integration capacitance follow the cap setting together, but the MOS
+capacitance on P and Q does not, so at cap low the bank is weaker, and the
+kickback offset that the two fixed units on P centre grows by about 2 mV.
+The reach is 2.3 mV off centre there. One fewer fixed unit would move every
+corner's centre by about half a step, about 1.1 mV at ss, -40 C, which
+would bring this crossing to about +30.8 mV. That change was not made or
+run, so the miss stays listed in ``signoff/pending``. Every other crossing
+meets the rows of dc_codes, trim and decision, with the largest step
+3.571 mV against 3.6 mV at ff, 1.98 V, 85 C with the passives high.
