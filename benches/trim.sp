@@ -269,7 +269,10 @@ while job < jobs
       let missed = 1
     end
     let width = 2 * width
-    if width > 400
+    * A broken bank can put every trip point a few hundred millivolts out
+    * (172 mV at tt with both banks on P), so the bracket may grow far past
+    * the reach of a working bank before the search gives up.
+    if width > 1200
       echo "search left its range at job $&job"
       quit 1
     end
