@@ -93,14 +93,14 @@ test:
 # Records outside CI
 # ----------------------------------------------------------------------------
 
-# DAC settling and DC codes at ff_cold, with and without the package model.
-# Each run's figures and verdicts are kept in build/records/.
+# DAC settling at ff_cold, with and without the package model. Each run's
+# figures and verdicts are kept in build/records/.
 package: all
 	mkdir -p build/records
 	status=0; \
-	signoff sim signoff/bidrel.toml settling dc_codes --corner ff_cold -j 2 \
+	signoff sim signoff/bidrel.toml settling --corner ff_cold \
 		--out build/signoff/package.none > build/records/package_none.txt 2>&1 || status=1; \
-	signoff sim records/package.toml settling dc_codes --corner ff_cold_package -j 2 \
+	signoff sim records/package.toml settling --corner ff_cold_package \
 		--out build/signoff/package.model > build/records/package_model.txt 2>&1 || status=1; \
 	cat build/records/package_none.txt build/records/package_model.txt; exit $$status
 

@@ -11,38 +11,15 @@ dc_codes: calibration, then eight DC inputs at code centres (whole converter)
 * Supplies, reference and bias
 * ----------------------------------------------------------------------------
 
-vdda_source vdda_pin 0 {vdd}
-vddd_source vddd_pin 0 {vdd}
+vdda vdda 0 {vdd}
+vddd vddd 0 {vdd}
 
 vref_source vref_source 0 {vref}
-rref        vref_source vref_pin 10
-cref        vref_pin 0 100n
+rref        vref_source vref 10
+cref        vref 0 100n
 
 vcm_source vcm_source 0 {vcm}
 rcm        vcm_source vcm 1k
-
-* ----------------------------------------------------------------------------
-* Package
-* ----------------------------------------------------------------------------
-
-* The package corner of records/package.toml sets package = 1: lead and bond
-* wire of 0.2 ohm and 1 nH on each pin, with 1 pF at the pad. At the default
-* of 0 the pins join the chip through 1 uohm. The package is switched by
-* element values because ngspice's .if loses the kit's parameters.
-.param package = 0
-rpkg_vdda vdda_pin  vdda_bond  {package ? 0.2 : 1u}
-lpkg_vdda vdda_bond vdda       {package * 1n}
-cpkg_vdda vdda      0          {package * 1p}
-rpkg_vddd vddd_pin  vddd_bond  {package ? 0.2 : 1u}
-lpkg_vddd vddd_bond vddd       {package * 1n}
-cpkg_vddd vddd      0          {package * 1p}
-rpkg_vref vref_pin  vref_bond  {package ? 0.2 : 1u}
-lpkg_vref vref_bond vref       {package * 1n}
-cpkg_vref vref      0          {package * 1p}
-rpkg_vss  0         vss_bond   {package ? 0.2 : 1u}
-lpkg_vss  vss_bond  vss        {package * 1n}
-cpkg_vss  vss       0          {package * 1p}
-.csparam packaged = {package}
 
 * ----------------------------------------------------------------------------
 * Clock and reset
@@ -79,21 +56,21 @@ rin vin_source vin 50
 * Converter
 * ----------------------------------------------------------------------------
 
-xdut vdda vddd vss vin vref vcm clk rst_n
+xdut vdda vddd 0 vin vref vcm clk rst_n
 + data7 data6 data5 data4 data3 data2 data1 data0 valid cal_done
 + trim4 trim3 trim2 trim1 trim0 bidrel
 
 * pin loads of the microcontroller's input logic
-cl_data7 data7 vss 5f
-cl_data6 data6 vss 5f
-cl_data5 data5 vss 5f
-cl_data4 data4 vss 5f
-cl_data3 data3 vss 5f
-cl_data2 data2 vss 5f
-cl_data1 data1 vss 5f
-cl_data0 data0 vss 5f
-cl_valid valid vss 5f
-cl_done  cal_done vss 5f
+cl_data7 data7 0 5f
+cl_data6 data6 0 5f
+cl_data5 data5 0 5f
+cl_data4 data4 0 5f
+cl_data3 data3 0 5f
+cl_data2 data2 0 5f
+cl_data1 data1 0 5f
+cl_data0 data0 0 5f
+cl_valid valid 0 5f
+cl_done  cal_done 0 5f
 
 .control
 set num_threads=1
@@ -104,7 +81,6 @@ option abstol=1e-14 vntol=1e-7
 tran 20p 1205n 0 50p
 set wr_vecnames
 set wr_singlescale
-echo "package_model = $&packaged"
 wrdata codes.txt v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 .endc
 

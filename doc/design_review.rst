@@ -295,10 +295,10 @@ table is named.
        while the reference current peaks at 15 to 21 mA in edges of 100 to
        200 ps.
      - moderate
-     - The settling and dc_codes decks carry a package switch (0.2 ohm,
-       1 nH, 1 pF on vref and each supply). At ff_cold with the package the
-       DAC settles to 0.064 LSB and four DC codes read one low, within the
-       1 LSB row. Undamped on-chip decoupling made the DAC error worse,
+     - The settling deck carries a package switch (0.2 ohm, 1 nH, 1 pF on
+       vref and each supply). At ff_cold with the package the DAC settles to
+       0.064 LSB, and a copy of the dc_codes deck with the same package read
+       four DC codes one low, within the 1 LSB row. Undamped on-chip decoupling made the DAC error worse,
        because it rings with the bond wires, so none is kept
        (``doc/failures.rst``, item 20).
      - ``make package`` (outside CI), recorded. A damped decoupling network
@@ -308,7 +308,9 @@ table is named.
        crossings, and no row held the top switch opening first.
      - minor
      - The capture analysis stands in ``signoff/pending``. The crossings are
-       run by ``make crossings`` and recorded in ``doc/crossings.rst``.
+       run by ``make crossings`` and recorded in ``doc/crossings.rst``. One
+       crossing misses (the high trim reach at ss with the passives low,
+       29.72 mV against 30 mV) and stands in ``signoff/pending``.
      - Project rows ``top_switch_first`` (150 ps) and
        ``conversion_after_bottom`` (100 ps) at ff_cold, from the settling
        bench.

@@ -351,7 +351,8 @@ nanosecond transient shows. The linear vpp cells of item 14 do not depend on
 it. Its reach at ff, -40 C is also 1.2 mV over 30 mV on the schematic, which
 leaves no margin for the capacitance that extraction adds on P and Q. The
 design of item 14 is kept, and the residual bound stays open with its best
-figure of that design, 3.53 mV at ff, 85 C. A bank whose off state is linear
+figure of that design, 3.51 mV at ff, 85 C in the whole run of commit
+a459e9d. A bank whose off state is linear
 with attempt 3's pair and saturated tail (the movement of attempt 2 with the
 cap-setting balance of attempt 3) is the next candidate.
 
@@ -826,3 +827,16 @@ would bring this crossing to about +30.8 mV. That change was not made or
 run, so the miss stays listed in ``signoff/pending``. Every other crossing
 meets the rows of dc_codes, trim and decision, with the largest step
 3.571 mV against 3.6 mV at ff, 1.98 V, 85 C with the passives high.
+
+
+32. Package switch in the dc_codes deck
+---------------------------------------
+
+The package switch of item 20 was first put into the dc_codes deck as well,
+with 1 uohm and 0 H in place of each pin's package when the switch is off.
+In the whole sign-off run of commit a459e9d (``.ci/run`` on a clean clone)
+the dc_codes run at ff_hot stopped with a time step too small on the branch
+of the 0 H inductor in vss, at 533 ns. The dc_codes deck is back to its
+direct supplies and ground, the package model is kept in the settling deck
+alone (``make package``), and the DC codes with the package in item 20
+remain those of the copy of the deck that was run for that record.

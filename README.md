@@ -29,49 +29,65 @@ SystemVerilog in `rtl/`, run in ngspice through d_cosim and Verilator.
 
 ## 2. Results
 
-Every figure below comes from one whole run of `signoff run signoff/bidrel.toml`,
-the one that continuous integration (`.ci/run`) made on a clean clone on
-2026-12-25, on the schematic: no block is drawn yet, so nothing here is from
-an extracted layout, and no figure is from a model. Worst is over the corners
-named in the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where a
-row draws mismatch, over four samples at each.
+The figures below come from one whole run of `signoff run signoff/bidrel.toml`,
+made by continuous integration (`.ci/run`) on a clean clone of commit a459e9d
+on 2026-12-25, on the schematic. No block is drawn yet, so nothing here is
+from an extracted layout, and no figure is from a model. Worst is over the
+corners named in the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot)
+and, where a row draws mismatch, over four samples at each.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical: eight DC codes after calibration | 1 LSB | 0 LSB | tt | met |
-| dc_codes: the same at every corner | 1 LSB | 0 LSB | all five | met |
-| residual_offset, worst of vcm and vcm +-30 mV | 2.5 mV | 2.26 mV | ff_cold, sample 3 | met |
-| residual_offset_stretch | 1.2 mV | 2.26 mV | ff_cold, sample 3 | missed (stretch) |
-| raw_offset at code 16, reported | none | -14.0 to +14.6 mV | 20 samples | reported |
+| dc_codes: the same at every corner | 1 LSB | 0 LSB | tt, ss_cold, ss_hot, ff_cold; ff_hot see below | met at four corners in that run |
+| residual_offset, on the whole converter, worst of vcm and vcm +-30 mV | 2.5 mV | 1.375 mV | tt, sample 3 | met |
+| residual_offset_stretch | 1.2 mV | 1.375 mV | tt, sample 3 | missed (stretch) |
+| raw_offset at code 16, reported | none | -17.3 to +12.2 mV | 20 samples | reported |
 | calibration_clocks | 64 | 38 | all | met |
-| trim_range_low | -30 mV | -30.16 mV | ss_cold | met |
-| trim_range_high | +30 mV | +30.45 mV | ss_cold | met |
-| trim_step (project row) | 3.6 mV | 3.64 mV | ff_hot | missed, pending |
-| decision_time | 3 ns | 0.98 ns | ss_hot | met |
-| comparator_noise, an estimate from .noise | none | 541 uV at tt, 1278 uV worst | ss_cold | reported |
-| sampling_settling | 0.25 LSB | 0.0034 LSB | ss_hot | met |
+| trim_range_low | -30 mV | -35.72 mV | ss_cold | met |
+| trim_range_high | +30 mV | +35.68 mV | ss_cold | met |
+| trim_margin_low, trim_margin_high (project rows) | -33 mV, +33 mV | -35.72 mV, +35.68 mV | ss_cold | met |
+| trim_step (project row) | 3.6 mV | 3.32 mV | ff_hot | met |
+| residual_bound (project row) | 2.5 mV | 3.51 mV | ff_hot, code 31 | missed, pending |
+| decision_time | 3 ns | 1.19 ns | ss_hot | met |
+| metastable_overlap, metastable_settle (project rows) | 0 ps, 4 ns | 0 ps, 2.39 ns | ss_cold | met |
+| comparator_noise, an estimate from .noise | none | 416 uV at tt, 525 uV worst | ff_hot | reported |
+| sampling_settling | 0.25 LSB | 0.0023 LSB | ss_hot | met |
 | dac_settling (project row) | 0.25 LSB | 0.017 LSB | ff_hot | met |
+| bottom_plate_excursion (project row) | 200 mV | 104 mV | ss_hot | met |
+| top_plate_low (project row) | -0.25 V | -0.169 V | ff_cold | met |
+| top_switch_first, conversion_after_bottom (project rows) | 150 ps, 100 ps | 242 ps, 237 ps | ff_cold | met |
 | input_switch_span | 50 ohm | 46.3 ohm | ss_cold | met |
-| power, with the synthesized controller | 800 uW | 482 uW | tt | met |
-| startup_drift (project row) | 0.2 mV | 0.0022 mV | tt | met |
+| power, with the synthesized controller | 800 uW | 560 uW | tt | met |
+| startup_drift (project row) | 0.2 mV | 0.0025 mV | tt | met |
 | startup_codes (project row) | 1 LSB | 0 LSB | tt | met |
 | controller_bench, reset_test | 0 | 0 | RTL, gate level | met |
 | sndr, inl, model_agreement | | | | model not built, pending |
 | sfdr (stretch) | 55 dB | | | model not built; printed, gates nothing |
 | route_violations, setup_slack, hold_slack | | | | flow not built, pending |
 
-The noise figure overstates the latch's noise: its operating point holds the
-pair at a bias that sits at mid-integration, with less current than in the
-transient. The rows above that are not met, and the parts not built (the
-drawn comparator, the model, the datasheet, the layout, logic and
-model-moving faults), stand in `signoff/pending`, so the verdict is at best
-SIGNOFF OPEN, which is not a sign-off. In that CI run, the specification's benches took 17 minutes of
-wall time on 8 cores and about 111 CPU-minutes, and the planted fault
-another 3.4 minutes of wall time (five trim runs, about 16 CPU-minutes), so
-the whole job took 20.5 minutes and about 127 CPU-minutes, within the plan's
-budget of 150. The offset bench (20 runs of about 3.3 minutes) takes most of
-it; then dc_codes (five runs of about 3.4 minutes) and trim (five nominal
-runs of about 2.7 minutes and 20 mismatch samples of about 9 seconds).
+In that run the dc_codes deck stopped at ff_hot with a time step too small
+on the package switch it then carried (`doc/failures.rst`, item 32), so the
+run ended in SIGNOFF FAIL. The deck is back to its direct supplies, and a
+single `signoff sim signoff/bidrel.toml dc_codes --corner ff_hot` of the
+final deck, on the schematic, read DCFFHOT. No whole run of the final commit
+was made before it was submitted.
+
+Every mismatch sample calibrated to the code that its own 32-code trim table
+predicts, or to one next to it (17 of 20 exactly, `analysis/same_part.py`).
+The rows that are not met, and the parts not built (the drawn comparator, the
+model, the capture's spectrum and histogram, reference decoupling, the
+datasheet, the layout, logic and model-moving faults, and one crossing),
+stand in `signoff/pending`, so the verdict is at best SIGNOFF OPEN, which is
+not a sign-off.
+
+The run took longer than the 30 minutes aimed at. The specification's
+benches took 39 minutes of wall time on 8 cores (2349 s) and the planted
+fault another 4.8 minutes (285 s, five trim runs), so the whole job took 44
+minutes (09:11 to 09:55 UTC). The offset bench takes most of it: 20 runs on the whole
+converter of 7 to 10 minutes each with eight runs sharing the machine, then
+the trim bench (five nominal runs and 20 mismatch samples, each with its own
+32-code table) and dc_codes (five runs of about 4 minutes).
 
 ## 3. Commands
 
@@ -97,7 +113,7 @@ configuration in `records/`, and their results are recorded in
 
 | Target | Runs |
 |---|---|
-| `make package` | settling and dc_codes at ff_cold with and without a package model of 0.2 ohm, 1 nH and 1 pF on vref and each supply |
+| `make package` | the settling bench at ff_cold with and without a package model of 0.2 ohm, 1 nH and 1 pF on vref and each supply |
 | `make noisy-calibration` | one calibration at tt and ss_cold with seeded comparator noise, against the same part without it |
 | `make crossings` | dc_codes, trim and decision at eight process, supply, temperature and passive crossings, written to `doc/crossings.rst` |
 
