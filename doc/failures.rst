@@ -407,7 +407,7 @@ the PMOS wells on vref, and when s_conv fired the top plate fell as low as
 The settling bench now prints the largest bottom-plate voltage above vref
 (bottom_over_vref_mv) and the lowest top-plate voltage (top_low_v) over
 frames 2 and 3, which release the plates at vin = 1.2 V. Before the fix
-(``signoff sim /tmp/sampling/sampling.toml settling --corner X``, schematic):
+(``signoff sim scratch.toml settling --corner X``, schematic):
 
 =======  ===================  =========
 Corner   bottom_over_vref_mv  top_low_v
@@ -439,7 +439,7 @@ as the plate excursion above vref at ss, -40 C and ff, -40 C:
 6. As 5, with the dummy gate driven by tg_d = not (s_bot_b or tg_p), which
    falls with tg_n and rises only after tg_p has fallen. Kept.
 
-After the fix (``signoff sim /tmp/sampling/sampling.toml settling --corner
+After the fix (``signoff sim scratch.toml settling --corner
 tt,ss_cold,ss_hot,ff_cold,ff_hot -j 2``, schematic):
 
 =======  ===================  =========  =========  ===========
@@ -509,7 +509,7 @@ vss bond wires (about 260 MHz with 190 pF), and its ring is still there at the
 comparator clock edge, so the DAC error grows. No decoupling block was kept.
 A decoupling network must be damped near sqrt(L/C) before it can help, and
 the DC codes with the package are open. Commands:
-``signoff sim /tmp/sampling/package_tmp.toml settling --corner ff_cold_package``
+``signoff sim scratch.toml settling --corner ff_cold_package``
 (and the benches settling_decap, settling_supply, settling_damped and
 dc_codes_pkg of that scratch configuration). The dc_codes run with the
 package took 1014 CPU seconds against 266 at tt without it.
@@ -533,7 +533,12 @@ controller and input switch reads every code exactly.
 22. Offset bench read vin while the top switch opened
 -----------------------------------------------------
 
-The offset bench converts with the top level ``bidrel``, so vin reaches the array through 50 ohm and the real bottom switches, and a bench servo bisects the 127/128 transition at vcm and vcm +-30 mV. The offset runs below are single runs of ``signoff sim`` at one corner, nominal, on the schematic, with a scratch configuration that includes signoff/bidrel.toml and adds each variant of the deck as a bench.
+The offset bench converts with the top level ``bidrel``, so vin reaches the
+array through 50 ohm and the real bottom switches, and a bench servo bisects
+the 127/128 transition at vcm and vcm +-30 mV. The offset runs below are
+single runs of ``signoff sim`` at one corner, nominal, on the schematic,
+with a scratch configuration that includes signoff/bidrel.toml and adds each
+variant of the deck as a bench.
 
 vin was first read 100 ps before s_top crossed vdd / 2. At that instant the
 pin has already moved by +0.1 mV, coupled back through the array as the top
@@ -579,8 +584,8 @@ ngspice's default reltol of 1e-3) and, started at the same moment on the
 same cells and controller build, with ``option ... reltol=1e-5`` and
 ``tran 10p 2205n 0 10p`` in a copy of the deck (bench ``offset_fine``):
 
-    signoff sim /tmp/offset/offset.toml offset --corner tt --samples 0
-    signoff sim /tmp/offset/offset.toml offset_fine --corner tt --samples 0
+    signoff sim scratch.toml offset --corner tt --samples 0
+    signoff sim scratch.toml offset_fine --corner tt --samples 0
 
 =====================  ===========  ===========  ===========  ===========  =========
 Settings               residual     nominal      cm_high      cm_low       CPU
@@ -724,8 +729,8 @@ The former deck was run as a scratch bench (``trim_base``, a copy of the
 deck before the change) and the new one as ``trim``, from /work/main with
 ``/usr/bin/time``:
 
-    signoff sim /tmp/speed/speed.toml trim_base --corner tt --samples 0 -j 1
-    signoff sim /tmp/speed/speed.toml trim --corner tt --samples 0 -j 1
+    signoff sim scratch.toml trim_base --corner tt --samples 0 -j 1
+    signoff sim scratch.toml trim --corner tt --samples 0 -j 1
 
 and the same at ss_cold, and for samples 1 and 2 at tt a configuration whose
 rows on ``trim_base_mc`` and ``trim_new_mc`` (the two decks) have two
@@ -766,8 +771,8 @@ from the search.
 ------------------------------------------------
 
 The offset bench was run at tt, sample 1 (schematic), from the netlist that
-``signoff sim`` wrote for that sample at 07:43 (run folder
-``lead.sim.offset``), with only the option and tran lines changed, directly
+``signoff sim`` wrote for that sample, with only the option and tran
+lines changed, directly
 with ngspice. That netlist holds the deck and cells of the present
 benches/offset.sp, whose own run of the same sample is the reference. The
 post-processing of analysis/offset.py was run on each table.
@@ -802,7 +807,7 @@ No setting found here halves the offset bench, and the deck is unchanged.
 ------------------------
 
 The new trim deck was also run once at ff_hot (``signoff sim
-/tmp/speed/speed.toml trim --corner ff_hot --samples 0``), with no run of
+scratch.toml trim --corner ff_hot --samples 0``), with no run of
 the former deck to compare. It took 3 min 10 s of CPU and 492 runs. At that
 corner the trip points depart from superposition by up to 0.12 mV (code 6
 lay 0.12 mV from its prediction), so 8 of the 30 vcm codes and about half
