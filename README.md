@@ -39,7 +39,7 @@ and, where a row draws mismatch, over four samples at each.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical: eight DC codes after calibration | 1 LSB | 0 LSB | tt | met |
-| dc_codes: the same at every corner | 1 LSB | 0 LSB | all five (ff_hot from the single run below) | met |
+| dc_codes: the same at every corner | 1 LSB | 0 LSB | all five (final deck: the single runs below) | met |
 | residual_offset, on the whole converter, worst of vcm and vcm +-30 mV | 2.5 mV | 1.375 mV | tt, sample 3 | met |
 | residual_offset_stretch | 1.2 mV | 1.375 mV | tt, sample 3 | missed (stretch) |
 | raw_offset at code 16, reported | none | -17.3 to +12.2 mV | 20 samples | reported |
@@ -68,10 +68,11 @@ and, where a row draws mismatch, over four samples at each.
 
 In that run the dc_codes deck stopped at ff_hot with a time step too small
 on the package switch it then carried (`doc/failures.rst`, item 32), so the
-run ended in SIGNOFF FAIL. The deck is back to its direct supplies, and a
-single `signoff sim signoff/bidrel.toml dc_codes --corner ff_hot` of the
-final deck, on the schematic, read every code exactly (worst error 0 LSB), as did the same deck at tt. No whole run of the final commit
-was made before it was submitted.
+run ended in SIGNOFF FAIL. The deck is back to its direct supplies, and
+single runs of `signoff sim signoff/bidrel.toml dc_codes --corner C` of the
+final deck at each of the five corners, on the schematic, read every code
+exactly (worst error 0 LSB). No whole run of the final commit was made
+before it was submitted.
 
 Every mismatch sample calibrated to the code that its own 32-code trim table
 predicts, or to one next to it (17 of 20 exactly, `analysis/same_part.py`).
