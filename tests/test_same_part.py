@@ -9,6 +9,15 @@ from analysis import same_part
 CASES = Path(__file__).parent / "cases"
 
 
+def edited_case(tmp_path, old, new):
+    """The passing case with one piece of text replaced, as a new file."""
+    text = (CASES / "same_part_within_one.csv").read_text()
+    assert old in text
+    path = tmp_path / "values.csv"
+    path.write_text(text.replace(old, new))
+    return path
+
+
 def test_within_one_passes(capsys):
     assert same_part.main([str(CASES / "same_part_within_one.csv")]) == 0
     output = capsys.readouterr().out
@@ -26,9 +35,7 @@ def test_off_by_two_fails(capsys):
 
 
 def test_off_by_two_either_sign_fails(tmp_path):
-    text = (CASES / "same_part_within_one.csv").read_text()
-    path = tmp_path / "values.csv"
-    path.write_text(text.replace("predicted_code,tt sample 1,17,", "predicted_code,tt sample 1,19,"))
+    path = edited_case(tmp_path, "predicted_code,tt sample 1,17,", "predicted_code,tt sample 1,19,")
     assert same_part.main([str(path)]) == 1
 
 
@@ -51,24 +58,18 @@ def test_missing_file_fails(tmp_path, capsys):
 
 
 def test_garbled_value_fails(tmp_path, capsys):
-    text = (CASES / "same_part_within_one.csv").read_text()
-    path = tmp_path / "values.csv"
-    path.write_text(text.replace("calibrated_code,ss_cold sample 1,16,", "calibrated_code,ss_cold sample 1,failed,"))
+    path = edited_case(tmp_path, "calibrated_code,ss_cold sample 1,16,", "calibrated_code,ss_cold sample 1,failed,")
     assert same_part.main([str(path)]) == 1
     assert "not a code" in capsys.readouterr().err
 
 
 def test_garbled_line_fails(tmp_path):
-    text = (CASES / "same_part_within_one.csv").read_text()
-    path = tmp_path / "values.csv"
-    path.write_text(text.replace("calibrated_code,tt sample 3,11,,schematic", "calibrated_code,tt sample 3,11"))
+    path = edited_case(tmp_path, "calibrated_code,tt sample 3,11,,schematic", "calibrated_code,tt sample 3,11")
     assert same_part.main([str(path)]) == 1
 
 
 def test_wrong_header_fails(tmp_path):
-    text = (CASES / "same_part_within_one.csv").read_text()
-    path = tmp_path / "values.csv"
-    path.write_text(text.replace("row,where,value,unit,netlist", "row,value,where,unit,netlist"))
+    path = edited_case(tmp_path, "row,where,value,unit,netlist", "row,value,where,unit,netlist")
     assert same_part.main([str(path)]) == 1
 
 
