@@ -125,9 +125,8 @@ cl_done  cal_done 0 5f
 set num_threads=1
 save v(vin) v(vcm) v(xdut.s_top) v(rst_n) v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * The latch integrates a few fC, so its decisions follow the time step. At
-* tt, a 10 ps step with reltol 1e-5 gave the same 18 codes as these settings
-* on the six-conversion levels this servo had before, and residual_mv
-* 1.12524 mV against 1.12523 mV.
+* tt, sample 1, a 10 ps step with reltol 1e-5 gave the same 13 codes as
+* these settings and the same residual_mv, 0.8752 mV.
 option abstol=1e-14 vntol=1e-7
 tran 20p 1705n 0 50p
 set wr_vecnames

@@ -202,9 +202,9 @@ table is named.
      - The offset bench converts with the whole top level: vin through
        50 ohm, the real bottom switches, array and top switch. A bench servo
        bisects the 127/128 transition to 0.25 mV at vcm and vcm +-30 mV, and
-       the figure is input-referred (transition minus 128 LSB). A run at
-       10 ps and reltol 1e-5 moved it by 0.00001 mV at tt
-       (``doc/failures.rst``, item 25).
+       the figure is input-referred (transition minus 128 LSB). A run of
+       the present deck at 10 ps and reltol 1e-5 gave the same 13 codes
+       and residual at tt, sample 1 (``doc/failures.rst``, item 25).
      - Offset bench (``offset.residual_mv``) at five corners and four
        samples, locked row ``residual_offset``. Its analysis is tested in
        ``tests/test_offset.py``.

@@ -604,6 +604,13 @@ Runs with a 100 ps step and with reltol 1e-4 were also made, but the
 controller build and the bottom switch changed in the work tree between
 them, so they say nothing about the settings alone and are not used.
 
+The present deck (five conversions at vcm and four at each shifted level,
+commit 574d3b0) was run again at tt, sample 1, directly with ngspice on the
+netlist that ``signoff sim`` wrote, with ``reltol=1e-5`` added and
+``tran 10p 1705n 0 10p``. It took 44 min 26 s of CPU and 221 786 time
+points, and gave the same trim code (21), the same 13 codes and the same
+residual_mv (0.8752 mV) as the deck's own run of that sample.
+
 
 26. Offset bench run time
 -------------------------
@@ -826,12 +833,32 @@ against +30 mV for the high reach. The vpp cells of the bank and of the
 integration capacitance follow the cap setting together, but the MOS
 capacitance on P and Q does not, so at cap low the bank is weaker, and the
 kickback offset that the two fixed units on P centre grows by about 2 mV.
-The reach is 2.3 mV off centre there. One fewer fixed unit would move every
-corner's centre by about half a step, about 1.1 mV at ss, -40 C, which
-would bring this crossing to about +30.8 mV. That change was not made or
-run, so the miss stays listed in ``signoff/pending``. Every other crossing
-meets the rows of dc_codes, trim and decision, with the largest step
-3.571 mV against 3.6 mV at ff, 1.98 V, 85 C with the passives high.
+The reach is 2.3 mV off centre there. Every other crossing meets the rows
+of dc_codes, trim and decision, with the largest step 3.571 mV against
+3.6 mV at ff, 1.98 V, 85 C with the passives high.
+
+One fewer fixed unit on P was tried on a copy of the comparator (trim
+bench, nominal part, schematic, ``signoff sim`` at each corner). It moved
+the centre the wrong way and by more than expected, because the fixed unit
+is on (0.78 fF on P), twice the 0.39 fF that a bank unit switches.
+
+==============  =====================  =====================  ============
+Corner          Two fixed units (mV)   One fixed unit (mV)    Centre moved
+==============  =====================  =====================  ============
+ss_cold         -35.72 / +35.68        -38.65 / +32.95        -2.85 mV
+ss_cold_rc_low  -34.31 / +29.72        -37.10 / +27.11        -2.70 mV
+ff_hot_rc_high  -53.40 / +55.96        -57.83 / +51.83        -4.21 mV
+==============  =====================  =====================  ============
+
+The figures with two units come from the whole run of commit a459e9d
+(ss_cold) and from doc/crossings.rst (commit ad31af0, the same comparator
+and trim search). The crossing needs about 1.4 mV the other way, which a third fixed unit
+left off (0.39 fF through its two vpp cells in series) would give. That
+would leave -34.3 mV at ss_cold against the -33 mV margin row, 1.3 mV of
+margin where there is 2.7 mV now, and the capacitance that extraction adds
+on P and Q will lower both reaches at the crossing again. The change was not
+made. The crossing is measured again on the extracted comparator, and the
+miss stays listed in ``signoff/pending``.
 
 
 32. Package switch in the dc_codes deck
@@ -845,3 +872,41 @@ of the 0 H inductor in vss, at 533 ns. The dc_codes deck is back to its
 direct supplies and ground, the package model is kept in the settling deck
 alone (``make package``), and the DC codes with the package in item 20
 remain those of the copy of the deck that was run for that record.
+
+
+33. Whole sign-off run time
+---------------------------
+
+The whole run of commit a459e9d took 44 minutes of wall time on 8 cores
+against the 30 minutes aimed at, and the offset bench took most of it (20
+runs on the whole converter). Three attempts were made to shorten it.
+
+1. Fewer conversions and a faster trim search (items 26 and 28): the offset
+   servo went from 18 conversions to 13 (2205 ns to 1705 ns simulated), and a
+   nominal trim run from 5 min 20 s to 1 min 41 s of CPU at tt.
+2. Solver settings without the 50 ps cap (item 29): none kept every code
+   and took less CPU.
+3. A 75 ps cap and the cost of a time point, measured here. The offset deck
+   with a 75 ps cap gave the same 13 codes and figures as the 50 ps deck at
+   tt (samples 1 to 4) and at ss_cold (nominal part). At ss_cold the two
+   decks started together and took 658 s and 603 s of wall time, a saving of
+   8 %, because a longer step takes more Newton iterations. A 100 ps cap
+   flipped one code at tt sample 1 (residual_mv 0.6251 against 0.8752), and
+   ngspice's device bypass with that cap left vin moving by 69 uV at the end
+   of a sampling phase, which analysis/offset.py rejects. The first 120 ns of
+   the deck took 45.4 s of CPU alone and 40.6 s to 53.7 s with eight copies
+   running at once, so the runs do not slow each other down. The deck has
+   4426 equations and 640 MOSFETs (279 in the nine bottom switches, 173 in the
+   controller's kit buffers, 111 in the comparator and 48 in the phase
+   generator), and device evaluation takes 70 % of the CPU.
+
+None of these meets the aim, and the 50 ps cap is kept. A conversion makes
+one decision near the 127/128 transition, so a bisection to 0.25 mV needs
+five conversions over +-3.75 mV and four over +-1.75 mV, and the 13
+conversions after the 38-clock calibration are the fewest with which a fixed
+search measures the three levels. A search that stops when its bracket
+closes would save about one conversion a level where the transition barely
+moves, and was not built. At about 11 minutes of CPU a run, the offset bench alone needs
+about 220 CPU-minutes, more than 8 cores give in 30 minutes together with
+the other benches. The run time stays listed in ``signoff/pending`` with its
+best figure.
