@@ -886,15 +886,16 @@ runs on the whole converter). Three attempts were made to shorten it.
    nominal trim run from 5 min 20 s to 1 min 41 s of CPU at tt.
 2. Solver settings without the 50 ps cap (item 29): none kept every code
    and took less CPU.
-3. A 75 ps cap and the cost of a time point, measured here. The offset deck
-   with a 75 ps cap gave the same 13 codes and figures as the 50 ps deck at
+3. A 75 ps cap, and the cost of a time point. A scratch copy of the offset
+   deck with a 75 ps cap, run with ``signoff sim`` on the schematic, gave the same 13 codes and figures as the 50 ps deck at
    tt (samples 1 to 4) and at ss_cold (nominal part). At ss_cold the two
    decks started together and took 658 s and 603 s of wall time, a saving of
    8 %, because a longer step takes more Newton iterations. A 100 ps cap
    flipped one code at tt sample 1 (residual_mv 0.6251 against 0.8752), and
    ngspice's device bypass with that cap left vin moving by 69 uV at the end
-   of a sampling phase, which analysis/offset.py rejects. The first 120 ns of
-   the deck took 45.4 s of CPU alone and 40.6 s to 53.7 s with eight copies
+   of a sampling phase, which analysis/offset.py rejects. Those two and the
+   runs below were made directly with ngspice on the netlist that ``signoff
+   sim`` wrote for tt, sample 1. The first 120 ns of the deck took 45.4 s of CPU alone and 40.6 s to 53.7 s with eight copies
    running at once, so the runs do not slow each other down. The deck has
    4426 equations and 640 MOSFETs (279 in the nine bottom switches, 173 in the
    controller's kit buffers, 111 in the comparator and 48 in the phase
@@ -906,7 +907,11 @@ five conversions over +-3.75 mV and four over +-1.75 mV, and the 13
 conversions after the 38-clock calibration are the fewest with which a fixed
 search measures the three levels. A search that stops when its bracket
 closes would save about one conversion a level where the transition barely
-moves, and was not built. At about 11 minutes of CPU a run, the offset bench alone needs
-about 220 CPU-minutes, more than 8 cores give in 30 minutes together with
-the other benches. The run time stays listed in ``signoff/pending`` with its
-best figure.
+moves, and was not built.
+
+The whole run of commit d586e0e (``.ci/run`` on a clean clone) took 39
+minutes (2342 s). Its benches' runs add up to 242 minutes, of which the
+offset bench's 20 runs take 155 (6.2 to 8.9 minutes each with eight runs
+sharing the machine), so 8 cores need 30 minutes for the benches alone,
+before the planted fault and the build. The run time stays listed in
+``signoff/pending`` with that figure.

@@ -30,7 +30,7 @@ SystemVerilog in `rtl/`, run in ngspice through d_cosim and Verilator.
 ## 2. Results
 
 The figures below come from one whole run of `signoff run signoff/bidrel.toml`,
-made by continuous integration (`.ci/run`) on a clean clone of commit a459e9d
+made by continuous integration (`.ci/run`) on a clean clone of commit d586e0e
 on 2026-12-25, on the schematic. No block is drawn yet, so nothing here is
 from an extracted layout, and no figure is from a model. Worst is over the
 corners named in the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot)
@@ -39,7 +39,7 @@ and, where a row draws mismatch, over four samples at each.
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
 | function_typical: eight DC codes after calibration | 1 LSB | 0 LSB | tt | met |
-| dc_codes: the same at every corner | 1 LSB | 0 LSB | all five (final deck: the single runs below) | met |
+| dc_codes: the same at every corner | 1 LSB | 0 LSB | all five | met |
 | residual_offset, on the whole converter, worst of vcm and vcm +-30 mV | 2.5 mV | 1.375 mV | tt, sample 3 | met |
 | residual_offset_stretch | 1.2 mV | 1.375 mV | tt, sample 3 | missed (stretch) |
 | raw_offset at code 16, reported | none | -17.3 to +12.2 mV | 20 samples | reported |
@@ -66,14 +66,6 @@ and, where a row draws mismatch, over four samples at each.
 | sfdr (stretch) | 55 dB | | | model not built; printed, gates nothing |
 | route_violations, setup_slack, hold_slack | | | | flow not built, pending |
 
-In that run the dc_codes deck stopped at ff_hot with a time step too small
-on the package switch it then carried (`doc/failures.rst`, item 32), so the
-run ended in SIGNOFF FAIL. The deck is back to its direct supplies, and
-single runs of `signoff sim signoff/bidrel.toml dc_codes --corner C` of the
-final deck at each of the five corners, on the schematic, read every code
-exactly (worst error 0 LSB). No whole run of the final commit was made
-before it was submitted.
-
 Every mismatch sample calibrated to the code that its own 32-code trim table
 predicts, or to one next to it (17 of 20 exactly, `analysis/same_part.py`).
 The rows that are not met, and the parts not built (the drawn comparator, the
@@ -82,13 +74,27 @@ datasheet, the layout, logic and model-moving faults, and one crossing),
 stand in `signoff/pending`, so the verdict is at best SIGNOFF OPEN, which is
 not a sign-off.
 
-The run took longer than the 30 minutes aimed at. The specification's
-benches took 39 minutes of wall time on 8 cores (2349 s) and the planted
-fault another 4.8 minutes (285 s, five trim runs), so the whole job took 44
-minutes (09:11 to 09:55 UTC). The offset bench takes most of it: 20 runs on the whole
-converter of 7 to 10 minutes each with eight runs sharing the machine, then
-the trim bench (five nominal runs and 20 mismatch samples, each with its own
-32-code table) and dc_codes (five runs of about 4 minutes).
+The run took longer than the 30 minutes aimed at. It ended in SIGNOFF OPEN
+with exit status 0, and the whole job took 39 minutes of wall time on 8
+cores (2342 s, 12:18 to 12:57 UTC), of which the specification's benches
+took 35 minutes (2108 s) and the planted fault 3.7 minutes (220 s). The
+benches' runs add up to 242 minutes, so 8 cores need 30 minutes for them
+alone. The table below gives each bench's runs in that job, timed from
+their run folders with eight runs sharing the machine.
+
+| Bench | Runs | Minutes a run | Run-minutes |
+|---|---|---|---|
+| offset | 20 | 6.2 to 8.9 | 155 |
+| dc_codes | 5 | 5.9 to 6.9 | 32 |
+| trim | 25 | 0.7 to 3.8 | 30 |
+| power | 1 | 8.2 | 8 |
+| settling | 5 | 1.3 to 1.6 | 7 |
+| metastable, startup | 1 each | 3.1, 3.2 | 6 |
+| decision, noise, input_switch, controller | 9 | 1.0 or less | 3 |
+
+The offset bench's 13 conversions are the fewest with which a fixed search
+brackets the 127/128 transition to 0.25 mV at three levels of vcm, and the
+attempts to shorten the run are recorded in `doc/failures.rst`, item 33.
 
 ## 3. Commands
 
