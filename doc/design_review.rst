@@ -298,9 +298,9 @@ table is named.
      - The settling deck carries a package switch (0.2 ohm, 1 nH, 1 pF on
        vref and each supply). At ff_cold with the package the DAC settles to
        0.064 LSB, and a copy of the dc_codes deck with the same package read
-       four DC codes one low, within the 1 LSB row. Undamped on-chip decoupling made the DAC error worse,
-       because it rings with the bond wires, so none is kept
-       (``doc/failures.rst``, item 20).
+       four DC codes one low, within the 1 LSB row. Undamped on-chip
+       decoupling made the DAC error worse, because it rings with the
+       bond wires, so none is kept (``doc/failures.rst``, item 20).
      - ``make package`` (outside CI), recorded. A damped decoupling network
        is open in ``signoff/pending``.
    * - C10

@@ -189,8 +189,8 @@ open top_switch, placed right after the comparator so that a seed draws the
 same part as in the converter, with the bottom plates as in calibration (b7
 on vref, the rest on vss) through their switches' on resistance. The open top
 switch leaks against the 1 Mohm that sets each plate, so the trip points
-are now read on the plates rather than on the sources. On these loads the varactor bank of
-item 7 read -42.10 / +45.94 mV with a largest step of 2.91 mV at tt (the new
+are now read on the plates rather than on the sources. On these loads the
+varactor bank of item 7 read -42.10 / +45.94 mV with a largest step of 2.91 mV at tt (the new
 trim bench, run directly in ngspice with the signoff header of tt, not through
 ``signoff sim``). At ss, -40 C, with the ideal capacitors replaced by 256
 and 64 kit MIM units, the same bank read -29.16 / +31.48 mV, so the low
@@ -852,13 +852,13 @@ ff_hot_rc_high  -53.40 / +55.96        -57.83 / +51.83        -4.21 mV
 
 The figures with two units come from the whole run of commit a459e9d
 (ss_cold) and from doc/crossings.rst (commit ad31af0, the same comparator
-and trim search). The crossing needs about 1.4 mV the other way, which a third fixed unit
-left off (0.39 fF through its two vpp cells in series) would give. That
-would leave -34.3 mV at ss_cold against the -33 mV margin row, 1.3 mV of
-margin where there is 2.7 mV now, and the capacitance that extraction adds
-on P and Q will lower both reaches at the crossing again. The change was not
-made. The crossing is measured again on the extracted comparator, and the
-miss stays listed in ``signoff/pending``.
+and trim search). The crossing needs about 1.4 mV the other way, which a
+third fixed unit left off (0.39 fF through its two vpp cells in series)
+would give. That would leave -34.3 mV at ss_cold against the -33 mV margin
+row, 1.3 mV of margin where there is 2.7 mV now, and the capacitance that
+extraction adds on P and Q will lower both reaches at the crossing again.
+The change was not made. The crossing is to be measured again on the
+extracted comparator, and the miss stays listed in ``signoff/pending``.
 
 
 32. Package switch in the dc_codes deck
@@ -887,19 +887,21 @@ runs on the whole converter). Three attempts were made to shorten it.
 2. Solver settings without the 50 ps cap (item 29): none kept every code
    and took less CPU.
 3. A 75 ps cap, and the cost of a time point. A scratch copy of the offset
-   deck with a 75 ps cap, run with ``signoff sim`` on the schematic, gave the same 13 codes and figures as the 50 ps deck at
-   tt (samples 1 to 4) and at ss_cold (nominal part). At ss_cold the two
-   decks started together and took 658 s and 603 s of wall time, a saving of
-   8 %, because a longer step takes more Newton iterations. A 100 ps cap
-   flipped one code at tt sample 1 (residual_mv 0.6251 against 0.8752), and
-   ngspice's device bypass with that cap left vin moving by 69 uV at the end
-   of a sampling phase, which analysis/offset.py rejects. Those two and the
-   runs below were made directly with ngspice on the netlist that ``signoff
-   sim`` wrote for tt, sample 1. The first 120 ns of the deck took 45.4 s of CPU alone and 40.6 s to 53.7 s with eight copies
-   running at once, so the runs do not slow each other down. The deck has
-   4426 equations and 640 MOSFETs (279 in the nine bottom switches, 173 in the
-   controller's kit buffers, 111 in the comparator and 48 in the phase
-   generator), and device evaluation takes 70 % of the CPU.
+   deck with a 75 ps cap, run with ``signoff sim`` on the schematic, gave
+   the same 13 codes and figures as the 50 ps deck at tt (samples 1 to 4)
+   and at ss_cold (nominal part). At ss_cold the two decks started together
+   and took 658 s and 603 s of wall time, a saving of 8 %, because a longer
+   step takes more Newton iterations. A 100 ps cap flipped one code at tt
+   sample 1 (residual_mv 0.6251 against 0.8752), and ngspice's device
+   bypass with that cap left vin moving by 69 uV at the end of a sampling
+   phase, which analysis/offset.py rejects. Those two and the runs below
+   were made directly with ngspice on the netlist that ``signoff sim`` wrote
+   for tt, sample 1. The first 120 ns of the deck took 45.4 s of CPU alone
+   and 40.6 s to 53.7 s with eight copies running at once, so the runs do
+   not slow each other down. The deck has 4426 equations and 640 MOSFETs
+   (279 in the nine bottom switches, 173 in the controller's kit buffers,
+   111 in the comparator and 48 in the phase generator), and device
+   evaluation takes 70 % of the CPU.
 
 None of these meets the aim, and the 50 ps cap is kept. A conversion makes
 one decision near the 127/128 transition, so a bisection to 0.25 mV needs
