@@ -10,10 +10,10 @@ Bidrel design review
 
 The findings below come from the design review of the plan, which was
 written from the specification and the plan before any design work. Each is
-stated in the terms of this design, with the case that fails, its severity, the fix now in the circuit or the
-logic, and the test or run that covers it. "Not covered yet" means that the part
-which carries the fix or the test is not built, and the item stands in
-``signoff/pending``.
+stated in the terms of this design, with the case that fails, its severity,
+the fix now in the circuit or the logic, and the test or run that covers it.
+"Not covered yet" means that the part which carries the fix or the test is
+not built, and the item stands in ``signoff/pending``.
 
 The findings are listed in the following table.
 

@@ -186,14 +186,14 @@ coefficient, and it would have to keep the spread within 1.8.
 The trim, decision and noise benches loaded the comparator with ideal
 capacitors of 2.05 pF and 0.51 pF. They now load it with cap_array and the
 open top_switch, placed right after the comparator so that a seed draws the
-same part as in the converter, with the bottom plates as in calibration (b7
-on vref, the rest on vss) through their switches' on resistance. The open top
-switch leaks against the 1 Mohm that sets each plate, so the trip points
-are now read on the plates rather than on the sources. On these loads the
-varactor bank of item 7 read -42.10 / +45.94 mV with a largest step of 2.91 mV at tt (the new
-trim bench, run directly in ngspice with the signoff header of tt, not through
-``signoff sim``). At ss, -40 C, with the ideal capacitors replaced by 256
-and 64 kit MIM units, the same bank read -29.16 / +31.48 mV, so the low
+same part as in the converter, with the bottom plates as in calibration (b7 on
+vref, the rest on vss) through their switches' on resistance. The open top
+switch leaks against the 1 Mohm that sets each plate, so the trip points are
+now read on the plates rather than on the sources. On these loads the varactor
+bank of item 7 read -42.10 / +45.94 mV with a largest step of 2.91 mV at tt
+(the new trim bench, run directly in ngspice with the signoff header of tt,
+not through ``signoff sim``). At ss, -40 C, with the ideal capacitors replaced
+by 256 and 64 kit MIM units, the same bank read -29.16 / +31.48 mV, so the low
 reach missed the 30 mV required.
 
 
@@ -251,13 +251,13 @@ transient at code 16 (Id and gm of the input device read where P has fallen
 by 0.25 V) gives an Id/gm that rises by 3.3 % at ff, 85 C and 4.0 % at ss,
 -40 C for vcm + 30 mV.
 
-Three designs were tried. Every figure below was run directly in ngspice
-with the signoff header of the corner (a copy of the header that ``signoff sim`` writes), on the schematic. Four decks were
-used: the trim bench, a three-code version of it (codes 0, 16 and 31), a
-ten-search version (codes 0, 15, 16 and 31 at vcm, codes 0, 16 and 31 at
-vcm + 30 mV and vcm - 30 mV) and the decision bench. The table below gives
-low / high / largest step, the movement over vcm +30 / -30 mV at codes 0, 16
-and 31, and the bound, in mV.
+Three designs were tried. Every figure below was run directly in ngspice with
+the signoff header of the corner (a copy of the header that ``signoff sim``
+writes), on the schematic. Four decks were used: the trim bench, a three-code
+version of it (codes 0, 16 and 31), a ten-search version (codes 0, 15, 16 and
+31 at vcm, codes 0, 16 and 31 at vcm + 30 mV and vcm - 30 mV) and the decision
+bench. The table below gives low / high / largest step, the movement over vcm
++30 / -30 mV at codes 0, 16 and 31, and the bound, in mV.
 
 =========  =========  ========================  =============  =============  =============  =======
 Design     Corner     Low / high / step         Code 0         Code 16        Code 31        Bound
