@@ -96,6 +96,14 @@ The offset bench's 13 conversions are the fewest with which a fixed search
 brackets the 127/128 transition to 0.25 mV at three levels of vcm, and the
 attempts to shorten the run are recorded in `doc/failures.rst`, item 33.
 
+A second whole run of continuous integration, on a clean clone of commit
+b19c4ec on 2026-12-25 (which changes documentation and the pending list only),
+gave the same worst figure for every row above in its report, the same 20
+same-part comparisons (17 exact, 3 one code apart) and SIGNOFF OPEN with exit
+status 0, in 39 minutes of wall time (2320 s, 13:52 to 14:31 UTC), of which
+the specification's benches took 2074 s and the planted fault 222 s. Nothing
+was placed beside that clone, so its lock item printed not applicable.
+
 ## 3. Commands
 
 The main job builds the controller for d_cosim and its gate-level netlist,
