@@ -5,8 +5,8 @@
 Bidrel design failures
 ======================
 
-Each failure met while the blocks were designed is kept below with its cause and
-its fix. The runs named are single-corner runs of ``signoff sim`` on the
+Each failure met while the blocks were designed is kept below with its cause
+and its fix. The runs named are single-corner runs of ``signoff sim`` on the
 schematic unless stated otherwise.
 
 
@@ -778,11 +778,10 @@ from the search.
 ------------------------------------------------
 
 The offset bench was run at tt, sample 1 (schematic), from the netlist that
-``signoff sim`` wrote for that sample, with only the option and tran
-lines changed, directly
-with ngspice. That netlist holds the deck and cells of the present
-benches/offset.sp, whose own run of the same sample is the reference. The
-post-processing of analysis/offset.py was run on each table.
+``signoff sim`` wrote for that sample, with only the option and tran lines
+changed, directly with ngspice. That netlist holds the deck and cells of the
+present benches/offset.sp, whose own run of the same sample is the reference.
+The post-processing of analysis/offset.py was run on each table.
 
 =========================================  =========  =======  =========================
 Settings (tt, sample 1)                    CPU        points   result
@@ -796,18 +795,18 @@ Settings (tt, sample 1)                    CPU        points   result
 200 ps cap, chgtol = 1e-15, gear           8 m 55 s   (kept)   not post-processed
 =========================================  =========  =======  =========================
 
-The reference's CPU time was not measured here. 6 min 41 s was measured
-for a nominal tt run of the same deck (item 26). With a 200 ps cap and
-trtol = 1 the calibration ended on code 24 and the conversions read 127 to
-132 where the reference read 127 and 128, so truncation-error control with
-the default chgtol (10 fC) does not see the latch's integration, whose
-difference between the two sides is a few fC. With chgtol = 1e-15 the truncation
-error does see it: every code and the trim code are as in the reference and
-residual_mv is 0.8749 mV against 0.8752 mV. That run takes fewer time points
-but no less CPU. With chgtol = 3e-15 the first conversion at vcm - 30 mV
-read 127 in place of 128 (vin 600.0 mV), and that level's figure moved by
-0.25 mV. Tighter chgtol values ran longer still and were stopped.
-No setting found here halves the offset bench, and the deck is unchanged.
+The reference's CPU time was not measured here. 6 min 41 s was measured for a
+nominal tt run of the same deck (item 26). With a 200 ps cap and trtol = 1 the
+calibration ended on code 24 and the conversions read 127 to 132 where the
+reference read 127 and 128, so truncation-error control with the default
+chgtol (10 fC) does not see the latch's integration, whose difference between
+the two sides is a few fC. With chgtol = 1e-15 the truncation error does see
+it: every code and the trim code are as in the reference and residual_mv is
+0.8749 mV against 0.8752 mV. That run takes fewer time points but no less CPU.
+With chgtol = 3e-15 the first conversion at vcm - 30 mV read 127 in place of
+128 (vin 600.0 mV), and that level's figure moved by 0.25 mV. Tighter chgtol
+values ran longer still and were stopped. No setting found here halves the
+offset bench, and the deck is unchanged.
 
 
 30. Trim bench at ff_hot
@@ -850,15 +849,15 @@ ss_cold_rc_low  -34.31 / +29.72        -37.10 / +27.11        -2.70 mV
 ff_hot_rc_high  -53.40 / +55.96        -57.83 / +51.83        -4.21 mV
 ==============  =====================  =====================  ============
 
-The figures with two units come from the whole run of commit a459e9d
-(ss_cold) and from doc/crossings.rst (commit ad31af0, the same comparator
-and trim search). The crossing needs about 1.4 mV the other way, which a
-third fixed unit left off (0.39 fF through its two vpp cells in series)
-would give. That would leave -34.3 mV at ss_cold against the -33 mV margin
-row, 1.3 mV of margin where there is 2.7 mV now, and the capacitance that
-extraction adds on P and Q will lower both reaches at the crossing again.
-The change was not made. The crossing is to be measured again on the
-extracted comparator, and the miss stays listed in ``signoff/pending``.
+The figures with two units come from the whole run of commit a459e9d (ss_cold)
+and from doc/crossings.rst (commit ad31af0, the same comparator and trim
+search). The crossing needs about 1.4 mV the other way, which a third unit on
+P with its switch held off (0.39 fF through its two vpp cells in series) would
+give. That would leave -34.3 mV at ss_cold against the -33 mV margin row,
+1.3 mV of margin where there is 2.7 mV now, and the capacitance that
+extraction adds on P and Q will lower both reaches at the crossing again. The
+change was not made. The crossing is to be measured again on the extracted
+comparator, and the miss stays listed in ``signoff/pending``.
 
 
 32. Package switch in the dc_codes deck
@@ -915,5 +914,7 @@ The whole run of commit d586e0e (``.ci/run`` on a clean clone) took 39
 minutes (2342 s). Its benches' runs add up to 242 minutes, of which the
 offset bench's 20 runs take 155 (6.2 to 8.9 minutes each with eight runs
 sharing the machine), so 8 cores need 30 minutes for the benches alone,
-before the planted fault and the build. The run time stays listed in
-``signoff/pending`` with that figure.
+before the planted fault and the build. The whole run of commit b19c4ec,
+with the same circuits and benches, took 39 minutes (2320 s) and its
+benches' runs 239 minutes, 156 of them in the offset bench. The run time
+stays listed in ``signoff/pending`` with that figure.

@@ -30,11 +30,13 @@ SystemVerilog in `rtl/`, run in ngspice through d_cosim and Verilator.
 ## 2. Results
 
 The figures below come from one whole run of `signoff run signoff/bidrel.toml`,
-made by continuous integration (`.ci/run`) on a clean clone of commit d586e0e
+made by continuous integration (`.ci/run`) on a clean clone of commit b19c4ec
 on 2026-12-25, on the schematic. No block is drawn yet, so nothing here is
 from an extracted layout, and no figure is from a model. Worst is over the
 corners named in the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot)
-and, where a row draws mismatch, over four samples at each.
+and, where a row draws mismatch, over four samples at each. The earlier
+whole run of commit d586e0e, with the same circuits and benches, gave the
+same worst figures.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -76,33 +78,27 @@ not a sign-off.
 
 The run took longer than the 30 minutes aimed at. It ended in SIGNOFF OPEN
 with exit status 0, and the whole job took 39 minutes of wall time on 8
-cores (2342 s, 12:18 to 12:57 UTC), of which the specification's benches
-took 35 minutes (2108 s) and the planted fault 3.7 minutes (220 s). The
-benches' runs add up to 242 minutes, so 8 cores need 30 minutes for them
-alone. The table below gives each bench's runs in that job, timed from
-their run folders with eight runs sharing the machine.
+cores (2320 s, 13:52 to 14:31 UTC), of which the specification's benches
+took 35 minutes (2074 s) and the planted fault 3.7 minutes (222 s). Nothing
+was placed beside the clone, so its lock item printed not applicable. The
+benches' runs add up to 239 minutes, so 8 cores need 30 minutes for them
+alone. The table below gives each bench's runs in that job, each timed from
+its command file to its log in its run folder, with eight runs sharing the
+machine.
 
 | Bench | Runs | Minutes a run | Run-minutes |
 |---|---|---|---|
-| offset | 20 | 6.2 to 8.9 | 155 |
-| dc_codes | 5 | 5.9 to 6.9 | 32 |
-| trim | 25 | 0.7 to 3.8 | 30 |
-| power | 1 | 8.2 | 8 |
-| settling | 5 | 1.3 to 1.6 | 7 |
-| metastable, startup | 1 each | 3.1, 3.2 | 6 |
-| decision, noise, input_switch, controller | 9 | 1.0 or less | 3 |
+| offset | 20 | 6.9 to 9.1 | 156 |
+| dc_codes | 5 | 5.9 to 6.5 | 31 |
+| trim | 25 | 0.8 to 3.4 | 31 |
+| power | 1 | 7.6 | 8 |
+| settling | 5 | 1.1 to 1.2 | 6 |
+| metastable, startup | 1 each | 2.9, 2.5 | 5 |
+| decision, noise, input_switch, controller | 9 | 0.9 or less | 2 |
 
 The offset bench's 13 conversions are the fewest with which a fixed search
 brackets the 127/128 transition to 0.25 mV at three levels of vcm, and the
 attempts to shorten the run are recorded in `doc/failures.rst`, item 33.
-
-A second whole run of continuous integration, on a clean clone of commit
-b19c4ec on 2026-12-25 (which changes documentation and the pending list only),
-gave the same worst figure for every row above in its report, the same 20
-same-part comparisons (17 exact, 3 one code apart) and SIGNOFF OPEN with exit
-status 0, in 39 minutes of wall time (2320 s, 13:52 to 14:31 UTC), of which
-the specification's benches took 2074 s and the planted fault 222 s. Nothing
-was placed beside that clone, so its lock item printed not applicable.
 
 ## 3. Commands
 
