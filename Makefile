@@ -5,6 +5,7 @@
 PDK_ROOT ?= /opt/pdk
 HD_LIB   := $(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd
 PYTHON   ?= python3
+MAGIC    := magic -dnull -noconsole -rcfile $(PDK_ROOT)/sky130A/libs.tech/magic/sky130A.magicrc
 
 RTL   := rtl/controller.sv
 COSIM := build/cosim/controller_cosim.so
@@ -13,7 +14,10 @@ NETLIST := build/synth/controller.v
 # Yosys's abc hangs with a long TMPDIR
 export TMPDIR := /tmp
 
-.PHONY: all cosim synth controller-bench reset-test controller-check test package noisy-calibration crossings lock clean
+# The kit's magicrc and the LVS script find the kit through the environment
+export PDK_ROOT
+
+.PHONY: all cosim synth controller-bench reset-test controller-check layout comparator-extract comparator-lvs test package noisy-calibration crossings lock clean
 
 all: cosim synth
 
@@ -73,6 +77,40 @@ reset-test: build/reset/reset_tb.vvp
 controller-check: build/bench/controller_tb build/reset/reset_tb.vvp
 	build/bench/controller_tb
 	vvp -n build/reset/reset_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Comparator layout, own extraction and LVS
+# ----------------------------------------------------------------------------
+
+LAYOUT    := build/layout/comparator.mag
+EXTRACTED := build/extracted/comparator_own.spice
+
+layout: $(LAYOUT)
+
+# Magic writes the generated subcells beside the cell. The folder is emptied
+# first because load reads an old comparator.mag and the script would paint
+# over it.
+$(LAYOUT): layout/comparator.tcl
+	rm -rf build/layout
+	mkdir -p build/layout
+	cd build/layout && $(MAGIC) ../../layout/comparator.tcl > comparator.log 2>&1 \
+		|| { tail -5 comparator.log; exit 1; }
+
+comparator-extract: $(EXTRACTED)
+
+# signoff flattens the vpp cells into wiring, so the benches take this netlist
+# through the cell's extracted key.
+$(EXTRACTED): $(LAYOUT) layout/extract.tcl cells/comparator.spice
+	mkdir -p build/extracted
+	rm -f $@
+	cd build/extracted && $(MAGIC) ../../layout/extract.tcl > comparator_extract.log 2>&1 \
+		|| { tail -1 comparator_extract.log; exit 1; }
+	test -s $@ || { tail -5 build/extracted/comparator_extract.log; exit 1; }
+
+# The verdict is the last line of the log; the report is comparator_lvs.out.
+comparator-lvs: $(EXTRACTED)
+	netgen -batch source layout/lvs.tcl > build/extracted/comparator_netgen.log 2>&1; \
+		status=$$?; tail -1 build/extracted/comparator_netgen.log; exit $$status
 
 # ----------------------------------------------------------------------------
 # Tests
