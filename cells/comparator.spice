@@ -22,10 +22,20 @@ xtail tail clk_cmp vss vss sky130_fd_pr__nfet_01v8 w=4.0 l=0.15
 * integration's bias (318, 354 and 390 uA) Id/gm is 0.45 V at ss, -40 C,
 * 0.57 V at tt and 0.69 V at ff, 85 C (gm/Id 2.2, 1.8 and 1.4 /V). The trim
 * strength, which follows it, grows by about 3 % for vcm + 30 mV.
-xinp p inp tail vss sky130_fd_pr__nfet_03v3_nvt w=4.0 l=0.5
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
-xinn q inn tail vss sky130_fd_pr__nfet_03v3_nvt w=4.0 l=0.5
-+ ad=1.16 as=1.16 pd=8.58 ps=8.58
+* Each side is drawn as two halves in an ABBA row (inp, inn, inn, inp), with
+* a dummy at each end, so that a gradient across the row cancels.
+xinp_a p inp tail vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinp_b p inp tail vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn_a q inn tail vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xinn_b q inn tail vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy_l vss vss vss vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
+xdummy_r vss vss vss vss sky130_fd_pr__nfet_03v3_nvt w=2 l=0.5
++ ad=0.58 as=0.58 pd=4.58 ps=4.58
 * Neutralisation: the side that resolves pulls its drain to 0 through the
 * pair's gate-drain capacitance, which is larger in triode than on the way
 * back up, so each decision left charge on its plate and the trip point
@@ -458,14 +468,5 @@ xdecb_pa decb_mid set vdd vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
 xdecb_pb dec_b dec decb_mid vdd sky130_fd_pr__pfet_01v8 w=2 l=0.15
 + ad=0.58 as=0.58 pd=4.58 ps=4.58
-
-* ----------------------------------------------------------------------------
-* Wire load estimate
-* ----------------------------------------------------------------------------
-cwire_tail tail vss 2f
-cwire_p    p    vss 3f
-cwire_q    q    vss 3f
-cwire_outn outn vss 2f
-cwire_outp outp vss 2f
 
 .ends comparator
