@@ -12,6 +12,7 @@
 drc off
 crashbackups stop
 snap internal
+source [file join [file dirname [info script]] trim_unit.tcl]
 
 # ----------------------------------------------------------------------------
 # Drawing primitives
@@ -210,11 +211,61 @@ set cint_channel [expr {$row_of(latch_p) + 1}]
 lappend pins [list p $cint_channel below $spine_p -1 cint_p c1]
 lappend pins [list q $cint_channel below $spine_q -1 cint_q c1]
 
-# Bank rows below the drivers, as channels -1, -2 and so on: the nets that
-# reach them and the half of the floor plan that their risers keep to.
-set bank_places {}
-set bank_side [dict create p -1 q 1]
+# ----------------------------------------------------------------------------
+# Trim banks
+# ----------------------------------------------------------------------------
+# Three rows of eleven units a side, P left of the axis and Q right of it,
+# mirrored unit for unit. Each row lists the gate track of its units from the
+# axis outward (track k holds bit 4 - k) and F for the units that only one
+# side has: P's two always-on units, Q's search unit and a filler. Track 5
+# holds search_b on Q and vss on P, so that the always-on units are drawn as
+# every other unit.
+
+set bank_rows {
+    {0 1 0 2 0 F 0 3 0 1 0}
+    {1 0 2 0 1 4 1 0 2 0 1}
+    {0 1 0 2 0 F 0 3 0 1 0}
+}
+# The banks' risers come down in the alley between them, so that none passes
+# over a unit, whose floating node would couple to it.
+set bank_gap    14.0
+set bank_top    -2.4
+set bank_height [expr {[llength $bank_rows] * $trim::height}]
+set bank_base   [expr {$bank_top - $bank_height}]
+set bank_half   [expr {$bank_gap / 2.0 + 11 * $trim::width}]
+
+# Rows alternate upside down so that neighbours share a rail: vss at the
+# bottom of rows 0 and 2, vdd where rows 0 and 1 and rows 1 and 2 meet.
+proc bank_y {row y} {
+    global bank_base
+    set bottom [expr {$bank_base + $row * $trim::height}]
+    if {$row % 2} { return [expr {$bottom + $trim::height - $y}] }
+    return [expr {$bottom + $y}]
+}
+
+set bank_nets {
+    p {node p gate0 trim4_b   gate1 trim3_b   gate2 trim2_b   gate3 trim1_b   gate4 trim0_b}
+    q {node q gate0 trim4_buf gate1 trim3_buf gate2 trim2_buf gate3 trim1_buf gate4 trim0_buf
+       gate5 search_b}
+}
+
+set bank_places  {}
+set bank_side    [dict create]
 set bank_track_y [dict create]
+foreach {side nets} $bank_nets {
+    foreach {track net} $nets {
+        dict set bank_side $net [expr {$side eq "p" ? -1 : 1}]
+        for {set row 0} {$row < [llength $bank_rows]} {incr row} {
+            if {$track eq "node"} {
+                set y [bank_y $row $trim::node_y]
+            } else {
+                set y [bank_y $row [trim::gate_y [string range $track 4 end]]]
+            }
+            dict lappend bank_places $net [list [expr {-1 - $row}] bank]
+            dict lappend bank_track_y $net $y
+        }
+    }
+}
 
 # ----------------------------------------------------------------------------
 # Risers
@@ -247,34 +298,93 @@ proc riser_side {net} {
     return 0
 }
 
+# The two nets of a pair (p and q, outp and outn and so on) get mirrored
+# risers and mirrored tracks, so that each carries the same wiring.
+set pairs {p q outp outn set clear inp inn dec dec_b}
+set partner [dict create]
+foreach {a b} $pairs { dict set partner $a $b; dict set partner $b $a }
+set riser_pairs [concat $pairs {trim4_b trim4_buf trim3_b trim3_buf trim2_b trim2_buf
+    trim1_b trim1_buf trim0_b trim0_buf}]
+set riser_partner [dict create]
+foreach {a b} $riser_pairs { dict set riser_partner $a $b; dict set riser_partner $b $a }
+
+proc column_free {x low high} {
+    global taken
+    foreach used $taken {
+        lassign $used ux ulow uhigh
+        if {abs($ux - $x) < 0.01 && !($high < $ulow || $low > $uhigh)} { return 0 }
+    }
+    return 1
+}
+
+proc centroid {net} {
+    global columns_of
+    if {![dict exists $columns_of $net]} { return 0.0 }
+    set cs [dict get $columns_of $net]
+    return [expr {[tcl::mathop::+ {*}$cs] / [llength $cs]}]
+}
+
 set taken {}
 set riser_x [dict create]
+foreach riser $risers { dict set riser_span [lindex $riser 0] [lrange $riser 1 2] }
+
+# p and q come down next to the axis between ground risers, so that no trim
+# line runs beside them: a trim line's driver lets p's fall kick it, and the
+# kick returns to p by the state of its bit.
+set shield_x {-2.1 -0.7 0.7 2.1}
+set shield_span [list [expr {-[llength $bank_rows]}] 2]
+foreach x $shield_x { lappend taken [list $x {*}$shield_span] }
+foreach {net x} {p -1.4 q 1.4} {
+    lappend taken [list $x {*}[dict get $riser_span $net]]
+    dict set riser_x $net [list $x]
+}
 foreach riser [lsort -decreasing -command {apply {{a b} {
         expr {([lindex $a 2] - [lindex $a 1]) - ([lindex $b 2] - [lindex $b 1])}}}} $risers] {
     lassign $riser net low high
-    set wanted 0.0
-    if {[dict exists $columns_of $net]} {
-        set cs [dict get $columns_of $net]
-        set wanted [expr {[tcl::mathop::+ {*}$cs] / [llength $cs]}]
+    if {[dict exists $riser_x $net]} { continue }
+    set mate ""
+    if {[dict exists $riser_partner $net] && [dict exists $riser_span [dict get $riser_partner $net]]} {
+        set mate [dict get $riser_partner $net]
+        lassign [dict get $riser_span $mate] mate_low mate_high
     }
+    set wanted [centroid $net]
     set side [riser_side $net]
+
+    # A net of its own rises on the axis, or else on two mirrored columns,
+    # so that it crosses both nets of every pair alike.
+    if {$mate eq "" && $side == 0} {
+        set best ""
+        for {set k 0} {$k <= 16} {incr k} {
+            set x [expr {$k * $pitch_track}]
+            if {[column_free $x $low $high] && [column_free [expr {-$x}] $low $high]} {
+                set best $x
+                break
+            }
+        }
+        if {$best eq ""} { error "no column for the riser of $net" }
+        set columns [lsort -unique -real [list $best [expr {-$best}]]]
+        foreach x $columns { lappend taken [list $x $low $high] }
+        dict set riser_x $net $columns
+        continue
+    }
+
     set best ""
     for {set k -16} {$k <= 16} {incr k} {
         set x [expr {$k * $pitch_track}]
-        if {$side < 0 && $x > -1.0} { continue }
-        if {$side > 0 && $x < 1.0} { continue }
-        set free 1
-        foreach used $taken {
-            lassign $used ux ulow uhigh
-            if {abs($ux - $x) < 0.01 && !($high < $ulow || $low > $uhigh)} { set free 0; break }
-        }
-        if {!$free} { continue }
+        if {$side < 0 && ($x > -2.5 || $x < -$bank_gap / 2.0 + 0.4)} { continue }
+        if {$side > 0 && ($x < 2.5 || $x > $bank_gap / 2.0 - 0.4)} { continue }
+        if {$mate ne "" && abs($x) < 0.01} { continue }
+        if {![column_free $x $low $high]} { continue }
+        if {$mate ne "" && ![column_free [expr {-$x}] $mate_low $mate_high]} { continue }
         if {$best eq "" || abs($x - $wanted) < abs($best - $wanted)} { set best $x }
     }
     if {$best eq ""} { error "no column for the riser of $net" }
     lappend taken [list $best $low $high]
-    dict set riser_x $net $best
-    dict set riser_span $net [list $low $high]
+    dict set riser_x $net [list $best]
+    if {$mate ne ""} {
+        lappend taken [list [expr {-$best}] $mate_low $mate_high]
+        dict set riser_x $mate [list [expr {-$best}]]
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -282,7 +392,8 @@ foreach riser [lsort -decreasing -command {apply {{a b} {
 # ----------------------------------------------------------------------------
 # Left-edge assignment in each half of each channel. Stubs from the row below
 # end on the lower half, stubs from the row above on the upper, so that stubs
-# of different nets never overlap.
+# of different nets never overlap. A pair's tracks span the mirror of each
+# other and share a slot where they do not meet at the axis.
 
 set spans [dict create]
 foreach pin $pins {
@@ -291,11 +402,60 @@ foreach pin $pins {
 }
 dict for {key cs} $spans {
     set net [lindex $key 2]
-    if {[dict exists $riser_x $net]} { lappend cs [dict get $riser_x $net] }
+    if {[dict exists $riser_x $net]} { lappend cs {*}[dict get $riser_x $net] }
     set low  [expr {[tcl::mathfunc::min {*}$cs] - 0.3}]
     set high [expr {[tcl::mathfunc::max {*}$cs] + 0.3}]
     if {$high - $low < 1.0} { set high [expr {$low + 1.0}] }
     dict set spans $key [list $low $high]
+}
+dict for {key span} $spans {
+    lassign $key channel group net
+    if {![dict exists $partner $net]} { continue }
+    set other [list $channel $group [dict get $partner $net]]
+    if {![dict exists $spans $other]} { continue }
+    lassign $span low high
+    lassign [dict get $spans $other] other_low other_high
+    set low  [expr {min($low, -$other_high)}]
+    set high [expr {max($high, -$other_low)}]
+    if {$low < 0.2 && $high > -0.2} {
+        set high [expr {max($high, -$low)}]
+        set low  [expr {-$high}]
+    }
+    dict set spans $key [list $low $high]
+    dict set spans $other [list [expr {-$high}] [expr {-$low}]]
+}
+
+proc fits {slot low high} {
+    foreach interval $slot {
+        lassign $interval a b
+        if {!($low > $b + 0.4 || $high < $a - 0.4)} { return 0 }
+    }
+    return 1
+}
+
+# Pairs whose tracks cross the axis take slots on either side of the pairs
+# that share one, so that p and q each have the same neighbours.
+proc pack {items} {
+    set slots {}
+    set result {}
+    foreach item $items {
+        set members [lrange $item 0 end]
+        set slot -1
+        for {set i 0} {$i < [llength $slots]} {incr i} {
+            set ok 1
+            foreach member $members {
+                if {![fits [lindex $slots $i] {*}[lrange $member 1 2]]} { set ok 0 }
+            }
+            if {$ok} { set slot $i; break }
+        }
+        if {$slot < 0} { set slot [llength $slots]; lappend slots {} }
+        foreach member $members {
+            lassign $member name a b
+            lset slots $slot [concat [lindex $slots $slot] [list [list $a $b]]]
+            lappend result $name $slot
+        }
+    }
+    return [list [llength $slots] $result]
 }
 
 set track_of [dict create]
@@ -303,22 +463,72 @@ set tracks_in [dict create]
 foreach channel [lsort -integer -unique [lmap key [dict keys $spans] { lindex $key 0 }]] {
     set base 0
     foreach group {below above} {
+        set singles {}
+        set shared {}
+        set crossing {}
+        set done {}
         set items {}
         dict for {key span} $spans {
             lassign $key c g net
             if {$c == $channel && $g eq $group} { lappend items [list $net {*}$span] }
         }
-        set ends {}
         foreach item [lsort -real -index 1 $items] {
             lassign $item net low high
-            set slot -1
-            for {set i 0} {$i < [llength $ends]} {incr i} {
-                if {$low > [lindex $ends $i] + 0.4} { set slot $i; break }
+            if {$net in $done} { continue }
+            lappend done $net
+            set mate ""
+            if {[dict exists $partner $net]} { set mate [dict get $partner $net] }
+            if {$mate eq "" || ![dict exists $spans [list $channel $group $mate]]} {
+                lappend singles [list $item]
+                continue
             }
-            if {$slot < 0} { set slot [llength $ends]; lappend ends $high } else { lset ends $slot $high }
-            dict set track_of [list $channel $group $net] [expr {$base + $slot}]
+            lappend done $mate
+            set other [list $mate {*}[dict get $spans [list $channel $group $mate]]]
+            if {$high < -0.2 || $low > 0.2} {
+                lappend shared [list $item $other]
+            } else {
+                lappend crossing [list $item $other]
+            }
         }
-        incr base [llength $ends]
+        # Where pairs cross the axis, each single with a riser gets a second
+        # track above them, mirroring the first.
+        set copied {}
+        if {[llength $crossing]} {
+            foreach single $singles {
+                set net [lindex $single 0 0]
+                if {[dict exists $riser_x $net]} { lappend copied $single }
+            }
+        }
+        set others {}
+        foreach single $singles { if {$single ni $copied} { lappend others $single } }
+        lassign [pack $others] count result
+        foreach {name slot} $result { dict set track_of [list $channel $group $name] [list [expr {$base + $slot}]] }
+        incr base $count
+        lassign [pack $copied] copies copy_slots
+        foreach {name slot} $copy_slots { dict set track_of [list $channel $group $name] [list [expr {$base + $slot}]] }
+        incr base $copies
+        set inner [llength $crossing]
+        set index 0
+        foreach pair $crossing {
+            dict set track_of [list $channel $group [lindex $pair 0 0]] [list [expr {$base + $index}]]
+            incr index
+        }
+        lassign [pack $shared] count result
+        foreach {name slot} $result {
+            dict set track_of [list $channel $group $name] [list [expr {$base + $inner + $slot}]]
+        }
+        set index 0
+        foreach pair $crossing {
+            dict set track_of [list $channel $group [lindex $pair 1 0]] \
+                [list [expr {$base + 2 * $inner + $count - 1 - $index}]]
+            incr index
+        }
+        incr base [expr {2 * $inner + $count}]
+        foreach {name slot} $copy_slots {
+            set key [list $channel $group $name]
+            dict set track_of $key [list {*}[dict get $track_of $key] [expr {$base + $copies - 1 - $slot}]]
+        }
+        incr base $copies
     }
     dict set tracks_in $channel $base
 }
@@ -347,15 +557,29 @@ for {set r 0} {$r <= $row_count} {incr r} {
 }
 set core_top $y
 
-proc track_y {channel group net} {
+# The track that a stub ends on: the lowest of a net's copies for stubs from
+# below, the highest for stubs from above.
+proc track_ys {channel group net} {
     global track_of channel_bottom pitch_track
-    set slot [dict get $track_of [list $channel $group $net]]
-    return [expr {$channel_bottom($channel) + 0.3 + ($slot + 0.5) * $pitch_track}]
+    set ys {}
+    foreach slot [dict get $track_of [list $channel $group $net]] {
+        lappend ys [expr {$channel_bottom($channel) + 0.3 + ($slot + 0.5) * $pitch_track}]
+    }
+    return $ys
+}
+
+proc track_y {channel group net} {
+    set ys [track_ys $channel $group $net]
+    if {$group eq "below"} { return [lindex $ys 0] }
+    return [lindex $ys end]
 }
 
 # ----------------------------------------------------------------------------
 # Devices
 # ----------------------------------------------------------------------------
+
+draw_vpp_1p8
+foreach gate {0 1 2 3 4 5 none} { draw_trim_unit trim_unit_$gate $gate }
 
 load comparator -silent
 box values 0 0 0 0
@@ -451,20 +675,48 @@ foreach pin $pins {
 dict for {key span} $spans {
     lassign $key channel group net
     lassign $span low high
-    set y [track_y $channel $group $net]
-    rect m3 $low [expr {$y - 0.17}] $high [expr {$y + 0.17}]
-    if {[dict exists $riser_x $net]} { via3 [dict get $riser_x $net] $y }
+    foreach y [track_ys $channel $group $net] {
+        rect m3 $low [expr {$y - 0.17}] $high [expr {$y + 0.17}]
+        if {[dict exists $riser_x $net]} {
+            foreach x [dict get $riser_x $net] { via3 $x $y }
+        }
+    }
 }
 
-dict for {net x} $riser_x {
+dict for {net ys} $bank_track_y {
+    set edge [expr {[dict get $bank_side $net] * $bank_gap / 2.0}]
+    foreach y $ys {
+        foreach x [dict get $riser_x $net] {
+            rect m3 [expr {$x - [dict get $bank_side $net] * 0.2}] [expr {$y - 0.17}] $edge [expr {$y + 0.17}]
+            via3 $x $y
+        }
+    }
+}
+
+foreach x $shield_x {
+    set sign [expr {$x < 0 ? -1 : 1}]
+    set ys {}
+    for {set row 0} {$row < [llength $bank_rows]} {incr row} {
+        set y [bank_y $row [trim::shield_y]]
+        rect m3 [expr {$x - $sign * 0.2}] [expr {$y - 0.17}] [expr {$sign * $bank_gap / 2.0}] [expr {$y + 0.17}]
+        via3 $x $y
+        lappend ys $y
+    }
+    rect m4 [expr {$x - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] \
+        [expr {$x + 0.17}] $channel_bottom(3)
+}
+
+dict for {net columns} $riser_x {
     set ys {}
     dict for {key span} $spans {
         lassign $key channel group n
-        if {$n eq $net} { lappend ys [track_y $channel $group $net] }
+        if {$n eq $net} { lappend ys {*}[track_ys $channel $group $net] }
     }
     if {[dict exists $bank_track_y $net]} { lappend ys {*}[dict get $bank_track_y $net] }
-    rect m4 [expr {$x - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] \
-        [expr {$x + 0.17}] [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
+    foreach x $columns {
+        rect m4 [expr {$x - 0.17}] [expr {[tcl::mathfunc::min {*}$ys] - 0.165}] \
+            [expr {$x + 0.17}] [expr {[tcl::mathfunc::max {*}$ys] + 0.165}]
+    }
 }
 
 # ----------------------------------------------------------------------------
@@ -522,6 +774,94 @@ for {set i 0} {$i < $cint_count} {incr i} {
 foreach spine [list $spine_p $spine_q] {
     rect m3 [expr {$spine - 0.15}] $cint_bottom [expr {$spine + 0.15}] $cint_top
 }
+
+# ----------------------------------------------------------------------------
+# Trim bank placement
+# ----------------------------------------------------------------------------
+# Magic flips a cell about
+# the middle of its bounding box, which for a unit lies 0.08 um above the
+# middle of its frame, so a flipped row is moved back.
+
+set flip_shift [expr {-2 * (($trim::height + 0.40 - $trim::rail_width / 2) / 2.0 - $trim::height / 2.0)}]
+for {set row 0} {$row < [llength $bank_rows]} {incr row} {
+    set y [expr {$bank_base + $row * $trim::height}]
+    set slot 0
+    foreach gate [lindex $bank_rows $row] {
+        foreach side {p q} {
+            if {$gate ne "F"} {
+                set cell trim_unit_$gate
+            } elseif {$side eq "p" || $row == 0} {
+                set cell trim_unit_5
+            } else {
+                set cell trim_unit_none
+            }
+            if {$side eq "p"} {
+                set x [expr {-$bank_gap / 2.0 - ($slot + 1) * $trim::width}]
+            } else {
+                set x [expr {$bank_gap / 2.0 + $slot * $trim::width}]
+            }
+            box values [um $x] [um $y] [um $x] [um $y]
+            getcell $cell
+            if {$side eq "q"} { sideways }
+            if {$row % 2} {
+                upsidedown
+                move s [um [expr {-$flip_shift}]]
+            }
+            select clear
+        }
+        incr slot
+    }
+}
+
+# ----------------------------------------------------------------------------
+# Bank supplies
+# ----------------------------------------------------------------------------
+# The rows' rails run out to straps beyond the outer units, and two buses
+# between the bank and the drivers join those straps to the core's.
+
+set bank_vdd [list [expr {$bank_half + 0.5}] [expr {$bank_half + 1.1}]]
+set bank_vss [list [expr {$bank_half + 1.5}] [expr {$bank_half + 2.1}]]
+set bus_vss  {-1.0 -0.5}
+set bus_vdd  {-1.8 -1.3}
+
+for {set row 0} {$row <= [llength $bank_rows]} {incr row} {
+    set y [expr {$bank_base + $row * $trim::height}]
+    set half [expr {$trim::rail_width / 2.0}]
+    foreach sign {-1 1} {
+        set inner [expr {$sign * ($bank_half - 0.01)}]
+        if {$row % 2} {
+            rect m1 $inner [expr {$y - $half}] [expr {$sign * [lindex $bank_vdd 1]}] [expr {$y + $half}]
+            via1 [expr {$sign * ([lindex $bank_vdd 0] + 0.3)}] $y
+        } else {
+            rect m1 $inner [expr {$y - $half}] [expr {$sign * [lindex $bank_vss 1]}] [expr {$y + $half}]
+        }
+    }
+}
+foreach sign {-1 1} {
+    lassign $bank_vdd a b
+    rect m2 [expr {$sign * $a}] [expr {$bank_base - 0.3}] [expr {$sign * $b}] [lindex $bus_vdd 1]
+    lassign $bank_vss a b
+    rect m1 [expr {$sign * $a}] [expr {$bank_base - 0.3}] [expr {$sign * $b}] [lindex $bus_vss 1]
+    lassign $vdd_strap a b
+    rect m2 [expr {$sign * $a}] [lindex $bus_vdd 0] [expr {$sign * $b}] $strap_bottom
+    lassign $vss_strap a b
+    rect m1 [expr {$sign * $a}] [lindex $bus_vss 0] [expr {$sign * $b}] $strap_bottom
+}
+# The ground track of every row, and P's track 5, run out over the supply
+# strap to the ground strap.
+for {set row 0} {$row < [llength $bank_rows]} {incr row} {
+    set ties [list -1 [bank_y $row [trim::shield_y]] 1 [bank_y $row [trim::shield_y]] \
+        -1 [bank_y $row [trim::gate_y 5]]]
+    foreach {sign y} $ties {
+        set x [expr {$sign * ([lindex $bank_vss 0] + 0.3)}]
+        rect m3 [expr {$x + $sign * 0.2}] [expr {$y - 0.17}] [expr {$sign * ($bank_half - 0.1)}] [expr {$y + 0.17}]
+        via2 $x $y
+        via1 $x $y
+    }
+}
+
+rect m2 [expr {-[lindex $bank_vdd 1]}] [lindex $bus_vdd 0] [lindex $bank_vdd 1] [lindex $bus_vdd 1]
+rect m1 [expr {-[lindex $bank_vss 1]}] [lindex $bus_vss 0] [lindex $bank_vss 1] [lindex $bus_vss 1]
 
 # ----------------------------------------------------------------------------
 # Labels

@@ -19,6 +19,7 @@ expand
 # ----------------------------------------------------------------------------
 # Flatten all but primitives
 # ----------------------------------------------------------------------------
+# Without -nosubcircuit a flattened cell takes its primitives down with it.
 # A flattened subcell may bring its own children up a level, so repeat until
 # only primitives are left.
 set flattened 1
@@ -27,7 +28,7 @@ while {$flattened} {
     foreach use [cellname list childinst $cell] {
         if {[cellname list property [instance list celldef $use] device] eq "primitive"} { continue }
         select cell $use
-        flatten -doinplace
+        flatten -nosubcircuit -doinplace
         incr flattened
     }
 }

@@ -7,7 +7,7 @@ namespace eval trim {
 
     # Unit cell frame, in um
     variable width       2.30
-    variable height      8.60
+    variable height      9.30
     variable rail_width  0.48
     variable track_width 0.34
     variable node_y      4.24
@@ -19,11 +19,9 @@ namespace eval trim {
     variable cap_c_y     2.50
     variable cap_size    1.80
 
-    # Switch: centre of the generator's device, and the vss variant's strap
+    # Switch: centre of the generator's device
     variable switch_x    1.40
     variable switch_y    7.00
-    variable lane_x0     0.10
-    variable lane_x1     0.28
 }
 
 # ----------------------------------------------------------------------------
@@ -64,10 +62,16 @@ proc trim::begin {cell} {
     select clear
 }
 
+proc trim::shield_y {} {
+    variable node_y
+    variable gate_pitch
+    return [expr {$node_y + $gate_pitch}]
+}
+
 proc trim::gate_y {track} {
     variable node_y
     variable gate_pitch
-    return [expr {$node_y + ($track + 1) * $gate_pitch}]
+    return [expr {$node_y + ($track + 2) * $gate_pitch}]
 }
 
 # ----------------------------------------------------------------------------
@@ -189,8 +193,8 @@ proc draw_vpp_1p8 {{folder .}} {
 # ----------------------------------------------------------------------------
 # Unit cell
 # ----------------------------------------------------------------------------
-# GATE is a track number 0 to 5, vss for an always-on unit, or none for a
-# filler. The cell spans x 0 to width and y 0 to height; the vss rail is
+# GATE is a track number 0 to 5, or none for a filler. The cell spans x 0
+# to width and y 0 to height; the vss rail is
 # centred on y 0 and the vdd rail on the height, so that rows share a rail
 # when flipped. The capacitors need draw_vpp_1p8 to have run.
 
@@ -198,9 +202,9 @@ proc draw_trim_unit {name gate} {
     namespace upvar trim width w height h rail_width rail \
         track_width track node_y node_y cap_cell cap_cell \
         cap_x cap_x cap_d_y cap_d_y cap_c_y cap_c_y cap_size size \
-        switch_x x0 switch_y y0 lane_x0 lane_x0 lane_x1 lane_x1
-    if {$gate ni {0 1 2 3 4 5 vss none}} {
-        error "draw_trim_unit: gate must be 0 to 5, vss or none"
+        switch_x x0 switch_y y0
+    if {$gate ni {0 1 2 3 4 5 none}} {
+        error "draw_trim_unit: gate must be 0 to 5 or none"
     }
 
     trim::begin $name
@@ -222,6 +226,11 @@ proc draw_trim_unit {name gate} {
 
     # Tracks
     trim::rect m3 0 [expr {$node_y - $track / 2}] $w [expr {$node_y + $track / 2}]
+
+    # A ground track between the node track and the gate tracks keeps p and q
+    # from coupling to the trim lines.
+    set y [trim::shield_y]
+    trim::rect m3 0 [expr {$y - $track / 2}] $w [expr {$y + $track / 2}]
     for {set k 0} {$k < 6} {incr k} {
         set y [trim::gate_y $k]
         trim::rect m3 0 [expr {$y - $track / 2}] $w [expr {$y + $track / 2}]
@@ -280,33 +289,14 @@ proc draw_trim_unit {name gate} {
         trim::rect m1 [expr {$x0 - 0.145}] [expr {$y0 - 0.90}] \
             [expr {$x0 + 0.145}] [expr {$y0 - 0.23}]
 
-        if {$gate eq "vss"} {
-            # Gate strap and lane down to the vss rail
-            trim::rect m1 $lane_x0 [expr {$y0 - 0.90}] $x0 [expr {$y0 - 0.60}]
-            trim::rect m1 $lane_x0 0 $lane_x1 [expr {$y0 - 0.60}]
-        } else {
-            # Gate riser to its track
-            set y [trim::gate_y $gate]
-            set via_y [expr {$y0 - 0.74}]
-            trim::centred via1 $x0 $via_y 0.26 0.26
-            trim::centred via2 $x0 $y 0.28 0.28
-            trim::rect m2 [expr {$x0 - 0.145}] [expr {min($y, $via_y) - 0.19}] \
-                [expr {$x0 + 0.145}] [expr {max($y, $via_y) + 0.19}]
-        }
+        # Gate riser to its track
+        set y [trim::gate_y $gate]
+        set via_y [expr {$y0 - 0.74}]
+        trim::centred via1 $x0 $via_y 0.26 0.26
+        trim::centred via2 $x0 $y 0.28 0.28
+        trim::rect m2 [expr {$x0 - 0.145}] [expr {min($y, $via_y) - 0.19}] \
+            [expr {$x0 + 0.145}] [expr {max($y, $via_y) + 0.19}]
     }
-
-    # Ports
-    set index 1
-    trim::pin node m3 0 [expr {$node_y - $track / 2}] $w \
-        [expr {$node_y + $track / 2}] $index
-    for {set k 0} {$k < 6} {incr k} {
-        set y [trim::gate_y $k]
-        trim::pin gate$k m3 0 [expr {$y - $track / 2}] $w \
-            [expr {$y + $track / 2}] [incr index]
-    }
-    trim::pin vdd m1 0 [expr {$h - $rail / 2}] $w [expr {$h + $rail / 2}] \
-        [incr index]
-    trim::pin vss m1 0 [expr {-$rail / 2}] $w [expr {$rail / 2}] [incr index]
 
     property FIXED_BBOX [format "0 0 %d %d" [expr {round($w / 0.005)}] \
         [expr {round($h / 0.005)}]]
