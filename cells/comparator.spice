@@ -289,7 +289,8 @@ xbank_p0_0_s unit_p0_0 trim0_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 xbank_p0_0_d vss unit_p0_0 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 * Fixed units, always on, centre the reach against the kickback, which moves
 * the 64-unit reference plate four times as far as the top plate. Each moves
-* the trip point by about half a step.
+* the trip point by about half a step. The drawn comparator's wiring moved the
+* centre down by 3 mV at ss, 1.62 V, -40 C, so it has three.
 xfixed_p0_c fixed_p0 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xfixed_p0_s fixed_p0 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
@@ -298,6 +299,10 @@ xfixed_p1_c fixed_p1 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xfixed_p1_s fixed_p1 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfixed_p1_d vss fixed_p1 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xfixed_p2_c fixed_p2 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xfixed_p2_s fixed_p2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfixed_p2_d vss fixed_p2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 
 * ----------------------------------------------------------------------------
 * Trim bank on Q

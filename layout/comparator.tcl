@@ -214,17 +214,18 @@ lappend pins [list q $cint_channel below $spine_q -1 cint_q c1]
 # ----------------------------------------------------------------------------
 # Trim banks
 # ----------------------------------------------------------------------------
-# Three rows of eleven units a side, P left of the axis and Q right of it,
+# Three rows of twelve units a side, P left of the axis and Q right of it,
 # mirrored unit for unit. Each row lists the gate track of its units from the
-# axis outward (track k holds bit 4 - k) and F for the units that only one
-# side has: P's two always-on units, Q's search unit and a filler. Track 5
+# axis outward (track k holds bit 4 - k), F for the units that only one
+# side has (P's three always-on units, Q's search unit) and E for a filler,
+# which has tracks and rails but no devices. Track 5
 # holds search_b on Q and vss on P, so that the always-on units are drawn as
 # every other unit.
 
 set bank_rows {
-    {0 1 0 2 0 F 0 3 0 1 0}
-    {1 0 2 0 1 4 1 0 2 0 1}
-    {0 1 0 2 0 F 0 3 0 1 0}
+    {0 1 0 2 0 F 0 3 0 1 0 E}
+    {1 0 2 0 1 4 1 0 2 0 1 F}
+    {0 1 0 2 0 F 0 3 0 1 0 E}
 }
 # The banks' risers come down in the alley between them, so that none passes
 # over a unit, whose floating node would couple to it.
@@ -232,7 +233,7 @@ set bank_gap    14.0
 set bank_top    -2.4
 set bank_height [expr {[llength $bank_rows] * $trim::height}]
 set bank_base   [expr {$bank_top - $bank_height}]
-set bank_half   [expr {$bank_gap / 2.0 + 11 * $trim::width}]
+set bank_half   [expr {$bank_gap / 2.0 + 12 * $trim::width}]
 
 # Rows alternate upside down so that neighbours share a rail: vss at the
 # bottom of rows 0 and 2, vdd where rows 0 and 1 and rows 1 and 2 meet.
@@ -788,7 +789,9 @@ for {set row 0} {$row < [llength $bank_rows]} {incr row} {
     set slot 0
     foreach gate [lindex $bank_rows $row] {
         foreach side {p q} {
-            if {$gate ne "F"} {
+            if {$gate eq "E"} {
+                set cell trim_unit_none
+            } elseif {$gate ne "F"} {
                 set cell trim_unit_$gate
             } elseif {$side eq "p" || $row == 0} {
                 set cell trim_unit_5
