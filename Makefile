@@ -19,7 +19,7 @@ export PDK_ROOT
 
 .PHONY: all cosim synth controller-bench reset-test controller-check layout comparator-extract comparator-lvs test package noisy-calibration crossings lock clean
 
-all: cosim synth
+all: cosim synth comparator-extract
 
 # ----------------------------------------------------------------------------
 # Controller for d_cosim
@@ -90,7 +90,7 @@ layout: $(LAYOUT)
 # Magic writes the generated subcells beside the cell. The folder is emptied
 # first because load reads an old comparator.mag and the script would paint
 # over it.
-$(LAYOUT): layout/comparator.tcl layout/trim_unit.tcl
+$(LAYOUT): layout/comparator.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/comparator.tcl > comparator.log 2>&1 \
@@ -117,10 +117,12 @@ comparator-lvs: $(EXTRACTED)
 # ----------------------------------------------------------------------------
 
 # A configuration ending in SIGNOFF FAIL fails the target. OPEN lists its
-# open rows in signoff/pending, printed last.
+# open rows in signoff/pending, printed last. The comparator's Netgen match
+# runs first, in place of signoff's LVS, which cannot see its vpp cells.
 test:
 	$(PYTHON) -m pytest -q tests
-	status=0; for config in signoff/*.toml; do \
+	status=0; $(MAKE) -s comparator-lvs || status=1; \
+	for config in signoff/*.toml; do \
 		case $$config in *.limits.toml) continue ;; esac; \
 		signoff run $$config || status=1; \
 	done; \

@@ -162,7 +162,7 @@ xsearch_p search_b trim_search vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 * A switch to vss would leave a node that the falling P pulls below vss. The vpp cell of 1.8 um is used because
 * the smallest MIM unit that the kit's generator draws (2 um, about 9 fF) is
 * many times the 0.7 fF step. The kit ships a model but no layout for this
-* cell, so it must be drawn for the comparator's layout.
+* cell, which is drawn in layout/trim_unit.tcl.
 xbank_p4_0_c unit_p4_0 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xbank_p4_0_s unit_p4_0 trim4_b vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42

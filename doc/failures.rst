@@ -918,3 +918,87 @@ before the planted fault and the build. The whole run of commit b19c4ec,
 with the same circuits and benches, took 39 minutes (2320 s) and its
 benches' runs 239 minutes, 156 of them in the offset bench. The run time
 stays listed in ``signoff/pending`` with that figure.
+
+
+34. Drawn comparator: routing that was not mirrored
+----------------------------------------------------
+
+The first layout that passed DRC and the Netgen match routed each net on the
+first free track of its channel. Its extraction put 38.3 fF of wiring on p
+and 36.7 fF on q, and the decision bench (``signoff sim``, trim code 16,
+nominal part) read a trip point of 10.1 mV at ss_hot against 1.7 mV for the
+schematic. The same netlist without its wiring capacitors read 1.7 mV, so the
+wiring alone made the difference. The two nets of each pair (p and q, outp
+and outn, inp and inn, set and clear, dec and dec_b) now get mirrored risers
+and tracks that span the mirror of each other, and a pair whose tracks cross
+the axis takes slots on either side of the pairs that share a slot. The trip
+point then read 11.7 mV, because the single clk_cmp track lay next to outn
+but not outp (2.40 fF against 2.09 fF), and dropping the wiring of outp and
+outn alone moved it to -0.4 mV. A net of its own now rises on the axis or on
+two mirrored columns, and in a channel where a pair crosses the axis it gets
+a second track above the pair, so that it lies beside both nets alike. The
+trip point then read -0.36 mV at ss_hot.
+
+
+35. Drawn trim bank: unit nodes coupled to their neighbours
+-----------------------------------------------------------
+
+With every unit drawn the same way round, a unit's floating node faced the
+next unit's p (or q) column, 0.22 fF a unit, and the trim bench on the
+extraction read a largest step of 4.49 mV at ff_hot against 3.6 mV. Units
+mirrored in turn faced node to node instead, 1.09 fF from one floating node
+to the next, which ties the units' states together. A ground shield between
+units put 1.1 fF from each node to ground, which cut the trim reach to
+-21.6 mV and +22.7 mV at ss_cold. A unit's step is C^2 / (C + D + Cp), so
+capacitance from the node to p or q leaves it alone while capacitance to a
+fixed net (Cp) weakens it, and more at the corners where the kit's vpp cells
+are small. The units are drawn the same way round without a shield, with
+0.35 to 0.47 fF from each node to fixed nets.
+
+
+36. Drawn trim bank: p and q beside the trim lines
+--------------------------------------------------
+
+The risers of the bank's gate lines came down over the units, and p's riser
+ran between those of bits 4 and 3, so p carried 5.6 fF to each of trim4_b
+and trim3_b. The steps at codes 8 and 16 then read 5.05 mV and 0.69 mV at
+ff_hot, the others 3.4 to 3.6 mV. The extraction with those capacitors
+removed gave the opposite pattern, so the coupling itself set the weights of
+bits 3 and 4: p's fall kicks a trim line through its driver, whose strength
+follows the bit, and the kick returns to p by the state of that bit. The
+risers now come down in an alley between the banks, p and q next to the axis
+between ground risers, a ground track runs between each row's node track and
+its gate tracks, and an always-on unit's gate is track 5 (vss on P) instead
+of a strap beside the next unit, which had added 0.33 fF to that unit's node.
+The steps then read 3.24 to 3.43 mV apart from 2.16 mV at codes 8 and 24 and
+1.61 mV at code 16 (ff_hot), and trim_step 3.43 mV was met.
+
+
+37. Drawn comparator: the trim centre moved
+-------------------------------------------
+
+After item 36 the extraction's reach was -38.20 mV and +32.09 mV at
+ss_cold, so trim_margin_high (+33 mV) was missed: the wiring moved the
+centre down by about 3 mV. Item 31 found that each always-on unit on P moves
+the centre up by 1.4 to 2.7 mV, so P now has three (xfixed_p2 in the
+schematic, and rows of twelve units with fillers in the layout). The reach
+then read -34.25 mV and +35.44 mV at ss_cold and -49.44 mV and +48.07 mV at
+ff_hot, and trim_step 3.41 mV at ff_hot.
+
+
+38. signoff and the vpp capacitors
+----------------------------------
+
+signoff flattens a layout before Magic extracts it. Magic writes the kit's
+vpp capacitors only as subcircuit calls of cells marked as device
+primitives, so the flat extraction has none of the comparator's 156 vpp
+cells, and signoff's LVS reports them all missing from the layout. The kit
+ships a model but no layout for the 1.8 um cell, which is drawn in
+``layout/trim_unit.tcl`` after its siblings. ``make comparator-lvs`` extracts
+the layout with Magic hierarchically, with the vpp cells as calls and the
+transistors flat, and matches it with Netgen and the kit's setup file. That
+extraction, with its wiring capacitance, is the comparator's netlist in both
+configurations through the ``extracted`` key. signoff first refused it
+because it held 452 fF of wiring against Magic's 963 fF, which counts the
+vpp cells' own fingers as wiring; after the changes above it holds more than
+half, and signoff takes it.
