@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 # The kit's magicrc and the LVS script find the kit through the environment
 export PDK_ROOT
 
-.PHONY: all cosim synth controller-bench reset-test controller-check layout comparator-extract comparator-lvs test package noisy-calibration crossings lock clean
+.PHONY: all cosim synth controller-bench reset-test controller-check layout comparator-extract comparator-lvs layout-plot test package noisy-calibration crossings lock clean
 
 all: cosim synth comparator-extract
 
@@ -154,6 +154,13 @@ noisy-calibration: all
 # runs at a time, written to doc/crossings.rst
 crossings: all
 	$(PYTHON) records/crossings.py
+
+# The layout plot in doc/, written with KLayout's module, which $(PYTHON_EXE)
+# carries
+PYTHON_EXE ?= python3
+
+layout-plot: $(LAYOUT)
+	$(PYTHON_EXE) layout/render.py build/layout/comparator.gds doc/comparator_layout.png 800 800
 
 # ----------------------------------------------------------------------------
 # Locked limits, copied from the specification's lock (not used by CI)
