@@ -14,9 +14,9 @@ from analysis.table import TableError, falling_crossings, read_table, rising_cro
 
 COLUMNS = ("v(vin)", "v(vcm)", "v(xdut.s_top)", "v(rst_n)", "v(valid)", *DATA_BITS, "v(cal_done)", *TRIM_BITS)
 
-# Common-mode shift of each level in units of the bench's shift, and the
-# conversions of each level, in the order of the bench
-LEVELS = (("nominal", 0, 5), ("cm_high", 1, 4), ("cm_low", -1, 4))
+# Common-mode shift of each level in units of the bench's shift, in the order
+# of the bench
+LEVELS = (("nominal", 0), ("cm_high", 1), ("cm_low", -1))
 
 # vin and vcm are read this long before the top switch opens
 BEFORE_OPEN = 500e-12
@@ -127,20 +127,25 @@ def bracket(name, common_mode, items, midscale=128):
 
 
 def levels(items, vcm, shift):
-    """The bracket of each level, after checking that vcm has settled to it."""
-    expected = sum(count for _, _, count in LEVELS)
-    if len(items) < expected:
-        raise TableError(f"{len(items)} conversions, {expected} expected")
+    """The bracket of each level, after checking that vcm has settled to it.
+
+    The search sets how many conversions a level takes, so each conversion
+    belongs to the level whose vcm lies nearest its own, and the levels must
+    follow in the order of the bench.
+    """
+    targets = [vcm + sign * shift for _, sign in LEVELS]
+    owners = [min(range(len(targets)), key=lambda index: abs(item.vcm - targets[index])) for item in items]
+    if any(later < earlier for earlier, later in zip(owners, owners[1:])):
+        raise TableError("the levels are not in the order of the bench")
     result = []
-    first = 0
-    for name, sign, count in LEVELS:
-        group = items[first:first + count]
-        first += count
-        target = vcm + sign * shift
-        error = max(abs(item.vcm - target) for item in group)
+    for index, (name, sign) in enumerate(LEVELS):
+        group = [item for item, owner in zip(items, owners) if owner == index]
+        if not group:
+            raise TableError(f"{name}: no conversion")
+        error = max(abs(item.vcm - targets[index]) for item in group)
         if error > VCM_SETTLED:
-            raise TableError(f"{name}: vcm lies {error * 1e3:.3f} mV from {target:.3f} V while sampling")
-        result.append(bracket(name, target, group))
+            raise TableError(f"{name}: vcm lies {error * 1e3:.3f} mV from {targets[index]:.3f} V while sampling")
+        result.append(bracket(name, targets[index], group))
     return result
 
 

@@ -76,8 +76,10 @@ cl_done  cal_done 0 5f
 set num_threads=1
 save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
 * The latch integrates a few fC; with a 200 ps time step its decision came
-* out wrong by up to 20 mV. A 50 ps step holds it to the applied input.
-option abstol=1e-14 vntol=1e-7
+* out wrong by up to 20 mV. A 50 ps step holds it to the applied input. KLU
+* in place of Sparse gave the same trim code and eight codes at all five
+* corners, in about a quarter less time.
+option abstol=1e-14 vntol=1e-7 klu
 tran 20p 1205n 0 50p
 set wr_vecnames
 set wr_singlescale

@@ -37,22 +37,21 @@ rrst  rst_source rst_n 50
 * Common mode
 * ----------------------------------------------------------------------------
 
-* Conversions 0 to 4 run at vcm, 5 to 8 at vcm + 30 mV, 9 to 12 at
-* vcm - 30 mV. The level changes 1 ns after the valid pulse of the last
-* conversion of a level, once its decisions are made.
-vcm_source vcm_source 0 pwl(0 {vcm}
-+ {t0 + 501n} {vcm}         {t0 + 501.1n} {vcm + shift}
-+ {t0 + 901n} {vcm + shift} {t0 + 901.1n} {vcm - shift})
-rcm vcm_source vcm 1k
+* The search below moves vcm to vcm + 30 mV once the transition at vcm is
+* bracketed, and to vcm - 30 mV once that level is. Each change starts 1 ns
+* after the valid pulse of the level's last conversion, once its decisions
+* are made. The search writes the waveforms of vcm_source, vassist and vstep
+* with alter while the run is paused. Their second point, at 1 s, lies past
+* every run, so they add no breakpoint during calibration.
+vcm_source vcm_source 0 pwl(0 {vcm} 1 {vcm})
+rcm        vcm_source vcm 1k
 
 * The 1 kohm and the 80 pF decoupling settle in about 80 ns, longer than one
 * conversion. For 13 ns after each change the bench adds the current of a
 * 20 ohm path from the new level, a time constant of about 2 ns at every
 * decap corner. It is off 6 ns before the sampling phase ends, so each level
 * is measured with the 1 kohm source alone.
-vassist assist 0 pwl(0 0
-+ {t0 + 501n} 0 {t0 + 501.5n} 1 {t0 + 514n} 1 {t0 + 514.5n} 0
-+ {t0 + 901n} 0 {t0 + 901.5n} 1 {t0 + 914n} 1 {t0 + 914.5n} 0)
+vassist assist 0 pwl(0 0 1 0)
 bassist 0 vcm i = v(assist) * (v(vcm_source) - v(vcm)) / 20
 
 * ----------------------------------------------------------------------------
@@ -60,36 +59,20 @@ bassist 0 vcm i = v(assist) * (v(vcm_source) - v(vcm)) / 20
 * ----------------------------------------------------------------------------
 
 * vin is the bench integrator int above vref / 2. After each conversion a
-* current window moves it by a fixed step, down when the code just converted
-* is 128 or more (data7 high) and up otherwise. Steps of 2, 1, 0.5 and
-* 0.25 mV bisect +-3.75 mV around 128 LSB in the five conversions at vcm,
-* which holds any transition within the 2.5 mV limit. Each shifted level
-* starts where the level before it left vin and bisects +-1.75 mV in four
-* conversions with steps of 1, 0.5 and 0.25 mV, because the common mode
-* moves the transition by well under a millivolt. The window opens 2 ns
-* after valid, while data7 holds the code just converted, and closes 14 ns
-* before the next sampling phase ends.
+* current window moves it by the step that the search sets, from 2 ns after
+* valid, while data7 holds the code just converted, to 14 ns before the next
+* sampling phase ends.
 *
-* The step sizes only steer the search. The transition is taken from the vin
-* pin as each sampling phase ends, paired with the code of that conversion,
-* so an error in a step moves the bracket but never the reading. A level is
+* The steps only steer the search. The transition is taken from the vin pin
+* as each sampling phase ends, paired with the code of that conversion, so
+* an error in a step moves the bracket but never the reading. A level is
 * void unless its codes straddle 128.
 .param cint = 1n
 .param w1   = 2n
 .param w2   = 6n
 .param e    = 200p
 
-vstep step 0 pwl(0 0
-+ {t0 + 100n + w1} 0 {t0 + 100n + w1 + e} 2m {t0 + 100n + w2} 2m {t0 + 100n + w2 + e} 0
-+ {t0 + 200n + w1} 0 {t0 + 200n + w1 + e} 1m {t0 + 200n + w2} 1m {t0 + 200n + w2 + e} 0
-+ {t0 + 300n + w1} 0 {t0 + 300n + w1 + e} 0.5m {t0 + 300n + w2} 0.5m {t0 + 300n + w2 + e} 0
-+ {t0 + 400n + w1} 0 {t0 + 400n + w1 + e} 0.25m {t0 + 400n + w2} 0.25m {t0 + 400n + w2 + e} 0
-+ {t0 + 600n + w1} 0 {t0 + 600n + w1 + e} 1m {t0 + 600n + w2} 1m {t0 + 600n + w2 + e} 0
-+ {t0 + 700n + w1} 0 {t0 + 700n + w1 + e} 0.5m {t0 + 700n + w2} 0.5m {t0 + 700n + w2 + e} 0
-+ {t0 + 800n + w1} 0 {t0 + 800n + w1 + e} 0.25m {t0 + 800n + w2} 0.25m {t0 + 800n + w2 + e} 0
-+ {t0 + 1000n + w1} 0 {t0 + 1000n + w1 + e} 1m {t0 + 1000n + w2} 1m {t0 + 1000n + w2 + e} 0
-+ {t0 + 1100n + w1} 0 {t0 + 1100n + w1 + e} 0.5m {t0 + 1100n + w2} 0.5m {t0 + 1100n + w2 + e} 0
-+ {t0 + 1200n + w1} 0 {t0 + 1200n + w1 + e} 0.25m {t0 + 1200n + w2} 0.25m {t0 + 1200n + w2 + e} 0)
+vstep step 0 pwl(0 0 1 0)
 
 * The trapezoid of vstep has the area step (w2 - w1). rint gives int
 * a path at DC. Without it the operating point fails, ngspice silently starts
@@ -97,7 +80,7 @@ vstep step 0 pwl(0 0
 * It leaks about 20 nV in a run.
 cint   int 0 {cint}
 rint   int 0 1G
-bservo 0 int i = {cint / (w2 - w1)} * v(step) * (v(data7) > {vdd / 2} ? -1 : 1)
+bservo 0 int i = {cint / (w2 - w1)} * v(step)
 bvin   vin_source 0 v = {vref / 2} + v(int)
 rin    vin_source vin 50
 
@@ -121,14 +104,170 @@ cl_data0 data0 0 5f
 cl_valid valid 0 5f
 cl_done  cal_done 0 5f
 
+.csparam supply      = {vdd}
+.csparam common      = {vcm}
+.csparam moved       = {shift}
+.csparam first_valid = {t0 + 100n}
+.csparam opening     = {w1}
+.csparam closing     = {w2}
+.csparam ramp        = {e}
+
 .control
 set num_threads=1
 save v(vin) v(vcm) v(xdut.s_top) v(rst_n) v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)
-* The latch integrates a few fC, so its decisions follow the time step. At
-* tt, sample 1, a 10 ps step with reltol 1e-5 gave the same 13 codes as
-* these settings and the same residual_mv, 0.8752 mV.
-option abstol=1e-14 vntol=1e-7
-tran 20p 1705n 0 50p
+
+* The latch integrates a few fC, so its decisions follow the time step. On
+* the former deck of 13 fixed conversions, a 10 ps step with reltol 1e-5
+* gave the same codes at tt, sample 1, as the 50 ps cap, and KLU in place of
+* Sparse gave the same trim codes, codes and residuals at tt (samples 1 to
+* 4), ss_cold and ff_hot, and cut its first 600 ns at tt, sample 1, from
+* 135 s to 95 s.
+option abstol=1e-14 vntol=1e-7 klu
+
+* ----------------------------------------------------------------------------
+* Search
+* ----------------------------------------------------------------------------
+* Positions count 0.25 mV steps above vref / 2. A level keeps a bracket
+* (below, above] on its transition and converts at its middle until it is
+* one step wide. An end that no conversion has read is then read, and if its
+* code does not straddle 128, the bracket is moved past that end and reaches
+* twice as far as before (4 mV at vcm and 0.5 mV at a shifted level the
+* first time). The level at vcm starts on (-2 mV, +2 mV], and each shifted
+* level on +-0.25 mV around the lower end of the bracket at vcm, because the
+* common mode moves the transition by a step or two at the codes that
+* calibration reaches.
+*
+* The run stops 12.5 ns after the valid pulse that closes the third level.
+* Its budget of 23 conversions closes all three levels for any transition
+* within 3.75 mV of vref / 2 at vcm and within 1.75 mV of that lower end at
+* each shifted level. Each conversion is read 0.95 ns after the clock edge
+* that raises its valid, once data7 has settled and before vcm or vin move.
+
+let grid = 0.25e-3
+let period = 100e-9
+let budget = 23
+let level = 0
+let below = -8
+let above = 8
+let reach = 8
+let below_read = 0
+let above_read = 0
+let reading = 0
+let anchor = 0
+let count = 0
+let running = 1
+let edge = first_valid
+let moment = edge + 0.95e-9
+
+stop when time = $&moment
+tran 20p 2705n 0 50p
+
+while running > 0
+  let count = count + 1
+  let last = length(time) - 1
+  let decided = v(data7)[last]
+  if decided > 0.3 * supply
+    if decided < 0.7 * supply
+      echo "offset: data7 at $&decided V when conversion $&count is read"
+      quit 1
+    end
+  end
+
+  * bracket update, code 128 or more when data7 is high
+  if decided > supply / 2
+    if reading > below
+      let above = reading
+      let above_read = 1
+    else
+      let reach = 2 * reach
+      let above = reading
+      let above_read = 1
+      let below = reading - reach
+      let below_read = 0
+    end
+  else
+    if reading < above
+      let below = reading
+      let below_read = 1
+    else
+      let reach = 2 * reach
+      let below = reading
+      let below_read = 1
+      let above = reading + reach
+      let above_read = 0
+    end
+  end
+
+  * next level once the bracket is read at both ends
+  let closed = 0
+  if above - below < 1.5
+    if below_read + above_read > 1.5
+      let closed = 1
+    end
+  end
+  if closed > 0
+    if level = 0
+      let anchor = below
+    end
+    let level = level + 1
+    let below = anchor - 1
+    let above = anchor + 1
+    let reach = 1
+    let below_read = 0
+    let above_read = 0
+    let change = edge + 1e-9
+    let change_end = change + 0.1e-9
+    let assist_on = change + 0.5e-9
+    let assist_off = change + 13e-9
+    let assist_end = change + 13.5e-9
+    let old_level = common
+    let new_level = common + moved
+    if level = 2
+      let old_level = common + moved
+      let new_level = common - moved
+    end
+    if level < 3
+      alter @vcm_source[pwl] = [ 0 $&old_level $&change $&old_level $&change_end $&new_level ]
+      alter @vassist[pwl] = [ 0 0 $&change 0 $&assist_on 1 $&assist_off 1 $&assist_end 0 ]
+    end
+  end
+
+  * end of the run, or the next conversion's input
+  if level > 2
+    let running = 0
+  end
+  if count > budget - 0.5
+    let running = 0
+  end
+  if running > 0
+    if above - below > 1.5
+      let target = below + floor((above - below) / 2)
+    else
+      if below_read < 0.5
+        let target = below
+      else
+        let target = above
+      end
+    end
+    let move = (target - reading) * grid
+    if abs(move) > 0
+      let rise_start = edge + opening
+      let rise_end = rise_start + ramp
+      let fall_start = edge + closing
+      let fall_end = fall_start + ramp
+      alter @vstep[pwl] = [ 0 0 $&rise_start 0 $&rise_end $&move $&fall_start $&move $&fall_end 0 ]
+    end
+    let reading = target
+    let edge = edge + period
+    let moment = edge + 0.95e-9
+  else
+    let moment = edge + 12.5e-9
+  end
+  delete all
+  stop when time = $&moment
+  resume
+end
+
 set wr_vecnames
 set wr_singlescale
 wrdata offset.txt v(vin) v(vcm) v(xdut.s_top) v(rst_n) v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -201,10 +201,11 @@ table is named.
      - serious
      - The offset bench converts with the whole top level: vin through
        50 ohm, the real bottom switches, array and top switch. A bench servo
-       bisects the 127/128 transition to 0.25 mV at vcm and vcm +-30 mV, and
-       the figure is input-referred (transition minus 128 LSB). A run of
-       the present deck at 10 ps and reltol 1e-5 gave the same 13 codes
-       and residual at tt, sample 1 (``doc/failures.rst``, item 25).
+       brackets the 127/128 transition to 0.25 mV at vcm and vcm +-30 mV,
+       and the figure is input-referred (transition minus 128 LSB). A run of
+       the former fixed 13-conversion deck at 10 ps and reltol 1e-5 gave the
+       same 13 codes and residual at tt, sample 1 (``doc/failures.rst``,
+       items 25 and 34).
      - Offset bench (``offset.residual_mv``) at five corners and four
        samples, locked row ``residual_offset``. Its analysis is tested in
        ``tests/test_offset.py``.

@@ -1002,3 +1002,104 @@ configurations through the ``extracted`` key. signoff first refused it
 because it held 452 fF of wiring against Magic's 963 fF, which counts the
 vpp cells' own fingers as wiring; after the changes above it holds more than
 half, and signoff takes it.
+
+
+39. Bench run time: a closing search, KLU and decision stops
+------------------------------------------------------------
+
+Three changes shorten the converter benches. No corner, sample, row, limit,
+cell, time step or tolerance changed, and the offset bracket is still
+0.25 mV wide and read from the vin pin.
+
+1. The offset servo's 13 fixed conversions are replaced by the search that
+   item 33 left unbuilt. The deck's control script stops ngspice 0.95 ns
+   after each clock edge that raises valid, reads data7, sets the next
+   input's current window with ``alter`` and resumes. Each level keeps a
+   bracket on its transition and converts at its middle. Once the bracket is
+   0.25 mV wide, an end that no conversion has read is read, and if its code
+   does not straddle 128 the bracket moves past it, twice as far each time.
+   The level at vcm starts on +-2 mV and each shifted level on +-0.25 mV
+   around the lower end of the bracket at vcm. The run ends 12.5 ns after
+   the valid pulse that closes the third level. A budget of 23 conversions
+   (2705 ns) closes every level for a transition within 3.75 mV of vref / 2
+   at vcm and within 1.75 mV of that end at each shifted level, and
+   ``tests/test_offset.py`` runs the copy of the search in
+   ``tests/cases/offset_case.py`` over those ranges. The fixed servo covered
+   3.75 mV at vcm and 1.75 mV around the previous level's last input.
+   ``analysis/offset.py`` takes each conversion's level from its vcm.
+2. The offset and dc_codes decks use KLU in place of Sparse. On a copy of
+   the 13-conversion deck with KLU, every trim code, code and residual at tt
+   (samples 1 to 4), ss_cold and ff_hot was as before, and one printed vcm
+   moved by 1 uV. Its first 600 ns at tt, sample 1, run directly with
+   ngspice, took 95 s against 135 s. Device bypass on the same 600 ns took
+   127 s and moved vin and the trim bits, so it is not used. With KLU the
+   dc_codes deck gave the same trim code and eight codes at all five
+   corners.
+3. Each decision run of the trim bench lasted 3 ns. It now stops at the
+   first time point where set or clear is above 90 % of the supply with dec
+   and dec_b at opposite rails, and reads dec there. The noise estimate's
+   runs have no stop. All 25 runs (five corners, nominal and four samples)
+   gave the same trip point for every code of every table and the same
+   figures as before.
+
+KLU took nothing off the trim bench (127 s against 128 s at tt) and moved
+raw_mv by 0.017 mV. In the power bench it took the converter run from 171 s
+to 121 s but moved interface_uw from 8.799 to 8.845 uW and reference_uw
+from 66.7 to 66.69 uW, so neither bench uses it. Starting the trim clock
+0.3 ns earlier took a further 7 % off and moved least_step_mv by 0.011 mV,
+and was not kept.
+
+34.1 Offset figures
+~~~~~~~~~~~~~~~~~~~
+
+``signoff sim`` on the schematic, the fixed deck before the change and the
+new one after, in mV. cal_clocks is 38 in every run.
+
+============  =========  ================  ================  ================  ==============  ===========
+Run           Trim code  Nominal           vcm + 30 mV       vcm - 30 mV       residual_mv     Conversions
+============  =========  ================  ================  ================  ==============  ===========
+tt, sample 1  21, 21     -0.3752, -0.375   -0.8752, -0.8749  -0.1252, -0.125   0.8752, 0.8749  13, 10
+tt, sample 2  18, 18     -0.8752, -0.8749  -0.8751, -0.8748  -0.8751, -0.8749  0.8752, 0.8749  13, 8
+tt, sample 3  11, 11     1.375, 1.375      1.375, 1.375      1.375, 1.375      1.375, 1.375    13, 8
+tt, sample 4  17, 17     -1.125, -1.125    -1.375, -1.375    -1.125, -1.125    1.375, 1.375    13, 8
+ss_cold       15, 15     1.125, 1.125      0.8748, 0.8751    0.8748, 1.125     1.125, 1.125    13, 8
+ff_hot        16, 16     0.1247, 0.1248    0.1248, 0.1251    0.1248, 0.3749    0.1248, 0.3749  13, 9
+============  =========  ================  ================  ================  ==============  ===========
+
+Every bracket but two is the same, within the servo's 0.3 uV. At vcm - 30 mV
+the ss_cold bracket moved from (600.75, 601.00] to (601.00, 601.25] mV and
+the ff_hot bracket from (600.00, 600.25] to (600.25, 600.50] mV, which moves
+ff_hot's residual_mv from 0.1248 to 0.3749 mV. In both the two brackets
+share an end, where the fixed deck read 128 (at 600.9999 and 600.2497 mV)
+and the search read 127 (at 601.0000 and 600.2500 mV). A probe copy of the
+deck converted fixed inputs at that level after calibration: at ss_cold,
+601.0 mV read 127, 127 and 128 in three conversions, and at ff_hot
+600.25 mV read 127 three times. The transition there lies on a sampled
+input to within what a conversion resolves, so either bracket holds it, and
+which side is read depends on the order of the conversions. The fixed deck
+met the same at vcm - 30 mV in item 25.
+
+34.2 Run times
+~~~~~~~~~~~~~~
+
+Each time is one run's wall time, with at most three runs of these benches
+at a time on the shared machine. Pairs named "side by side" started
+together.
+
+=========  =============================================  ===================  ===================
+Bench      Runs                                           Before (s)           After (s)
+=========  =============================================  ===================  ===================
+offset     tt, samples 1 and 2, side by side              360, 327             209, 206
+offset     the same with KLU alone                        360, 327             244, 242
+offset     tt, samples 1 to 4, ss_cold, ff_hot            504, 480, 486, 451,  263, 222, 200, 229,
+                                                          466, 452             224, 253
+dc_codes   tt, ss_cold, ss_hot, ff_cold, ff_hot           302, 295, 247, 284,  255, 183, 205, 199,
+                                                          279                  216
+trim       tt and ff_hot, nominal, side by side           103, 187             79, 127
+trim       tt and ff_hot, samples 1 and 2, side by side   46, 50, 83, 77       32, 31, 53, 55
+=========  =============================================  ===================  ===================
+
+The whole CI job was not run on these decks. Scaled by these ratios, the
+CI run of commit b19c4ec (README, results) would have spent about 95
+run-minutes in the offset bench, 23 in dc_codes and 22 in trim, against
+156, 31 and 31, which is an estimate and not a measurement.

@@ -3,6 +3,7 @@
 # ============================================================================
 
 import importlib.util
+import math
 from pathlib import Path
 
 import pytest
@@ -27,7 +28,7 @@ def run_figures(path):
 
 def test_committed_case():
     values, items = run_figures(CASES / "offset_known.txt")
-    assert len(items) == 13
+    assert len(items) == 12
     assert values["residual_nominal_mv"] == pytest.approx(1.375, abs=1e-6)
     assert values["residual_cm_high_mv"] == pytest.approx(0.625, abs=1e-6)
     assert values["residual_cm_low_mv"] == pytest.approx(1.875, abs=1e-6)
@@ -87,14 +88,25 @@ def test_beyond_range_prints_failed(capsys):
 
 
 def test_wide_bracket_fails(tmp_path):
-    path = case.write(tmp_path / "run.txt", [0.3e-3] * 3, steps=((2e-3, 1e-3, 0.5e-3, 0.0), (1e-3, 0.5e-3, 0.0), (1e-3, 0.5e-3, 0.0)))
+    conversions = case.servo([0.3e-3] * 3)
+    nominal = [(case.VREF / 2, 127, 0), (case.VREF / 2 + 2 * case.GRID, 128, 0)]
+    conversions = nominal + [item for item in conversions if item[2] > 0]
     with pytest.raises(TableError):
-        run_figures(path)
+        run_figures(case.write(tmp_path / "run.txt", None, conversions=conversions))
 
 
 def test_crossed_bracket_fails(tmp_path):
     conversions = case.servo([0.5e-3] * 3)
-    conversions[3] = (conversions[3][0], 255 - conversions[3][1])
+    vin, code, level = conversions[0]
+    conversions[0] = (vin, 255 - code, level)
+    with pytest.raises(TableError):
+        run_figures(case.write(tmp_path / "run.txt", None, conversions=conversions))
+
+
+def test_levels_out_of_order_fail(tmp_path):
+    conversions = case.servo([0.5e-3] * 3)
+    last = max(index for index, item in enumerate(conversions) if item[2] == 0)
+    conversions.insert(last + 3, conversions[last])
     with pytest.raises(TableError):
         run_figures(case.write(tmp_path / "run.txt", None, conversions=conversions))
 
@@ -113,10 +125,27 @@ def test_vcm_within_band_passes(tmp_path):
     assert run_figures(path)[0]["residual_mv"] == pytest.approx(0.375, abs=1e-6)
 
 
-def test_too_few_conversions_fail(tmp_path):
-    conversions = case.servo([0.5e-3] * 3)[:12]
+def test_missing_level_fails(tmp_path):
+    conversions = [item for item in case.servo([0.5e-3] * 3) if item[2] < 2]
     with pytest.raises(TableError):
         run_figures(case.write(tmp_path / "run.txt", None, conversions=conversions))
+
+
+# ----------------------------------------------------------------------------
+# Search budget
+# ----------------------------------------------------------------------------
+
+@pytest.mark.parametrize("nominal", [step * case.GRID + case.GRID / 2 for step in range(-15, 15)])
+def test_budget_closes_every_level_in_range(nominal):
+    lower = math.floor(nominal / case.GRID) * case.GRID
+    moves = [step * case.GRID + case.GRID / 2 for step in range(-7, 7)]
+    for high in moves:
+        for low in moves:
+            conversions = case.servo([nominal, lower + high, lower + low])
+            for level in range(3):
+                below = max(vin for vin, code, owner in conversions if owner == level and code < 128)
+                above = min(vin for vin, code, owner in conversions if owner == level and code >= 128)
+                assert above - below == pytest.approx(case.GRID)
 
 
 def test_missing_column_fails(tmp_path):

@@ -15,9 +15,15 @@ EDGE = 100e-12
 
 RELEASE = 20e-9
 DONE = 392.5e-9
-# steps of each level, as the bench's servo makes them
-STEPS = ((2e-3, 1e-3, 0.5e-3, 0.25e-3), (1e-3, 0.5e-3, 0.25e-3), (1e-3, 0.5e-3, 0.25e-3))
 LEVELS = (0, 1, -1)
+
+# The bench's search: 0.25 mV steps, a first bracket of +-2 mV at vcm and of
+# +-0.25 mV around the lower end of that level's bracket at each shifted
+# level, and 23 conversions in all
+GRID = 0.25e-3
+NOMINAL = (-8, 8)
+SHIFTED = (-1, 1)
+BUDGET = 23
 
 NAMES = ("time", "v(vin)", "v(vcm)", "v(xdut.s_top)", "v(rst_n)", "v(valid)",
          *(f"v(data{bit})" for bit in range(7, -1, -1)), "v(cal_done)",
@@ -28,31 +34,59 @@ def bits(value, width):
     return [VDD if value >> bit & 1 else 0.0 for bit in range(width - 1, -1, -1)]
 
 
-def servo(transitions, steps=STEPS):
-    """(vin, code) of each conversion, as the bench's bisection would run them.
-    A level's transition is given in volts from vref / 2. The first level starts
-    at vref / 2, and each later one where the level before it left vin."""
+def search(high, below, above, budget):
+    """Positions of one level's conversions, in grid steps, as the bench picks
+    them, and the lower end of its closed bracket (None if the budget ran out).
+    high(position) is True where the code is 128 or more."""
+    reach = (above - below) // 2
+    below_read = above_read = False
+    positions = []
+    while not (above - below == 1 and below_read and above_read):
+        if len(positions) == budget:
+            return positions, None
+        if above - below > 1:
+            position = below + (above - below) // 2
+        else:
+            position = above if below_read else below
+        positions.append(position)
+        if high(position):
+            if position == below:
+                reach *= 2
+                below, below_read = position - reach, False
+            above, above_read = position, True
+        else:
+            if position == above:
+                reach *= 2
+                above, above_read = position + reach, False
+            below, below_read = position, True
+    return positions, below
+
+
+def servo(transitions, budget=BUDGET):
+    """(vin, code, level) of each conversion, as the bench's search would run
+    them. A level's transition is given in volts from vref / 2."""
     conversions = []
-    vin = VREF / 2
-    for transition, level_steps in zip(transitions, steps):
-        for index, step in enumerate((*level_steps, 0.0)):
-            code = 128 if vin >= VREF / 2 + transition else 127
-            conversions.append((vin, code))
-            if index < len(level_steps):
-                vin += -step if code >= 128 else step
+    anchor = 0
+    for level, transition in enumerate(transitions):
+        start = NOMINAL if level == 0 else (anchor + SHIFTED[0], anchor + SHIFTED[1])
+        high = lambda position, transition=transition: position * GRID >= transition
+        positions, closed = search(high, *start, budget - len(conversions))
+        conversions += [(VREF / 2 + position * GRID, 128 if high(position) else 127, level) for position in positions]
+        if closed is None:
+            break
+        if level == 0:
+            anchor = closed
     return conversions
 
 
 def rows(conversions, trim, vcm_errors, release=RELEASE, done=DONE):
     """Piecewise-constant rows: the top switch opens 20 ns into each
     conversion, valid follows 80 ns later, and vin moves 4 ns after valid."""
-    counts = [len(level_steps) + 1 for level_steps in STEPS]
     state = {"vin": VREF / 2, "vcm": VCM, "top": VDD, "rst": 0.0, "valid": 0.0, "data": 0, "done": 0.0}
     events = [(0.0, {})]
     events.append((release, {"rst": VDD}))
     events.append((done, {"done": VDD, "top": VDD}))
-    for index, (vin, code) in enumerate(conversions):
-        level = min(sum(index >= sum(counts[:k + 1]) for k in range(len(counts))), len(LEVELS) - 1)
+    for index, (vin, code, level) in enumerate(conversions):
         start = done + index * 10 * PERIOD
         events.append((start + 4e-9, {"vin": vin, "vcm": VCM + LEVELS[level] * SHIFT + vcm_errors[level]}))
         events.append((start + 2 * PERIOD, {"top": 0.0}))
@@ -74,9 +108,9 @@ def rows(conversions, trim, vcm_errors, release=RELEASE, done=DONE):
     return table
 
 
-def write(path, transitions, trim=0b10011, vcm_errors=(0.0, 0.0, 0.0), steps=STEPS, conversions=None, drop=None):
+def write(path, transitions, trim=0b10011, vcm_errors=(0.0, 0.0, 0.0), conversions=None, drop=None):
     """Write the table of a run whose levels trip at `transitions` (volts from vref / 2)."""
-    run = servo(transitions, steps) if conversions is None else conversions
+    run = servo(transitions) if conversions is None else conversions
     names = list(NAMES)
     table = rows(run, trim, vcm_errors)
     if drop:
@@ -96,4 +130,4 @@ def write(path, transitions, trim=0b10011, vcm_errors=(0.0, 0.0, 0.0), steps=STE
 if __name__ == "__main__":
     here = Path(sys.argv[1] if len(sys.argv) > 1 else Path(__file__).parent)
     write(here / "offset_known.txt", [1.3e-3, 0.6e-3, 1.9e-3], trim=0b10011)
-    write(here / "offset_beyond_range.txt", [9e-3, 0.4e-3, -0.2e-3], trim=0b01110)
+    write(here / "offset_beyond_range.txt", [40e-3, 0.4e-3, -0.2e-3], trim=0b01110)

@@ -96,9 +96,13 @@ machine.
 | metastable, startup | 1 each | 2.9, 2.5 | 5 |
 | decision, noise, input_switch, controller | 9 | 0.9 or less | 2 |
 
-The offset bench's 13 conversions are the fewest with which a fixed search
-brackets the 127/128 transition to 0.25 mV at three levels of vcm, and the
-attempts to shorten the run are recorded in `doc/failures.rst`, item 33.
+Since that job, the offset bench picks each conversion's input from the
+codes before it and ends once its three levels of vcm are bracketed to
+0.25 mV (8 to 10 conversions in place of 13), the offset and dc_codes decks
+use KLU, and each decision run of the trim bench ends once the comparator's
+latch holds its decision. These changes and the single-bench runs that
+timed them are recorded in `doc/failures.rst`, item 39, after the earlier
+attempts of item 33. The whole CI job has not been run on them yet.
 
 ## 3. Commands
 
