@@ -78,28 +78,19 @@ vts trim_search 0 0
 .control
 set num_threads = 1
 option noinit
-save v(dec) v(dec_b) v(xcomparator.set) v(xcomparator.clear) v(inp) v(inn) v(clk_cmp) v(xcomparator.outp) v(xcomparator.outn) v(xcomparator.p) v(xcomparator.q)
+save v(dec) v(inp) v(inn) v(clk_cmp) v(xcomparator.outp) v(xcomparator.outn) v(xcomparator.p) v(xcomparator.q)
 
 * ----------------------------------------------------------------------------
 * Searches
 * ----------------------------------------------------------------------------
-* One decision a run from reset, dec = 1 when the plates are above the trip
-* point. Jobs 0 to 31 are codes 0 to 31 at vcm, job 32 the raw offset (code
-* 16 with the search unit on), jobs 33 to 64 and 65 to 96 the codes at
-* vcm + 30 mV and vcm - 30 mV. A mismatch sample stops after job 32. Each
-* bracket starts from a prediction and is moved outwards when the trip point
-* lies beyond it.
-*
-* A run stops as soon as the SR latch holds its decision (set or clear above
-* 90 % of the supply, with dec and dec_b at opposite rails) and reads dec
-* there, because nothing moves it once the latch has taken the StrongARM's
-* outputs. A run whose latch has not decided by 3 ns is read at 3 ns.
+* One decision a run from reset, read 2.5 ns after the clock edge, dec = 1 when
+* the plates are above the trip point. Jobs 0 to 31 are codes 0 to 31 at vcm,
+* job 32 the raw offset (code 16 with the search unit on), jobs 33 to 64 and
+* 65 to 96 the codes at vcm + 30 mV and vcm - 30 mV. A mismatch sample stops
+* after job 32. Each bracket starts from a prediction and is moved outwards
+* when the trip point lies beyond it.
 
 setplot const
-let rail_high = 0.9 * supply
-let rail_low = 0.1 * supply
-stop when v(xcomparator.set) > $&rail_high when v(dec) > $&rail_high when v(dec_b) < $&rail_low
-stop when v(xcomparator.clear) > $&rail_high when v(dec_b) > $&rail_high when v(dec) < $&rail_low
 let trips = vector(32)
 let trips_up = vector(32)
 let trips_down = vector(32)
@@ -247,8 +238,8 @@ while job < jobs
       * A 20 ps cap on the step gives the trip points of a 5 ps cap within
       * 0.01 mV at tt and ss_cold (codes 0, 16 and 31 bisected to 2 uV),
       * where 50 ps moved them by up to 0.07 mV and reltol = 1e-4 by 0.14 mV.
-      * The run is 3 ns long at most because dec settles as late as 2.4 ns
-      * at ss_cold.
+      * The read stays at 3 ns because dec settles as late as 2.4 ns at
+      * ss_cold.
       tran 5p 3n 0 20p
       let last = length(time) - 1
       let decided_now = v(dec)[last]
@@ -319,8 +310,6 @@ end
 * 50 ohm for it. A mismatch sample prints no bound and skips it.
 
 if mismatch_run < 0.5
-  * no stop in the noise runs
-  delete all
   alter vt4 dc = $&supply
   alter vt3 dc = 0
   alter vt2 dc = 0

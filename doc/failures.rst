@@ -1040,7 +1040,11 @@ cell, time step or tolerance changed, and the offset bracket is still
    and dec_b at opposite rails, and reads dec there. The noise estimate's
    runs have no stop. All 25 runs (five corners, nominal and four samples)
    gave the same trip point for every code of every table and the same
-   figures as before.
+   figures as before, on the schematic. On the extracted comparator, in the
+   whole CI run of commit d7a80f8, the stop fired at a run's first time
+   point at ss_hot and in four samples at ss_cold, so ngspice had scalars
+   to read (``indexing a scalar (dec)``) and those runs gave no value. The
+   stop was taken out again, and each decision run lasts 3 ns.
 
 KLU took nothing off the trim bench (127 s against 128 s at tt) and moved
 raw_mv by 0.017 mV. In the power bench it took the converter run from 171 s

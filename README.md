@@ -11,7 +11,8 @@ sets after every reset.
 ## 1. Block diagram
 
 The blocks below are one SPICE subcircuit each, in `cells/`. The controller is
-SystemVerilog in `rtl/`, run in ngspice through d_cosim and Verilator.
+SystemVerilog in `rtl/`, run in ngspice through d_cosim and Verilator. The comparator
+is also drawn, and every bench simulates its extracted netlist (section 3).
 
 ```
              track                               sample
@@ -104,15 +105,51 @@ latch holds its decision. These changes and the single-bench runs that
 timed them are recorded in `doc/failures.rst`, item 39, after the earlier
 attempts of item 33. The whole CI job has not been run on them yet.
 
-## 3. Commands
+## 3. Comparator layout
+
+The comparator, with its trim bank, trim drivers and SR latch, is drawn by
+one Magic Tcl script, `layout/comparator.tcl`, which `make layout` runs into
+`build/layout/` (the GDS is not committed). Its transistors come from the
+kit's generator, each with its own guard ring and a metal1 rail on the
+ring's bottom side. Rows of devices alternate with routing channels, in which
+metal2 stubs rise to metal3 tracks and metal4 risers join a net's tracks
+across channels. The plot below is `doc/comparator_layout.png`
+(`make layout-plot`).
+
+![Comparator layout](doc/comparator_layout.png)
+
+The matching that the design needs is drawn as follows.
+
+| Part | Arrangement |
+|---|---|
+| Input pair | each side split in two halves, in one row inp_a, inn_a, inn_b, inp_b (A B B A) about the axis, with the neutralisation transistors beside them and a dummy at each end |
+| Latch, reset devices, output inverters, SR latch | mirrored about the axis, P side left and Q side right |
+| Routing | the two nets of each pair (p and q, outp and outn, inp and inn, set and clear, dec and dec_b) on mirrored tracks and risers; a net of its own on the axis or on two mirrored risers |
+| Integration capacitors | eleven kit vpp cells a node, in two mirrored columns |
+| Trim banks | three rows of twelve units a side, mirrored unit for unit, Q's search unit and fillers where P has its three always-on units; a ground track between each row's node track and its gate lines, and the risers in an alley between the banks with ground risers beside p and q |
+
+The bank's unit capacitor, the kit's 1.8 um vpp cell, has a model but no
+layout in the kit, so the script draws it after its 4.4 um sibling. signoff
+flattens a layout before Magic extracts it, and Magic writes vpp cells only
+as subcircuit calls, so signoff's own LVS finds none of them; that item
+stands in `signoff/pending` with the reason. `make comparator-lvs` stands in
+for it: Magic extracts the layout with the vpp cells as calls and the
+transistors flat, with C-only parasitics, and Netgen matches that netlist to
+`cells/comparator.spice` with the kit's setup file. The same netlist is the
+comparator's `extracted` netlist in both configurations, so every bench of
+the converter simulates the drawn comparator. The schematic carries no
+estimated wire load and matches the layout device for device.
+
+## 4. Commands
 
 The main job builds the controller for d_cosim and its gate-level netlist,
-then calibrates the converter and converts the eight DC inputs on transistors
+draws the comparator and extracts it, then calibrates the converter and converts the eight DC inputs on transistors
 at the typical corner, printing the codes:
 
     make all && signoff sim signoff/bidrel.toml dc_codes --corner tt
 
-The tests run pytest on the product's Python code, then `signoff run` whole on
+The tests run pytest on the product's Python code and the comparator's Netgen
+match (`make comparator-lvs`), then `signoff run` whole on
 each configuration in `signoff/`, compare each mismatch sample's calibrated trim
 code with the code that its own trim table predicts (`analysis/same_part.py`),
 and print `signoff/pending`:
@@ -131,17 +168,18 @@ configuration in `records/`, and their results are recorded in
 | `make package` | the settling bench at ff_cold with and without a package model of 0.2 ohm, 1 nH and 1 pF on vref and each supply |
 | `make noisy-calibration` | one calibration at tt and ss_cold with seeded comparator noise, against the same part without it |
 | `make crossings` | dc_codes, trim and decision at eight process, supply, temperature and passive crossings, written to `doc/crossings.rst` |
+| `make layout-plot` | the layout plot `doc/comparator_layout.png`, with KLayout's module under `$PYTHON_EXE` |
 
-## 4. Tools
+## 5. Tools
 
 The project needs ngspice with XSPICE and d_cosim, Verilator, Yosys with
-read_slang, Icarus Verilog, Python 3 with numpy, scipy and pytest, the SKY130
-kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last
+read_slang, Icarus Verilog, Python 3 with numpy, scipy and pytest, Magic and
+Netgen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last
 line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failed item stands in `signoff/pending` with its reason,
 and the design is not signed off.
 
-## 5. Operating requirements
+## 6. Operating requirements
 
 The reference, bias and supplies must be settled before the calibration runs,
 because the trim code is kept until the next reset. rst_n must therefore stay
@@ -162,22 +200,23 @@ gives the pins.
 | cal_done | output | high from the end of calibration |
 | trim[4:0] | output | the comparator's trim code |
 
-## 6. Stability and start-up
+## 7. Stability and start-up
 
 The converter has no feedback amplifier and no self-biased block. The
 mid-scale bias and the reference come from outside the chip, and the
 comparator is a dynamic latch that starts every decision from its reset, so
 no stability or start-up row applies.
 
-## 7. Layout of the repository
+## 8. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | analog blocks and the top `bidrel`, SPICE |
 | `rtl/` | controller, its d_cosim wrapper, testbenches, synthesis script |
 | `benches/` | ngspice benches, one a figure group |
+| `layout/` | the comparator's Magic script, its own extraction and Netgen match, the plot script |
 | `analysis/` | code capture and the benches' post-processing, Python |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `records/` | configurations of the runs kept outside continuous integration, and the crossings script |
-| `doc/` | design review table, design failures and crossings |
+| `doc/` | design review table, design failures, crossings and the layout plot |
