@@ -1103,7 +1103,31 @@ trim       tt and ff_hot, nominal, side by side           103, 187             7
 trim       tt and ff_hot, samples 1 and 2, side by side   46, 50, 83, 77       32, 31, 53, 55
 =========  =============================================  ===================  ===================
 
-The whole CI job was not run on these decks. Scaled by these ratios, the
-CI run of commit b19c4ec (README, results) would have spent about 95
-run-minutes in the offset bench, 23 in dc_codes and 22 in trim, against
-156, 31 and 31, which is an estimate and not a measurement.
+The whole CI run of commit 618667e, with the extracted comparator and the
+trim bench's 3 ns runs, took 23 minutes of wall time (1405 s). Its benches'
+runs add up to 150 minutes: 82 in the offset bench (3.6 to 4.7 minutes a
+run), 37 in trim and 19 in dc_codes.
+
+
+40. Trim bench on the extracted comparator: code 14 at ff_cold, and a stop
+--------------------------------------------------------------------------
+
+In the whole CI run of commit 618667e the trim bench read trim_step 5.25 mV
+at ff_cold against 3.6 mV. The steps are 2.80 to 2.95 mV apart from codes
+8, 16 and 24 (1.36 to 1.88 mV) and codes 14 and 15 (5.25 and 0.40 mV): the
+trip point of code 14 at vcm lies 2.4 mV above the line of codes 13 and 15,
+while at vcm + 30 mV the same code lies on its line. A single-corner run
+that reads each decision at 4 ns in place of 3 ns gave the same trip points
+to 0.01 mV, so a late decision is not the cause, and the cause is not
+found. The row stands in ``signoff/pending``, and so does the planted bank
+fault, which can catch nothing while the row fails without it.
+
+In the same run the trim bench's tt sample 2 ended with ngspice's
+``Timestep too small`` at the stop time (a last step of 2.5e-23 s, in the
+kit buffer that loads dec_b), so that sample gave no raw_offset and no
+predicted_code. signoff then leaves out those rows' figures for every
+sample, and ``analysis/same_part.py`` finds no predicted code to compare
+and fails, which fails ``make test``. Runs that stopped at 4 ns, or with
+``option minbreak=1e-15`` or ``option delmin=1e-25``, failed the same way
+at their stop time, and none of them was kept.
+

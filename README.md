@@ -30,14 +30,14 @@ is also drawn, and every bench simulates its extracted netlist (section 3).
 
 ## 2. Results
 
-The figures below come from one whole run of `signoff run signoff/bidrel.toml`,
-made by continuous integration (`.ci/run`) on a clean clone of commit b19c4ec
-on 2026-12-25, on the schematic. No block is drawn yet, so nothing here is
-from an extracted layout, and no figure is from a model. Worst is over the
-corners named in the specification (tt, ss_cold, ss_hot, ff_cold, ff_hot)
-and, where a row draws mismatch, over four samples at each. The earlier
-whole run of commit d586e0e, with the same circuits and benches, gave the
-same worst figures.
+The figures below come from one whole run of continuous integration
+(`.ci/run`) on a clean clone of commit 618667e on 2026-12-25. Every bench
+of the converter simulates the comparator's own extraction of its drawn
+layout (section 3) and the other blocks from their schematics; signoff's
+table labels these figures "on the schematic" because of those other
+blocks. No figure is from a model. Worst is over the corners named in the
+specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where a row draws
+mismatch, over four samples at each.
 
 | Row | Limit | Worst | Where | Status |
 |---|---|---|---|---|
@@ -45,23 +45,23 @@ same worst figures.
 | dc_codes: the same at every corner | 1 LSB | 0 LSB | all five | met |
 | residual_offset, on the whole converter, worst of vcm and vcm +-30 mV | 2.5 mV | 1.375 mV | tt, sample 3 | met |
 | residual_offset_stretch | 1.2 mV | 1.375 mV | tt, sample 3 | missed (stretch) |
-| raw_offset at code 16, reported | none | -17.3 to +12.2 mV | 20 samples | reported |
+| raw_offset at code 16, reported | none | | | not measured, see below |
 | calibration_clocks | 64 | 38 | all | met |
-| trim_range_low | -30 mV | -35.72 mV | ss_cold | met |
-| trim_range_high | +30 mV | +35.68 mV | ss_cold | met |
-| trim_margin_low, trim_margin_high (project rows) | -33 mV, +33 mV | -35.72 mV, +35.68 mV | ss_cold | met |
-| trim_step (project row) | 3.6 mV | 3.32 mV | ff_hot | met |
-| residual_bound (project row) | 2.5 mV | 3.51 mV | ff_hot, code 31 | missed, pending |
-| decision_time | 3 ns | 1.19 ns | ss_hot | met |
-| metastable_overlap, metastable_settle (project rows) | 0 ps, 4 ns | 0 ps, 2.39 ns | ss_cold | met |
-| comparator_noise, an estimate from .noise | none | 416 uV at tt, 525 uV worst | ff_hot | reported |
+| trim_range_low | -30 mV | -34.25 mV | ss_cold | met |
+| trim_range_high | +30 mV | +35.44 mV | ss_cold | met |
+| trim_margin_low, trim_margin_high (project rows) | -33 mV, +33 mV | -34.25 mV, +35.44 mV | ss_cold | met |
+| trim_step (project row) | 3.6 mV | 5.25 mV | ff_cold, code 14 | missed, pending |
+| residual_bound (project row) | 2.5 mV | 7.81 mV | ff_cold | missed, pending |
+| decision_time | 3 ns | 1.91 ns | ss_hot | met |
+| metastable_overlap, metastable_settle (project rows) | 0 ps, 4 ns | 0 ps, 3.52 ns | ss_cold | met |
+| comparator_noise, an estimate from .noise | none | 329 uV at tt, 411 uV worst | ff_hot | reported |
 | sampling_settling | 0.25 LSB | 0.0023 LSB | ss_hot | met |
 | dac_settling (project row) | 0.25 LSB | 0.017 LSB | ff_hot | met |
 | bottom_plate_excursion (project row) | 200 mV | 104 mV | ss_hot | met |
 | top_plate_low (project row) | -0.25 V | -0.169 V | ff_cold | met |
 | top_switch_first, conversion_after_bottom (project rows) | 150 ps, 100 ps | 242 ps, 237 ps | ff_cold | met |
 | input_switch_span | 50 ohm | 46.3 ohm | ss_cold | met |
-| power, with the synthesized controller | 800 uW | 560 uW | tt | met |
+| power, with the synthesized controller | 800 uW | 595 uW | tt | met |
 | startup_drift (project row) | 0.2 mV | 0.0025 mV | tt | met |
 | startup_codes (project row) | 1 LSB | 0 LSB | tt | met |
 | controller_bench, reset_test | 0 | 0 | RTL, gate level | met |
@@ -69,41 +69,45 @@ same worst figures.
 | sfdr (stretch) | 55 dB | | | model not built; printed, gates nothing |
 | route_violations, setup_slack, hold_slack | | | | flow not built, pending |
 
-Every mismatch sample calibrated to the code that its own 32-code trim table
-predicts, or to one next to it (17 of 20 exactly, `analysis/same_part.py`).
-The rows that are not met, and the parts not built (the drawn comparator, the
-model, the capture's spectrum and histogram, reference decoupling, the
-datasheet, the layout, logic and model-moving faults, and one crossing),
-stand in `signoff/pending`, so the verdict is at best SIGNOFF OPEN, which is
-not a sign-off.
+The drawn comparator alone (`signoff/comparator.toml`, same run) passed
+DRC in the kit's KLayout deck and in Magic, its decision_time (1.92 ns at
+ss_hot on the extraction) and its planted layout fault. The table below gives
+its figures.
 
-The run took longer than the 30 minutes aimed at. It ended in SIGNOFF OPEN
-with exit status 0, and the whole job took 39 minutes of wall time on 8
-cores (2320 s, 13:52 to 14:31 UTC), of which the specification's benches
-took 35 minutes (2074 s) and the planted fault 3.7 minutes (222 s). Nothing
-was placed beside the clone, so its lock item printed not applicable. The
-benches' runs add up to 239 minutes, so 8 cores need 30 minutes for them
-alone. The table below gives each bench's runs in that job, each timed from
-its command file to its log in its run folder, with eight runs sharing the
-machine.
+| Figure | Value |
+|---|---|
+| comparator.area_um2 | 8384 um^2 |
+| comparator.wiring_fF, the own extraction's wiring capacitance | 630 fF |
+| devices matched by `make comparator-lvs` | 271 |
+
+The run did not pass, and the design is not signed off. The comparator's
+configuration ended in SIGNOFF OPEN (its LVS item is a `tool:` row of
+`signoff/pending`). The converter's ended in SIGNOFF FAIL on trim_step at
+ff_cold and on the planted bank fault, which are now listed in
+`signoff/pending`, and `analysis/same_part.py` failed, because one trim
+sample (tt, sample 2) ended with ngspice's "Timestep too small" at its stop
+time and signoff then gave no predicted code for any sample
+(`doc/failures.rst`, item 40). `make test`, and with it the job, therefore
+exits with an error, and this stays so until that sample runs.
+
+The job took 23 minutes of wall time on 8 cores (1405 s, 19:06 to 19:30
+UTC). Nothing was placed beside the clone, so its lock item printed not
+applicable. The table below gives each bench's runs in that job, each timed
+from its command file to its log in its run folder, with eight runs sharing
+the machine.
 
 | Bench | Runs | Minutes a run | Run-minutes |
 |---|---|---|---|
-| offset | 20 | 6.9 to 9.1 | 156 |
-| dc_codes | 5 | 5.9 to 6.5 | 31 |
-| trim | 25 | 0.8 to 3.4 | 31 |
-| power | 1 | 7.6 | 8 |
+| offset | 20 | 3.6 to 4.7 | 82 |
+| trim | 25 | 0.9 to 5.2 | 37 |
+| dc_codes | 5 | 3.3 to 4.2 | 19 |
 | settling | 5 | 1.1 to 1.2 | 6 |
-| metastable, startup | 1 each | 2.9, 2.5 | 5 |
-| decision, noise, input_switch, controller | 9 | 0.9 or less | 2 |
+| metastable, startup | 1 each | 3.1, 2.2 | 5 |
+| decision, noise, input_switch | 8 | 0.5 or less | 1 |
 
-Since that job, the offset bench picks each conversion's input from the
-codes before it and ends once its three levels of vcm are bracketed to
-0.25 mV (8 to 10 conversions in place of 13), the offset and dc_codes decks
-use KLU, and each decision run of the trim bench ends once the comparator's
-latch holds its decision. These changes and the single-bench runs that
-timed them are recorded in `doc/failures.rst`, item 39, after the earlier
-attempts of item 33. The whole CI job has not been run on them yet.
+The offset bench picks each conversion's input from the codes before it and
+ends once its three levels of vcm are bracketed to 0.25 mV, and the offset
+and dc_codes decks use KLU (`doc/failures.rst`, item 39).
 
 ## 3. Comparator layout
 
