@@ -239,8 +239,10 @@ while job < jobs
       * 0.01 mV at tt and ss_cold (codes 0, 16 and 31 bisected to 2 uV),
       * where 50 ps moved them by up to 0.07 mV and reltol = 1e-4 by 0.14 mV.
       * The read stays at 3 ns because dec settles as late as 2.4 ns at
-      * ss_cold.
-      tran 5p 3n 0 20p
+      * ss_cold. A stop at exactly 3 ns ended one run of the extracted
+      * comparator on a last step of 2.5e-23 s (tt, sample 2); 0.5 ps more
+      * gave the same figures without it.
+      tran 5p 3.0005n 0 20p
       let last = length(time) - 1
       let decided_now = v(dec)[last]
       let plate_now = 1e3 * (v(inp)[0] - v(inn)[0])
