@@ -1129,5 +1129,16 @@ predicted_code. signoff then leaves out those rows' figures for every
 sample, and ``analysis/same_part.py`` finds no predicted code to compare
 and fails, which fails ``make test``. Runs that stopped at 4 ns, or with
 ``option minbreak=1e-15`` or ``option delmin=1e-25``, failed the same way
-at their stop time, and none of them was kept.
+at their stop time. Runs that stop at 3.0005 ns gave that sample its
+figures (raw_mv -5.364 mV, predicted code 17) and the same figures as
+before for sample 1 and the nominal part at tt, and the deck now stops
+there.
+
+The whole CI run of commit e1ed130, with that stop, gave every sample its
+figures and otherwise the same figures as the run of 618667e.
+``analysis/same_part.py`` then found ff_cold sample 3 calibrated to code 19
+in the converter against code 17 on its own trim table, two codes apart, the
+other 19 samples on their predicted code or one next to it. ff_cold is the
+corner whose trim table has the odd step at code 14, and the cause of both
+is not found, so ``make test`` fails on that sample.
 

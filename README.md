@@ -31,7 +31,9 @@ is also drawn, and every bench simulates its extracted netlist (section 3).
 ## 2. Results
 
 The figures below come from one whole run of continuous integration
-(`.ci/run`) on a clean clone of commit 618667e on 2026-12-25. Every bench
+(`.ci/run`) on a clean clone of commit e1ed130 on 2026-12-25. The run of
+commit 618667e before it gave the same figures, apart from the two trim
+rows that one of its samples left without a value. Every bench
 of the converter simulates the comparator's own extraction of its drawn
 layout (section 3) and the other blocks from their schematics; signoff's
 table labels these figures "on the schematic" because of those other
@@ -45,7 +47,7 @@ mismatch, over four samples at each.
 | dc_codes: the same at every corner | 1 LSB | 0 LSB | all five | met |
 | residual_offset, on the whole converter, worst of vcm and vcm +-30 mV | 2.5 mV | 1.375 mV | tt, sample 3 | met |
 | residual_offset_stretch | 1.2 mV | 1.375 mV | tt, sample 3 | missed (stretch) |
-| raw_offset at code 16, reported | none | | | not measured, see below |
+| raw_offset at code 16, reported | none | -11.54 to +17.30 mV | 20 samples | reported |
 | calibration_clocks | 64 | 38 | all | met |
 | trim_range_low | -30 mV | -34.25 mV | ss_cold | met |
 | trim_range_high | +30 mV | +35.44 mV | ss_cold | met |
@@ -82,19 +84,18 @@ its figures.
 
 The run did not pass, and the design is not signed off. The comparator's
 configuration ended in SIGNOFF OPEN (its LVS item is a `tool:` row of
-`signoff/pending`). The converter's ended in SIGNOFF FAIL on trim_step at
-ff_cold and on the planted bank fault, which are now listed in
-`signoff/pending`, and `analysis/same_part.py` failed, because one trim
-sample (tt, sample 2) ended with ngspice's "Timestep too small" at its stop
-time and signoff then gave no predicted code for any sample
-(`doc/failures.rst`, item 40). `make test`, and with it the job, therefore
-exits with an error, and this stays so until that sample runs.
+`signoff/pending`), and so did the converter's, whose trim_step at ff_cold
+and planted bank fault stand in `signoff/pending`. `analysis/same_part.py`
+then found 19 of 20 mismatch samples calibrated to the code that their own
+trim table predicts, or one next to it, and one, ff_cold sample 3, two codes
+away (19 against 17), so `make test`, and with it the job, exited with an
+error (`doc/failures.rst`, item 40).
 
-The job took 23 minutes of wall time on 8 cores (1405 s, 19:06 to 19:30
+The job took 23 minutes of wall time on 8 cores (1353 s, 19:52 to 20:15
 UTC). Nothing was placed beside the clone, so its lock item printed not
-applicable. The table below gives each bench's runs in that job, each timed
-from its command file to its log in its run folder, with eight runs sharing
-the machine.
+applicable. The table below gives each bench's runs in the run of commit
+618667e, each timed from its command file to its log in its run folder,
+with eight runs sharing the machine; that job took 1405 s.
 
 | Bench | Runs | Minutes a run | Run-minutes |
 |---|---|---|---|
