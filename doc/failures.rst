@@ -917,7 +917,8 @@ sharing the machine), so 8 cores need 30 minutes for the benches alone,
 before the planted fault and the build. The whole run of commit b19c4ec,
 with the same circuits and benches, took 39 minutes (2320 s) and its
 benches' runs 239 minutes, 156 of them in the offset bench. The run time
-stays listed in ``signoff/pending`` with that figure.
+stood in ``signoff/pending`` until the changes of item 39, after which the
+whole run of commit e1ed130 took 23 minutes.
 
 
 34. Drawn comparator: routing that was not mirrored

@@ -73,23 +73,6 @@ namespace eval trim {
     variable switch_y    7.00
 }
 
-# ----------------------------------------------------------------------------
-# Drawing primitives
-# ----------------------------------------------------------------------------
-
-proc trim::um {v} { return [format %.3fum [expr {round($v / 0.005) * 0.005}]] }
-
-proc trim::rect {layer x0 y0 x1 y1} {
-    if {$x1 < $x0} { set t $x0; set x0 $x1; set x1 $t }
-    if {$y1 < $y0} { set t $y0; set y0 $y1; set y1 $t }
-    box values [um $x0] [um $y0] [um $x1] [um $y1]
-    paint $layer
-}
-
-proc trim::centred {layer x y w h} {
-    rect $layer [expr {$x - $w / 2.0}] [expr {$y - $h / 2.0}] \
-        [expr {$x + $w / 2.0}] [expr {$y + $h / 2.0}]
-}
 
 proc trim::pin {name layer x0 y0 x1 y1 index} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
@@ -223,7 +206,7 @@ proc draw_vpp_1p8 {{folder .}} {
     trim::begin $cell
     trim::vpp_side 0
     trim::vpp_side 1
-    trim::rect pwell 0.84 0.84 0.96 0.96
+    rect pwell 0.84 0.84 0.96 0.96
 
     # Ports
     trim::pin C0  m2    0.05 0.50 0.22 0.60 1
@@ -260,39 +243,39 @@ proc draw_trim_unit {name gate} {
     set tap_x [expr {$w / 2.0}]
 
     # Rails and taps
-    trim::rect m1 0 [expr {-$rail / 2}] $w [expr {$rail / 2}]
-    trim::rect m1 0 [expr {$h - $rail / 2}] $w [expr {$h + $rail / 2}]
+    rect m1 0 [expr {-$rail / 2}] $w [expr {$rail / 2}]
+    rect m1 0 [expr {$h - $rail / 2}] $w [expr {$h + $rail / 2}]
     foreach {y diff contact} [list 0 psubdiff psubdiffcont \
                                   $h nsubdiff nsubdiffcont] {
-        trim::centred $diff    $tap_x $y 0.41 0.41
-        trim::centred $contact $tap_x $y 0.17 0.17
-        trim::centred li       $tap_x $y 0.17 0.33
-        trim::centred mcon     $tap_x $y 0.17 0.17
+        centred $diff    $tap_x $y 0.41 0.41
+        centred $contact $tap_x $y 0.17 0.17
+        centred li       $tap_x $y 0.17 0.33
+        centred mcon     $tap_x $y 0.17 0.17
     }
 
     # N-well, to beyond the vdd tap
-    trim::rect nwell 0 [expr {$y0 - 0.53}] $w [expr {$h + 0.40}]
+    rect nwell 0 [expr {$y0 - 0.53}] $w [expr {$h + 0.40}]
 
     # Tracks
-    trim::rect m3 0 [expr {$node_y - $track / 2}] $w [expr {$node_y + $track / 2}]
+    rect m3 0 [expr {$node_y - $track / 2}] $w [expr {$node_y + $track / 2}]
 
     # A ground track between the node track and the gate tracks keeps p and q
     # from coupling to the trim lines.
     set y [trim::shield_y]
-    trim::rect m3 0 [expr {$y - $track / 2}] $w [expr {$y + $track / 2}]
+    rect m3 0 [expr {$y - $track / 2}] $w [expr {$y + $track / 2}]
     for {set k 0} {$k < 6} {incr k} {
         set y [trim::gate_y $k]
-        trim::rect m3 0 [expr {$y - $track / 2}] $w [expr {$y + $track / 2}]
+        rect m3 0 [expr {$y - $track / 2}] $w [expr {$y + $track / 2}]
     }
 
     if {$gate ne "none"} {
         # Capacitors
-        box values [trim::um $cap_x] [trim::um $cap_d_y] \
-            [trim::um $cap_x] [trim::um $cap_d_y]
+        box values [um $cap_x] [um $cap_d_y] \
+            [um $cap_x] [um $cap_d_y]
         getcell $cap_cell
         identify cap_d
-        box values [trim::um $cap_x] [trim::um $cap_c_y] \
-            [trim::um $cap_x] [trim::um $cap_c_y]
+        box values [um $cap_x] [um $cap_c_y] \
+            [um $cap_x] [um $cap_c_y]
         getcell $cap_cell
         sideways
         identify cap_c
@@ -300,24 +283,24 @@ proc draw_trim_unit {name gate} {
 
         # Cap d's C0 to vss
         set right [expr {$cap_x + $size}]
-        trim::rect m1 $cap_x [expr {$rail / 2 - 0.01}] [expr {$cap_x + 1.25}] \
+        rect m1 $cap_x [expr {$rail / 2 - 0.01}] [expr {$cap_x + 1.25}] \
             [expr {$cap_d_y + 0.10}]
 
         # Unit node: both capacitors' right columns and the switch's drain
         set unit_x [expr {$right - 0.27}]
-        trim::rect m1 $unit_x [expr {$cap_d_y + $size - 0.10}] $right \
+        rect m1 $unit_x [expr {$cap_d_y + $size - 0.10}] $right \
             [expr {$cap_c_y + 0.10}]
-        trim::rect m2 $unit_x [expr {$cap_d_y + $size - 0.10}] $right \
+        rect m2 $unit_x [expr {$cap_d_y + $size - 0.10}] $right \
             [expr {$cap_c_y + 0.10}]
-        trim::rect m1 $unit_x [expr {$cap_c_y + $size - 0.10}] $right \
+        rect m1 $unit_x [expr {$cap_c_y + $size - 0.10}] $right \
             [expr {$y0 + 0.325}]
-        trim::rect m1 [expr {$x0 + 0.105}] [expr {$y0 + 0.035}] $right \
+        rect m1 [expr {$x0 + 0.105}] [expr {$y0 + 0.035}] $right \
             [expr {$y0 + 0.325}]
 
         # Node track to cap c's C1
-        trim::rect m2 [expr {$x0 - 0.40}] [expr {$cap_c_y + $size - 0.27}] \
+        rect m2 [expr {$x0 - 0.40}] [expr {$cap_c_y + $size - 0.27}] \
             [expr {$x0 + 0.20}] [expr {$node_y + 0.21}]
-        trim::centred via2 [expr {$x0 - 0.10}] $node_y 0.28 0.28
+        centred via2 [expr {$x0 - 0.10}] $node_y 0.28 0.28
 
         # Switch
         set p [sky130::sky130_fd_pr__pfet_01v8_defaults]
@@ -326,24 +309,24 @@ proc draw_trim_unit {name gate} {
         dict set p guard 0
         dict set p topc  0
         dict set p botc  1
-        box values [trim::um [expr {$x0 - 0.545}]] [trim::um [expr {$y0 - 0.53}]] \
-            [trim::um [expr {$x0 - 0.545}]] [trim::um [expr {$y0 - 0.53}]]
+        box values [um [expr {$x0 - 0.545}]] [um [expr {$y0 - 0.53}]] \
+            [um [expr {$x0 - 0.545}]] [um [expr {$y0 - 0.53}]]
         magic::gencell sky130::sky130_fd_pr__pfet_01v8 switch {*}$p
 
         # Source to vdd
-        trim::rect m1 [expr {$x0 - 0.335}] [expr {$y0 + 0.035}] \
+        rect m1 [expr {$x0 - 0.335}] [expr {$y0 + 0.035}] \
             [expr {$x0 - 0.105}] [expr {$h - $rail / 2 + 0.01}]
 
         # Gate pad below the generator's contact
-        trim::rect m1 [expr {$x0 - 0.145}] [expr {$y0 - 0.90}] \
+        rect m1 [expr {$x0 - 0.145}] [expr {$y0 - 0.90}] \
             [expr {$x0 + 0.145}] [expr {$y0 - 0.23}]
 
         # Gate riser to its track
         set y [trim::gate_y $gate]
         set via_y [expr {$y0 - 0.74}]
-        trim::centred via1 $x0 $via_y 0.26 0.26
-        trim::centred via2 $x0 $y 0.28 0.28
-        trim::rect m2 [expr {$x0 - 0.145}] [expr {min($y, $via_y) - 0.19}] \
+        centred via1 $x0 $via_y 0.26 0.26
+        centred via2 $x0 $y 0.28 0.28
+        rect m2 [expr {$x0 - 0.145}] [expr {min($y, $via_y) - 0.19}] \
             [expr {$x0 + 0.145}] [expr {max($y, $via_y) + 0.19}]
     }
 
