@@ -17,6 +17,12 @@ xb2 dec_b 0 0 vdd vdd dec_b_logic sky130_fd_sc_hd__buf_2
 
 vtrim_high trim_high 0 {vdd}
 
+* The SR latch holds a decision between conversions; the operating point
+* would leave it balanced at its metastable point, where its resolving during
+* a regeneration moves the trip point (doc/failures.rst, item 41). Every run
+* starts it with dec low.
+.ic v(dec) = 0 v(dec_b) = {vdd}
+
 * ----------------------------------------------------------------------------
 * Supplies and plates
 * ----------------------------------------------------------------------------

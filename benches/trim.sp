@@ -69,6 +69,14 @@ vt1 trim1 0 0
 vt0 trim0 0 0
 vts trim_search 0 0
 
+* The SR latch holds the previous decision between conversions. The operating
+* point leaves it balanced at its metastable point (0.92 V at ff, -40 C), and
+* its resolving in the middle of the regeneration moved code 14's trip point
+* by 2.4 mV at ff_cold on the extracted comparator, so every run starts it with
+* dec low. With dec high the trip points of codes 12 to 16 came out the same to
+* 0.25 mV.
+.ic v(dec) = 0 v(dec_b) = {vdd}
+
 .csparam supply = {vdd}
 .csparam common = {vcm}
 * 1 in a mismatch sample, 0 at nominal (the kit's switch, set by signoff)

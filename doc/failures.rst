@@ -1119,9 +1119,9 @@ at ff_cold against 3.6 mV. The steps are 2.80 to 2.95 mV apart from codes
 trip point of code 14 at vcm lies 2.4 mV above the line of codes 13 and 15,
 while at vcm + 30 mV the same code lies on its line. A single-corner run
 that reads each decision at 4 ns in place of 3 ns gave the same trip points
-to 0.01 mV, so a late decision is not the cause, and the cause is not
-found. The row stands in ``signoff/pending``, and so does the planted bank
-fault, which can catch nothing while the row fails without it.
+to 0.01 mV, so a late decision is not the cause. While the row failed,
+the planted bank fault, which fails that row, could catch nothing, and both
+stood in ``signoff/pending``; item 41 gives the cause and the fix.
 
 In the same run the trim bench's tt sample 2 ended with ngspice's
 ``Timestep too small`` at the stop time (a last step of 2.5e-23 s, in the
@@ -1140,6 +1140,33 @@ figures and otherwise the same figures as the run of 618667e.
 ``analysis/same_part.py`` then found ff_cold sample 3 calibrated to code 19
 in the converter against code 17 on its own trim table, two codes apart, the
 other 19 samples on their predicted code or one next to it. ff_cold is the
-corner whose trim table has the odd step at code 14, and the cause of both
-is not found, so ``make test`` fails on that sample.
+corner whose trim table has the odd step at code 14, and ``make test``
+failed on that sample; both came from the latch of item 41.
 
+
+41. The SR latch left metastable by the operating point
+-------------------------------------------------------
+
+Cause of item 40. Every run of the trim, decision and metastable benches
+starts from an operating point with clk_cmp low, where the SR latch behind
+the comparator holds: both of its NOR gates see low inputs, and the
+operating point settled on the balanced, metastable solution (dec and dec_b
+both at 0.92 V at ff, -40 C) or on either rail, depending on the trim code
+and the plate voltages. From the balanced point the latch resolves at a
+time that only the numerics set; at ff_cold it resolved about 0.75 ns after
+the clock edge, in the middle of the regeneration, and the step of dec,
+dec_b and the kit buffers behind them reached P and Q through the drawn
+wiring, 8 to 9 mV of P minus Q at 0.8 ns. Which codes it moved followed from
+which runs started balanced: code 14 in the whole CI runs, codes 12 to 15 in
+a run without ngspice's hsa compatibility mode.
+
+In the converter the latch always holds the previous decision, so the
+benches now start it there: ``.ic v(dec) = 0 v(dec_b) = {vdd}`` holds it low
+for the operating point of every run. Runs at ff_cold (extracted comparator,
+single trip points on a 0.25 mV grid, outside signoff) put codes 12 to 16 at
+-9.9, -7.1, -4.4, -1.6 and -0.1 mV, on one line, with dec held low and with
+dec held high alike, so the held state moves no trip point by a grid step.
+The trim bench at ff_cold (``signoff sim signoff/bidrel.toml trim --corner
+ff_cold``) then read trim_step 2.97 mV in place of 5.25 mV, and its sample 3
+predicted code 19, the code that the converter calibrates that part to in
+the offset bench, where the earlier table predicted 17.
