@@ -120,6 +120,7 @@ let plate_last = 0
 let middle_last = 0
 let runs = 0
 let resolution = 0.025
+let broken = 0
 if mismatch_run > 0.5
   let jobs = 33
 end
@@ -307,6 +308,19 @@ while job < jobs
       echo "code $&code trip_down $&plate mV"
     end
   end
+
+  * A table that falls somewhere gives the search no single code to end on
+  * and its bound no meaning, so the common-mode tables and the noise
+  * estimate are skipped and the bound is left unmeasured.
+  if job = 31
+    let steps = trips[1,31] - trips[0,30]
+    if vecmin(steps) < 0
+      let least = vecmin(steps)
+      echo "trim table not monotonic: a step of $&least mV"
+      let jobs = 33
+      let broken = 1
+    end
+  end
   let job = job + 1
 end
 
@@ -319,7 +333,7 @@ end
 * the pair carries the integration's current. The plates are driven through
 * 50 ohm for it. A mismatch sample prints no bound and skips it.
 
-if mismatch_run < 0.5
+if mismatch_run + broken < 0.5
   alter vt4 dc = $&supply
   alter vt3 dc = 0
   alter vt2 dc = 0
