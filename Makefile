@@ -17,9 +17,9 @@ export TMPDIR := /tmp
 # The kit's magicrc and the LVS script find the kit through the environment
 export PDK_ROOT
 
-.PHONY: all cosim synth controller-bench reset-test controller-check layout comparator-extract comparator-lvs layout-plot test package noisy-calibration crossings lock clean
+.PHONY: all cosim synth xschem controller-bench reset-test controller-check layout comparator-extract comparator-lvs layout-plot test package noisy-calibration crossings lock clean
 
-all: cosim synth comparator-extract
+all: cosim synth comparator-extract xschem
 
 # ----------------------------------------------------------------------------
 # Controller for d_cosim
@@ -49,6 +49,30 @@ $(NETLIST): $(RTL) rtl/controller_synth.tcl
 	mkdir -p build/synth
 	yosys -q -l build/synth/yosys.log -c rtl/controller_synth.tcl
 	awk '/sky130_fd_sc_hd__df/ { count += $$1 } END { print "flip-flops", count }' build/synth/report.txt
+
+# ----------------------------------------------------------------------------
+# Top-level schematic
+# ----------------------------------------------------------------------------
+
+XSCHEM_RC   := $(PDK_ROOT)/sky130A/libs.tech/xschem/xschemrc
+XSCHEM_HOME := $(CURDIR)/build/xschem/home
+
+# xschem runs with its own HOME under build/, its .xschem folder made first.
+# Without that folder, and without undo_type memory, batch runs that start
+# together can exit 1 with no netlist. The kit's xschemrc finds the block
+# symbols through XSCHEM_USER_LIBRARY_PATH. xschem also exits non-zero on an
+# undriven net, which it reports nowhere else in batch.
+xschem:
+	rm -f build/xschem/bidrel.spice
+	mkdir -p $(XSCHEM_HOME)/.xschem
+	HOME=$(XSCHEM_HOME) XSCHEM_USER_LIBRARY_PATH=$(CURDIR)/xschem \
+		xschem -n -s -q -x --rcfile $(XSCHEM_RC) \
+		--tcl 'set top_is_subckt 1; set undo_type memory' \
+		-o $(CURDIR)/build/xschem -N bidrel.spice xschem/bidrel.sch \
+		> build/xschem/xschem.log 2>&1 \
+		|| { cat build/xschem/xschem.log; echo "xschem failed on xschem/bidrel.sch"; exit 1; }
+	test -s build/xschem/bidrel.spice || { echo "xschem wrote no netlist"; exit 1; }
+	$(PYTHON) -m analysis.netlist_match build/xschem/bidrel.spice
 
 # ----------------------------------------------------------------------------
 # Controller bench and reset test
