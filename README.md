@@ -28,6 +28,11 @@ is also drawn, and every bench simulates its extracted netlist (section 3).
                                    └────────────────┘    trim_search
 ```
 
+The top level is also an xschem schematic, `xschem/bidrel.sch`, with one
+symbol per block. Continuous integration netlists it in batch (`make xschem`),
+and `tests/test_xschem.py` fails on any instance, subcircuit, pin net or
+parameter in which it differs from `cells/bidrel.spice`.
+
 ## 2. Results
 
 The figures below come from one whole run of continuous integration
@@ -217,6 +222,7 @@ no stability or start-up row applies.
 | Folder | Contents |
 |---|---|
 | `cells/` | analog blocks and the top `bidrel`, SPICE |
+| `xschem/` | symbols of the blocks and the top-level schematic, with their generator |
 | `rtl/` | controller, its d_cosim wrapper, testbenches, synthesis script |
 | `benches/` | ngspice benches, one a figure group |
 | `layout/` | the comparator's Magic script, its own extraction and Netgen match, the plot script |
