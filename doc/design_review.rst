@@ -99,8 +99,8 @@ The findings are listed in the following table.
        and a third always-on unit on P re-centres it (``doc/failures.rst``,
        item 37).
      - ``trim_range_low`` and ``trim_range_high`` at five corners, on the
-       extracted comparator in the whole CI run of commit 618667e
-       (-34.25 mV and +35.44 mV at ss_cold).
+       extracted comparator in the whole CI run of commit 3ae8495
+       (-34.25 mV and +35.45 mV at ss_cold).
    * - R8
      - A whole-converter run with the gate-level controller takes 15 to 25
        minutes.
@@ -223,7 +223,7 @@ table is named.
        ``top_switch``. The bank was redesigned (C12) and reaches beyond
        +-33 mV at ss_cold on the schematic, the margin kept for extraction.
        On the extraction of the drawn comparator (whole CI run of commit
-       618667e) the reach is -34.25 mV and +35.44 mV at ss_cold.
+       3ae8495) the reach is -34.25 mV and +35.45 mV at ss_cold.
      - Locked rows ``trim_range_low`` and ``trim_range_high`` at five
        corners. Project rows ``trim_margin_low`` and ``trim_margin_high``
        (+-33 mV at ss_cold).
@@ -338,8 +338,7 @@ table is named.
      - A bank of the kit's vpp capacitors behind PMOS switches, on
        integration capacitance of vpp cells, spreads the trim strength by
        about 1.37 from ss_cold to ff_hot (``doc/failures.rst``, item 14).
-     - Project row ``trim_step`` at five corners, met on the schematic. On
-       the extracted comparator (whole CI run of commit 618667e) it reads
-       2.39 to 3.41 mV at four corners and 5.25 mV at ff_cold, where one
-       code's trip point lies off its line (``doc/failures.rst``, item 40);
-       the row stands in ``signoff/pending``.
+     - Project row ``trim_step`` at five corners. On the extracted
+       comparator (whole CI run of commit 3ae8495) it reads 2.39 to 3.40 mV,
+       worst at ff_hot. The planted bank fault (bits 4 and 3 of the P bank
+       crossed) fails it at every corner with 11 to 15 mV.

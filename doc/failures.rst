@@ -1170,3 +1170,19 @@ The trim bench at ff_cold (``signoff sim signoff/bidrel.toml trim --corner
 ff_cold``) then read trim_step 2.97 mV in place of 5.25 mV, and its sample 3
 predicted code 19, the code that the converter calibrates that part to in
 the offset bench, where the earlier table predicted 17.
+
+42. The planted bank fault simulated the clean extraction
+---------------------------------------------------------
+
+With trim_step met, the planted bank fault was checked for the first time,
+and every one of its five runs failed before simulating: signoff found the
+copy's ``build/extracted/comparator_own.spice`` to be no extraction of the
+patched schematic, because the patch changes the layout script and nothing
+in the copy ran it again. The fault now names ``make -s comparator-extract``
+as its build, which redraws and extracts the patched comparator in about
+5 s. Its trim tables then fall by about 20 mV between codes 15 and 16, and
+the bench spent most of its time on the common-mode tables, which mean
+nothing for such a table. The trim bench now skips those tables and the
+noise estimate once its table at vcm is not monotonic, and leaves the bound
+unmeasured. In the whole CI run of commit 3ae8495 the fault failed
+trim_step at all five corners (11 to 15 mV) and took 185 s.

@@ -36,9 +36,7 @@ parameter in which it differs from `cells/bidrel.spice`.
 ## 2. Results
 
 The figures below come from one whole run of continuous integration
-(`.ci/run`) on a clean clone of commit e1ed130 on 2026-12-25. The run of
-commit 618667e before it gave the same figures, apart from the two trim
-rows that one of its samples left without a value. Every bench
+(`.ci/run`) on a clean clone of commit 3ae8495 on 2026-12-25. Every bench
 of the converter simulates the comparator's own extraction of its drawn
 layout (section 3) and the other blocks from their schematics; signoff's
 table labels these figures "on the schematic" because of those other
@@ -57,8 +55,8 @@ mismatch, over four samples at each.
 | trim_range_low | -30 mV | -34.25 mV | ss_cold | met |
 | trim_range_high | +30 mV | +35.44 mV | ss_cold | met |
 | trim_margin_low, trim_margin_high (project rows) | -33 mV, +33 mV | -34.25 mV, +35.44 mV | ss_cold | met |
-| trim_step (project row) | 3.6 mV | 5.25 mV | ff_cold, code 14 | missed, pending |
-| residual_bound (project row) | 2.5 mV | 7.81 mV | ff_cold | missed, pending |
+| trim_step (project row) | 3.6 mV | 3.40 mV | ff_hot | met |
+| residual_bound (project row) | 2.5 mV | 3.57 mV | ff_hot | missed, pending |
 | decision_time | 3 ns | 1.91 ns | ss_hot | met |
 | metastable_overlap, metastable_settle (project rows) | 0 ps, 4 ns | 0 ps, 3.52 ns | ss_cold | met |
 | comparator_noise, an estimate from .noise | none | 329 uV at tt, 411 uV worst | ff_hot | reported |
@@ -87,29 +85,30 @@ its figures.
 | comparator.wiring_fF, the own extraction's wiring capacitance | 630 fF |
 | devices matched by `make comparator-lvs` | 271 |
 
-The run did not pass, and the design is not signed off. The comparator's
-configuration ended in SIGNOFF OPEN (its LVS item is a `tool:` row of
-`signoff/pending`), and so did the converter's, whose trim_step at ff_cold
-and planted bank fault stand in `signoff/pending`. `analysis/same_part.py`
-then found 19 of 20 mismatch samples calibrated to the code that their own
-trim table predicts, or one next to it, and one, ff_cold sample 3, two codes
-away (19 against 17), so `make test`, and with it the job, exited with an
-error (`doc/failures.rst`, item 40).
+The run did not pass, and the design is not signed off: the job exited
+with status 0, and both configurations ended in SIGNOFF OPEN, every item
+that failed standing in `signoff/pending`. The comparator's LVS item is a
+`tool:` row there, which `make comparator-lvs` stands in for. The
+converter's planted bank fault failed trim_step at every corner (11 to
+15 mV) and was caught. `analysis/same_part.py` found all 20 mismatch
+samples calibrated to the code that their own trim table predicts, or one
+next to it (19 on it).
 
-The job took 23 minutes of wall time on 8 cores (1353 s, 19:52 to 20:15
-UTC). Nothing was placed beside the clone, so its lock item printed not
-applicable. The table below gives each bench's runs in the run of commit
-618667e, each timed from its command file to its log in its run folder,
-with eight runs sharing the machine; that job took 1405 s.
+The job took 28 minutes of wall time on 8 cores (1677 s, 22:17 to 22:45
+UTC), while other simulations shared the machine; the run of commit
+10b338c before it, without the fault, took 1323 s. Nothing was placed
+beside the clone, so its lock item printed not applicable. The table below
+gives each bench's runs, each timed from its command file to its log in its
+run folder. The planted fault took a further 185 s after the benches.
 
 | Bench | Runs | Minutes a run | Run-minutes |
 |---|---|---|---|
-| offset | 20 | 3.6 to 4.7 | 82 |
-| trim | 25 | 0.9 to 5.2 | 37 |
-| dc_codes | 5 | 3.3 to 4.2 | 19 |
-| settling | 5 | 1.1 to 1.2 | 6 |
-| metastable, startup | 1 each | 3.1, 2.2 | 5 |
-| decision, noise, input_switch | 8 | 0.5 or less | 1 |
+| offset | 20 | 3.0 to 5.2 | 81 |
+| trim | 25 | 1.1 to 4.1 | 45 |
+| dc_codes | 5 | 3.9 to 4.2 | 20 |
+| settling | 5 | 1.2 to 1.6 | 7 |
+| metastable, startup | 1 each | 3.2, 2.6 | 6 |
+| decision, noise, input_switch | 8 | 0.8 or less | 2 |
 
 The offset bench picks each conversion's input from the codes before it and
 ends once its three levels of vcm are bracketed to 0.25 mV, and the offset
