@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 # The kit's magicrc and the LVS script find the kit through the environment
 export PDK_ROOT
 
-.PHONY: all cosim synth controller-bench reset-test controller-check layout comparator-extract comparator-lvs layout-plot test package noisy-calibration crossings lock clean
+.PHONY: all cosim synth controller-bench reset-test controller-check flow layout comparator-extract comparator-lvs layout-plot test package noisy-calibration crossings lock clean
 
 all: cosim synth comparator-extract
 
@@ -77,6 +77,15 @@ reset-test: build/reset/reset_tb.vvp
 controller-check: build/bench/controller_tb build/reset/reset_tb.vvp
 	build/bench/controller_tb
 	vvp -n build/reset/reset_tb.vvp
+
+# ----------------------------------------------------------------------------
+# Routed controller
+# ----------------------------------------------------------------------------
+
+# The stock ORFS flow on sky130hd, under build/flow/; the flow bench of
+# signoff/bidrel.toml runs it and times the result.
+flow:
+	bash flow/controller.sh
 
 # ----------------------------------------------------------------------------
 # Comparator layout, own extraction and LVS
