@@ -113,8 +113,9 @@ The findings are listed in the following table.
        edge at ss_n40C_1v60, not 1.0 ns.
      - moderate
      - 1.5 ns is budgeted, leaving the DAC 3.3 ns to settle.
-     - dc_codes bench at ss_cold and ss_hot. The flow's output constraint is
-       not covered yet (the routed flow is not built).
+     - dc_codes bench at ss_cold and ss_hot. The flow bench holds every
+       output to 1.5 ns at ss_n40C_1v60 on the routed controller, which
+       misses it (``setup_slack`` row, pending).
    * - R10
      - After a full-scale step ``vcm`` is up to 31 mV off for about 80 ns,
        which moves the comparator's common mode.

@@ -179,7 +179,7 @@ configuration in `records/`, and their results are recorded in
 
 The project needs ngspice with XSPICE and d_cosim, Verilator, Yosys with
 read_slang, Icarus Verilog, Python 3 with numpy, scipy and pytest, Magic and
-Netgen, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last
+Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last
 line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failed item stands in `signoff/pending` with its reason,
 and the design is not signed off.
@@ -224,4 +224,40 @@ no stability or start-up row applies.
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `records/` | configurations of the runs kept outside continuous integration, and the crossings script |
+| `flow/` | the controller's ORFS configuration, constraints, flow script and timing script |
 | `doc/` | design review table, design failures, crossings and the layout plot |
+
+## 9. Routed controller
+
+The controller is placed and routed by the stock OpenROAD-flow-scripts flow
+for sky130hd at 100 MHz, from `rtl/controller.sv` with `flow/config.mk` and
+the constraints `flow/controller.sdc`. `make flow` runs it from an empty
+`build/flow/` with a fixed seed, in about 1.5 minutes on two cores. The flow
+repairs timing at two Liberty corners, ss_n40C_1v60 and ff_n40C_1v95, which
+bound the converter's 1.62 to 1.98 V and -40 to 85 C. The constraints hold
+every output to 1.5 ns after the clock edge, the time that the DAC settling
+budget leaves the logic, and take dec 9 ns after the rising edge, which is
+clk_cmp at the falling edge plus the 4 ns of the metastable_settle row.
+
+The flow bench (`benches/flow.py`) runs the flow, reads the routing
+violations from its route log and DRC report, and times the routed design in
+OpenSTA at each corner alone. Parasitics are extracted by OpenRCX with the
+kit's maximum RC at the slow corner and its minimum RC at the fast one, and
+every delay is derated by 5 %, early and late. The table below gives its
+figures from `signoff sim signoff/bidrel.toml flow --corner tt` on commit
+3bf4944, on the routed layout.
+
+| Figure | Value |
+|---|---|
+| standard cells, without fill and taps | 222 |
+| design area, die | 2771 um^2, 70.2 um by 70.2 um |
+| routing DRC violations, antenna nets | 0, 0 |
+| setup slack at ss_n40C_1v60, ff_n40C_1v95 | -0.880 ns, 0.530 ns |
+| hold slack at ss_n40C_1v60, ff_n40C_1v95 | 0.229 ns, 0.061 ns |
+
+The setup row is missed and stands in `signoff/pending`. At the slow corner
+every output arrives 0.36 ns after its budget, and those of the set-type
+registers of d[7], sample and trim_search 0.88 ns after it. The paths from
+dec through the search's vote to the trim and vote registers miss their 1 ns
+window by up to 0.79 ns.
+
