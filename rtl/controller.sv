@@ -38,104 +38,207 @@ module controller (
   // 9). START is only reached from reset and opens the first trial.
   localparam logic [3:0] START = 4'd15;
 
-  logic [3:0] step;
-  logic [2:0] trim_bit;
-  logic [1:0] votes;
-
-  logic [4:0] trial;
-  logic       keep;
-  logic [7:0] bit_mask;
-
-  assign trial    = 5'b00001 << trim_bit;
-  assign keep     = (votes == 2'd3) || (votes == 2'd2 && dec);
-  assign bit_mask = 8'b1000_0000 >> (step - 4'd2);
+  typedef struct packed {
+    logic [3:0] step;
+    logic [2:0] trim_bit;
+    logic [1:0] votes;
+    logic       sample;
+    logic       track;
+    logic [7:0] d;
+    logic [4:0] trim;
+    logic       trim_search;
+    logic [7:0] data;
+    logic       valid;
+    logic       cal_done;
+  } state_t;
 
   // sample is high in reset, so the top switch holds both plates at vcm and
   // clk_cmp stays low until the first trial releases them.
-  always_ff @(posedge clk or negedge reset_n) begin
-    if (!reset_n) begin
-      step        <= START;
-      trim_bit    <= 3'd4;
-      votes       <= 2'd0;
-      sample      <= 1'b1;
-      track       <= 1'b0;
-      d           <= 8'b1000_0000;
-      trim        <= 5'b00000;
-      trim_search <= 1'b1;
-      data        <= 8'h00;
-      valid       <= 1'b0;
-      cal_done    <= 1'b0;
-    end else if (!cal_done) begin
+  localparam state_t RESET = '{
+      step:        START,
+      trim_bit:    3'd4,
+      votes:       2'd0,
+      sample:      1'b1,
+      track:       1'b0,
+      d:           8'b1000_0000,
+      trim:        5'b00000,
+      trim_search: 1'b1,
+      data:        8'h00,
+      valid:       1'b0,
+      cal_done:    1'b0
+  };
+
+  // The bits that reset high are stored inverted. A set flip-flop of the
+  // library takes about 0.6 ns longer from clock to output than a reset one
+  // at ss, and these three drive the switches.
+  localparam state_t STORED_INVERTED = '{
+      sample:      1'b1,
+      d:           8'b1000_0000,
+      trim_search: 1'b1,
+      default:     '0
+  };
+
+  // --------------------------------------------------------------------------
+  // Next state for a given decision
+  // --------------------------------------------------------------------------
+
+  function automatic state_t next_state(input state_t now, input logic decision);
+    state_t     next;
+    logic [4:0] trial;
+    logic       keep;
+    logic [7:0] bit_mask;
+
+    next     = now;
+    trial    = 5'b00001 << now.trim_bit;
+    keep     = (now.votes == 2'd3) || (now.votes == 2'd2 && decision);
+    bit_mask = 8'b1000_0000 >> (now.step - 4'd2);
+
+    if (!now.cal_done) begin
 
       // offset search, seven clocks a trim bit
-      case (step)
-        4'd0: step <= 4'd1;
+      case (now.step)
+        4'd0: next.step = 4'd1;
 
         4'd1: begin
-          step   <= 4'd2;
-          sample <= 1'b0;
+          next.step   = 4'd2;
+          next.sample = 1'b0;
         end
 
         4'd2, 4'd3, 4'd4, 4'd5: begin
-          step <= step + 4'd1;
-          if (dec && votes != 2'd3) votes <= votes + 2'd1;
+          next.step = now.step + 4'd1;
+          if (decision && now.votes != 2'd3) next.votes = now.votes + 2'd1;
         end
 
         // Fifth decision closes the vote. The last trim bit hands over to
         // conversion at the same edge, so sampling starts at once.
         4'd6: begin
-          step   <= 4'd0;
-          votes  <= 2'd0;
-          sample <= 1'b1;
-          trim   <= (keep ? trim : trim & ~trial) | (trial >> 1);
-          if (trim_bit == 3'd0) begin
-            track       <= 1'b1;
-            trim_search <= 1'b0;
-            cal_done    <= 1'b1;
+          next.step   = 4'd0;
+          next.votes  = 2'd0;
+          next.sample = 1'b1;
+          next.trim   = (keep ? now.trim : now.trim & ~trial) | (trial >> 1);
+          if (now.trim_bit == 3'd0) begin
+            next.track       = 1'b1;
+            next.trim_search = 1'b0;
+            next.cal_done    = 1'b1;
           end else begin
-            trim_bit <= trim_bit - 3'd1;
+            next.trim_bit = now.trim_bit - 3'd1;
           end
         end
 
         default: begin
-          step   <= 4'd0;
-          sample <= 1'b1;
-          trim   <= 5'b10000;
+          next.step   = 4'd0;
+          next.sample = 1'b1;
+          next.trim   = 5'b10000;
         end
       endcase
 
     end else begin
 
       // conversion, ten clocks
-      valid <= 1'b0;
-      case (step)
-        4'd0: step <= 4'd1;
+      next.valid = 1'b0;
+      case (now.step)
+        4'd0: next.step = 4'd1;
 
         4'd1: begin
-          step   <= 4'd2;
-          sample <= 1'b0;
-          track  <= 1'b0;
+          next.step   = 4'd2;
+          next.sample = 1'b0;
+          next.track  = 1'b0;
         end
 
         // d already holds the MSB trial, so the next sample needs no reload
         // at its end and only the phases change at clock 2.
         4'd9: begin
-          step   <= 4'd0;
-          sample <= 1'b1;
-          track  <= 1'b1;
-          data   <= {d[7:1], ~dec};
-          valid  <= 1'b1;
-          d      <= 8'b1000_0000;
+          next.step   = 4'd0;
+          next.sample = 1'b1;
+          next.track  = 1'b1;
+          next.data   = {now.d[7:1], ~decision};
+          next.valid  = 1'b1;
+          next.d      = 8'b1000_0000;
         end
 
-        // dec = 1 means the trial level is above the input
+        // decision = 1 means the trial level is above the input
         default: begin
-          step <= step + 4'd1;
-          d    <= (dec ? d & ~bit_mask : d) | (bit_mask >> 1);
+          next.step = now.step + 4'd1;
+          next.d    = (decision ? now.d & ~bit_mask : now.d) | (bit_mask >> 1);
         end
       endcase
 
     end
+    return next;
+  endfunction
+
+  // --------------------------------------------------------------------------
+  // Registers
+  // --------------------------------------------------------------------------
+
+  // dec settles about 1 ns before the edge at ss, too late for the vote and
+  // bit logic. Both next states are formed from the registers alone, and dec
+  // only selects between them in front of the flip-flops it steers.
+  localparam state_t STEERED = '{
+      votes:   '1,
+      d:       '1,
+      trim:    '1,
+      data:    8'h01,
+      default: '0
+  };
+
+  state_t state, stored, stored_next, stored_low, stored_high;
+
+  assign stored_low  = next_state(state, 1'b0) ^ STORED_INVERTED;
+  assign stored_high = next_state(state, 1'b1) ^ STORED_INVERTED;
+
+  for (genvar index = 0; index < $bits(state_t); index++) begin : next_bits
+    if (STEERED[index]) begin : steered
+      decision_select select (
+          .decision(dec),
+          .low_n   (~stored_low[index]),
+          .high_n  (~stored_high[index]),
+          .chosen  (stored_next[index])
+      );
+    end else begin : settled
+      assign stored_next[index] = stored_low[index];
+    end
   end
+
+  always_ff @(posedge clk or negedge reset_n) begin
+    if (!reset_n) stored <= RESET ^ STORED_INVERTED;
+    else          stored <= stored_next;
+  end
+
+  assign state = stored ^ STORED_INVERTED;
+
+  // --------------------------------------------------------------------------
+  // Outputs
+  // --------------------------------------------------------------------------
+
+  assign sample      = state.sample;
+  assign track       = state.track;
+  assign d           = state.d;
+  assign trim        = state.trim;
+  assign trim_search = state.trim_search;
+  assign data        = state.data;
+  assign valid       = state.valid;
+  assign cal_done    = state.cal_done;
+
+endmodule
+
+// ============================================================================
+// Decision select
+// ============================================================================
+
+// The mux is kept as a module of its own. Flattened, synthesis would merge it
+// into the logic ahead of it or turn it into a flip-flop enable, and either
+// puts gates between dec and the flip-flop. Both inputs come in inverted
+// because the library's inverting mux is about 0.3 ns faster from its select
+// input at ss than the plain one.
+(* keep_hierarchy *)
+module decision_select (
+    input  logic decision,
+    input  logic low_n,
+    input  logic high_n,
+    output logic chosen
+);
+
+  assign chosen = ~(decision ? high_n : low_n);
 
 endmodule

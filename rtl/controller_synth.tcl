@@ -10,6 +10,9 @@ set liberty $::env(PDK_ROOT)/sky130A/libs.ref/sky130_fd_sc_hd/lib/sky130_fd_sc_h
 # The cells are read as black boxes with their pin directions, which check
 # needs to see the outputs driven.
 read_liberty -lib $liberty
+# read_slang inlines decision_select here, where the routed flow keeps it.
+# This netlist serves the reset test and the power bench, which need the
+# function and a flat netlist, not the routed structure.
 read_slang rtl/controller.sv --top controller
 synth -top controller -flatten
 # The low-power isolation cells need a second supply, so they stay out.
