@@ -29,5 +29,9 @@ export FAST_LIB_FILES = $(LIB_DIR)/sky130_fd_sc_hd__ff_n40C_1v95.lib
 
 export CORE_UTILIZATION  = 40
 export PLACE_DENSITY     = 0.60
-export HOLD_SLACK_MARGIN = 0.10
 export OR_SEED           = 1729
+
+# The flow's own estimate puts the removal checks of the synchronized reset
+# about 0.1 ns above what the flow bench extracts with its derates, so hold
+# is repaired to a wider margin than usual.
+export HOLD_SLACK_MARGIN = 0.30
