@@ -43,11 +43,14 @@ rclk clk_source clk 50
 * ----------------------------------------------------------------------------
 * Controller outputs
 * ----------------------------------------------------------------------------
-* Each output changes 0.3 ns after its clock edge and passes a kit buffer, as
-* the controller's outputs do. Frames of 13 clocks start at clocks 0, 13, 26,
-* 39, 52 and 65 (the last one 18 clocks). Each samples for two clocks with d at
-* 1000_0000, releases the plates and holds that code for five clocks, then
-* applies a second code for five clocks and a closing code for one.
+* Each output changes 2.0 ns after its clock edge and passes a kit buffer, as
+* the controller's outputs do. The routed controller's latest output comes
+* 1.85 ns after the edge at ss_n40C_1v60 (flow bench on commit a0cefff), and
+* its constraints hold every output to the same 2.0 ns. Frames of 13 clocks
+* start at clocks 0, 13, 26, 39, 52 and 65 (the last one 18 clocks). Each
+* samples for two clocks with d at 1000_0000, releases the plates and holds
+* that code for five clocks, then applies a second code for five clocks and a
+* closing code for one.
 *
 *   frame  clocks  vin             second code   closing code
 *   1      0       0, settled      64            0
@@ -56,7 +59,7 @@ rclk clk_source clk 50
 *   4      39      1.2 V to 0      64            0
 *   5      52      0, settled      64            0
 *   6      65      0.6 V           127, then 128 0
-.param delay = 0.3n
+.param delay = 2.0n
 .param edge  = 100p
 .param clock = 10n
 .func at(k) {2.5n + k*clock + delay}
