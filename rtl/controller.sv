@@ -68,9 +68,9 @@ module controller (
       cal_done:    1'b0
   };
 
-  // The bits that reset high are stored inverted. A set flip-flop of the
-  // library takes about 0.6 ns longer from clock to output than a reset one
-  // at ss, and these three drive the switches.
+  // The outputs that reset high are stored inverted, because a set flip-flop
+  // of the library takes about 0.6 ns longer from clock to output than a
+  // reset one at ss.
   localparam state_t STORED_INVERTED = '{
       sample:      1'b1,
       d:           8'b1000_0000,
