@@ -110,12 +110,19 @@ The findings are listed in the following table.
      - Power bench (``power.total_uw``) at tt.
    * - R9
      - The controller output reaches the switches 1.5 ns after the clock
-       edge at ss_n40C_1v60, not 1.0 ns.
+       edge at ss_n40C_1v60, not 1.0 ns. The routed controller needs up to
+       1.85 ns, because its clock tree alone takes 0.57 ns.
      - moderate
-     - 1.5 ns is budgeted, leaving the DAC 3.3 ns to settle.
-     - dc_codes bench at ss_cold and ss_hot. The flow bench holds every
-       output to 1.5 ns at ss_n40C_1v60 on the routed controller, which
-       misses it (``setup_slack`` row, pending).
+     - The output budget is taken from the DAC. The settling bench moves
+       every controller output 2.0 ns after the clock edge, which leaves the
+       DAC 2.8 ns to settle, and the flow's constraints hold every output to
+       the same 2.0 ns. The outputs that reset high are stored inverted in
+       reset flip-flops.
+     - Settling bench at ss_cold and ss_hot with the 2.0 ns delay, on the
+       schematic in ``signoff sim`` runs of commit ea8f951
+       (``dac_settling`` 0.055 LSB and ``sampling_settling`` 0.0016 LSB at
+       ss_cold). Flow bench on the routed controller (``setup_slack`` row,
+       0.051 ns at ss_n40C_1v60 on commit 7a4184b).
    * - R10
      - After a full-scale step ``vcm`` is up to 31 mV off for about 80 ns,
        which moves the comparator's common mode.

@@ -234,10 +234,33 @@ for sky130hd at 100 MHz, from `rtl/controller.sv` with `flow/config.mk` and
 the constraints `flow/controller.sdc`. `make flow` runs it from an empty
 `build/flow/` with a fixed seed, in about 1.5 minutes on two cores. The flow
 repairs timing at two Liberty corners, ss_n40C_1v60 and ff_n40C_1v95, which
-bound the converter's 1.62 to 1.98 V and -40 to 85 C. The constraints hold
-every output to 1.5 ns after the clock edge, the time that the DAC settling
-budget leaves the logic, and take dec 9 ns after the rising edge, which is
-clk_cmp at the falling edge plus the 4 ns of the metastable_settle row.
+bound the converter's 1.62 to 1.98 V and -40 to 85 C. The constraints take
+dec 9 ns after the rising edge, which is clk_cmp at the falling edge plus the
+4 ns of the metastable_settle row, and hold every output to 2.0 ns after the
+clock edge.
+
+dec therefore leaves about 1 ns before the next edge at the slow corner. The
+controller forms both next states of the data bits, the votes and the trim
+bits from its registers alone, and dec selects one of them through a single
+inverting mux in front of each of those 16 flip-flops. The mux is a module of
+its own (`decision_select`), which synthesis keeps, so that it is neither
+merged into the logic ahead of it nor turned into a flip-flop enable. The
+outputs that reset high (sample, d[7] and trim_search) are stored inverted in
+reset flip-flops, which are about 0.6 ns faster from clock to output than the
+set type at the slow corner.
+
+The output budget is taken from the DAC. At the slow corner the clock tree
+takes 0.57 ns and a reset flip-flop with its port buffer about 1.2 ns, so the
+1.5 ns first budgeted could not be met. The settling bench moves every
+controller output 2.0 ns after the clock edge, the routed worst of 1.85 ns
+rounded up, and the constraints hold the outputs to the same 2.0 ns. The
+table below gives its rows from `signoff sim signoff/bidrel.toml settling
+--corner ss_cold` and `--corner ss_hot` on commit ea8f951, on the schematic.
+
+| Row | Limit | ss_cold | ss_hot |
+|---|---|---|---|
+| dac_settling | 0.25 LSB | 0.055 LSB | 0.0011 LSB |
+| sampling_settling | 0.25 LSB | 0.0016 LSB | 0.0022 LSB |
 
 The flow bench (`benches/flow.py`) runs the flow, reads the routing
 violations from its route log and DRC report, and times the routed design in
@@ -245,19 +268,23 @@ OpenSTA at each corner alone. Parasitics are extracted by OpenRCX with the
 kit's maximum RC at the slow corner and its minimum RC at the fast one, and
 every delay is derated by 5 %, early and late. The table below gives its
 figures from `signoff sim signoff/bidrel.toml flow --corner tt` on commit
-3bf4944, on the routed layout.
+7a4184b, on the routed layout.
 
 | Figure | Value |
 |---|---|
-| standard cells, without fill and taps | 222 |
-| design area, die | 2771 um^2, 70.2 um by 70.2 um |
+| standard cells, without fill and taps | 262 |
+| design area, die | 3204 um^2, 79.9 um by 79.9 um |
 | routing DRC violations, antenna nets | 0, 0 |
-| setup slack at ss_n40C_1v60, ff_n40C_1v95 | -0.880 ns, 0.530 ns |
-| hold slack at ss_n40C_1v60, ff_n40C_1v95 | 0.229 ns, 0.061 ns |
+| setup slack at ss_n40C_1v60, ff_n40C_1v95 | 0.051 ns, 0.737 ns |
+| hold slack at ss_n40C_1v60, ff_n40C_1v95 | 0.926 ns, 0.264 ns |
 
-The setup row is missed and stands in `signoff/pending`. At the slow corner
-every output arrives 0.36 ns after its budget, and those of the set-type
-registers of d[7], sample and trim_search 0.88 ns after it. The paths from
-dec through the search's vote to the trim and vote registers miss their 1 ns
-window by up to 0.79 ns.
-
+Setup is limited by the outputs at the slow corner, where trim[0] reaches
+its pin 1.85 ns after the clock edge. The paths from dec through the muxes
+have 0.23 ns of slack there (OpenSTA on the same routed design with the
+bench's extraction and derates, every endpoint reported). The worst hold
+paths are the removal checks of the synchronized reset. The flow's own
+estimate puts them about 0.1 ns above the bench's figure, so the flow
+repairs hold to a margin of 0.3 ns. The flow's finish report, with its own
+parasitics and without derates, has 0.68 ns of clock tree in place of 0.57 ns
+and gives -0.07 ns of setup at the slow corner. The rows are judged on the
+bench's figures.
