@@ -126,19 +126,19 @@ def bracket(name, common_mode, items, midscale=128):
     return Level(name, common_mode, low, high)
 
 
-def levels(items, vcm, shift):
-    """The bracket of each level, after checking that vcm has settled to it.
+def levels(items, vcm, shift, count=len(LEVELS)):
+    """The bracket of the first `count` levels, after checking that vcm has settled to each.
 
     The search sets how many conversions a level takes, so each conversion
     belongs to the level whose vcm lies nearest its own, and the levels must
     follow in the order of the bench.
     """
-    targets = [vcm + sign * shift for _, sign in LEVELS]
+    targets = [vcm + sign * shift for _, sign in LEVELS[:count]]
     owners = [min(range(len(targets)), key=lambda index: abs(item.vcm - targets[index])) for item in items]
     if any(later < earlier for earlier, later in zip(owners, owners[1:])):
         raise TableError("the levels are not in the order of the bench")
     result = []
-    for index, (name, sign) in enumerate(LEVELS):
+    for index, (name, sign) in enumerate(LEVELS[:count]):
         group = [item for item, owner in zip(items, owners) if owner == index]
         if not group:
             raise TableError(f"{name}: no conversion")

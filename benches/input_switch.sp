@@ -44,5 +44,10 @@ let ron_span = ron_max - ron_min
 echo "ron_max_ohm = $&ron_max"
 echo "ron_min_ohm = $&ron_min"
 echo "ron_span_ohm = $&ron_span"
+
+* table for the datasheet's plot
+set wr_vecnames
+set wr_singlescale
+wrdata ron.txt ron
 .endc
 .end

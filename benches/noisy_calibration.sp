@@ -8,7 +8,9 @@ noisy_calibration: start-up calibration with seeded comparator noise, against th
 * not part of the circuit.
 
 .include $ROOT/cells/controller.spice
-.model controller_cosim_model d_cosim simulation="$ROOT/build/cosim/controller_cosim.so" delay=300p
+* The controller's outputs move 2.0 ns after the clock edge, as the routed
+* controller's do at ss_n40C_1v60 (1.85 ns), rounded up.
+.model controller_cosim_model d_cosim simulation="$ROOT/build/cosim/controller_cosim.so" delay=2n
 
 * ----------------------------------------------------------------------------
 * Noise level

@@ -5,7 +5,9 @@ offset: input-referred offset at the 127/128 transition after calibration, at vc
 
 .include $ROOT/cells/bidrel.spice
 .include $ROOT/cells/controller.spice
-.model controller_cosim_model d_cosim simulation="$ROOT/build/cosim/controller_cosim.so" delay=300p
+* The controller's outputs move 2.0 ns after the clock edge, as the routed
+* controller's do at ss_n40C_1v60 (1.85 ns), rounded up.
+.model controller_cosim_model d_cosim simulation="$ROOT/build/cosim/controller_cosim.so" delay=2n
 
 * ----------------------------------------------------------------------------
 * Supplies and reference
@@ -30,17 +32,17 @@ rclk  clk_source clk 50
 vrst  rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst  rst_source rst_n 50
 
-.param t0    = 392.5n
-.param shift = 30m
+.param t0     = 392.5n
+.param shift  = 30m
+.param levels = 3
 
 * ----------------------------------------------------------------------------
 * Common mode
 * ----------------------------------------------------------------------------
 
 * The search below moves vcm to vcm + 30 mV once the transition at vcm is
-* bracketed, and to vcm - 30 mV once that level is. Each change starts 1 ns
-* after the valid pulse of the level's last conversion, once its decisions
-* are made. The search writes the waveforms of vcm_source, vassist and vstep
+* bracketed, and to vcm - 30 mV once that level is. Each change starts as
+* the level's last conversion is read, once its decisions are made. The search writes the waveforms of vcm_source, vassist and vstep
 * with alter while the run is paused. Their second point, at 1 s, lies past
 * every run, so they add no breakpoint during calibration.
 vcm_source vcm_source 0 pwl(0 {vcm} 1 {vcm})
@@ -59,17 +61,18 @@ bassist 0 vcm i = v(assist) * (v(vcm_source) - v(vcm)) / 20
 * ----------------------------------------------------------------------------
 
 * vin is the bench integrator int above vref / 2. After each conversion a
-* current window moves it by the step that the search sets, from 2 ns after
-* valid, while data7 holds the code just converted, to 14 ns before the next
-* sampling phase ends.
+* current window moves it by the step that the search sets, from about 1 ns
+* after the conversion is read, while data7 holds its code, to 12 ns before
+* the next sampling phase ends.
 *
 * The steps only steer the search. The transition is taken from the vin pin
 * as each sampling phase ends, paired with the code of that conversion, so
 * an error in a step moves the bracket but never the reading. A level is
 * void unless its codes straddle 128.
 .param cint = 1n
-.param w1   = 2n
-.param w2   = 6n
+.param read = 2.65n
+.param w1   = {read + 1.05n}
+.param w2   = {w1 + 4n}
 .param e    = 200p
 
 vstep step 0 pwl(0 0 1 0)
@@ -107,7 +110,9 @@ cl_done  cal_done 0 5f
 .csparam supply      = {vdd}
 .csparam common      = {vcm}
 .csparam moved       = {shift}
+.csparam levels      = {levels}
 .csparam first_valid = {t0 + 100n}
+.csparam read_after  = {read}
 .csparam opening     = {w1}
 .csparam closing     = {w2}
 .csparam ramp        = {e}
@@ -137,10 +142,11 @@ option abstol=1e-14 vntol=1e-7 klu
 * common mode moves the transition by a step or two at the codes that
 * calibration reaches.
 *
-* The run stops 12.5 ns after the valid pulse that closes the third level.
+* The run stops 14.5 ns after the clock edge that raises the valid pulse
+* closing the third level, once that pulse has fallen.
 * Its budget of 23 conversions closes all three levels for any transition
 * within 3.75 mV of vref / 2 at vcm and within 1.75 mV of that lower end at
-* each shifted level. Each conversion is read 0.95 ns after the clock edge
+* each shifted level. Each conversion is read 2.65 ns after the clock edge
 * that raises its valid, once data7 has settled and before vcm or vin move.
 
 let grid = 0.25e-3
@@ -157,10 +163,10 @@ let anchor = 0
 let count = 0
 let running = 1
 let edge = first_valid
-let moment = edge + 0.95e-9
+let moment = edge + read_after
 
 stop when time = $&moment
-tran 20p 2705n 0 50p
+tran 20p 2710n 0 50p
 
 while running > 0
   let count = count + 1
@@ -215,7 +221,7 @@ while running > 0
     let reach = 1
     let below_read = 0
     let above_read = 0
-    let change = edge + 1e-9
+    let change = moment + 0.05e-9
     let change_end = change + 0.1e-9
     let assist_on = change + 0.5e-9
     let assist_off = change + 13e-9
@@ -226,14 +232,14 @@ while running > 0
       let old_level = common + moved
       let new_level = common - moved
     end
-    if level < 3
+    if level < levels
       alter @vcm_source[pwl] = [ 0 $&old_level $&change $&old_level $&change_end $&new_level ]
       alter @vassist[pwl] = [ 0 0 $&change 0 $&assist_on 1 $&assist_off 1 $&assist_end 0 ]
     end
   end
 
   * end of the run, or the next conversion's input
-  if level > 2
+  if level > levels - 0.5
     let running = 0
   end
   if count > budget - 0.5
@@ -259,9 +265,9 @@ while running > 0
     end
     let reading = target
     let edge = edge + period
-    let moment = edge + 0.95e-9
+    let moment = edge + read_after
   else
-    let moment = edge + 12.5e-9
+    let moment = edge + 14.5e-9
   end
   delete all
   stop when time = $&moment

@@ -4,7 +4,6 @@
 # ============================================================================
 """Power of the converter at 10 MS/s, with its logic and reference current."""
 
-import os
 import re
 import subprocess
 import sys
@@ -14,6 +13,7 @@ ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
 from analysis.capture import CaptureError, read_codes, read_trim  # noqa: E402
+from benches.spice_run import BenchError, environment, measured, ngspice  # noqa: E402
 
 GATES = ROOT / "build/synth/controller.v"
 COSIM = ROOT / "build/cosim/controller_cosim.so"
@@ -53,10 +53,6 @@ WIRE_BASE = 1e-15
 WIRE_PER_SINK = 1e-15
 
 
-class BenchError(RuntimeError):
-    """A run that failed or gave no usable result."""
-
-
 # ----------------------------------------------------------------------------
 # Gate-level netlist
 # ----------------------------------------------------------------------------
@@ -72,10 +68,18 @@ def kit_ports(path):
 
 
 def _net(name):
-    """A Verilog net as a SPICE node: bus bits become name + index."""
-    name = name.strip().lstrip("\\")
+    """A Verilog net as a SPICE node: bus bits become name + index.
+
+    Escaped names, which synthesis gives the nets inside generate blocks,
+    have their other characters replaced by underscores.
+    """
+    name = name.strip()
+    escaped = name.startswith("\\")
+    name = name.lstrip("\\")
     if match := re.fullmatch(r"(\w+)\[(\d+)\]", name):
         name = match[1] + match[2]
+    elif escaped:
+        name = "escaped_" + re.sub(r"\W", "_", name)
     if not re.fullmatch(r"\w+", name):
         raise BenchError(f"net {name!r} of the gate-level netlist is not a plain name or bus bit")
     return name if name[0].isalpha() else "n" + name
@@ -95,17 +99,47 @@ def gate_netlist(verilog, ports):
             net = alias[net]
         return net
 
+    statements = [part.strip() for part in body[1].split(";")]
+    widths = {}
+    for statement in statements:
+        if match := re.fullmatch(r"(?:input|output|wire)\s*(?:\[(\d+):(\d+)\])?\s*(.+)", statement, re.S):
+            for name in match[3].split(","):
+                widths[name.strip()] = (int(match[1]), int(match[2])) if match[1] else None
+
+    def bits(expression):
+        """Bit names of a net, a bit, a range or a concatenation, MSB first."""
+        expression = expression.strip()
+        if expression.startswith("{") and expression.endswith("}"):
+            return [bit for item in expression[1:-1].split(",") for bit in bits(item)]
+        if match := re.fullmatch(r"(\\?[^\s\[]+)\s*\[(\d+):(\d+)\]", expression):
+            high, low = int(match[2]), int(match[3])
+            step = -1 if high >= low else 1
+            return [f"{match[1]}[{index}]" for index in range(high, low + step, step)]
+        if re.fullmatch(r"\\?[^\s\[]+(\s*\[\d+\])?", expression):
+            span = widths.get(expression)
+            if span is None:
+                return [expression]
+            step = -1 if span[0] >= span[1] else 1
+            return [f"{expression}[{index}]" for index in range(span[0], span[1] + step, step)]
+        raise BenchError(f"{verilog}: can't read the net expression '{expression[:60]}'")
+
     instances = []
-    for statement in (part.strip() for part in body[1].split(";")):
+    for statement in statements:
         if not statement or re.match(r"(input|output|wire)\b", statement):
             continue
-        if match := re.fullmatch(r"assign\s+(\S+)\s*=\s*(\S+)", statement):
-            left, right = find(_net(match[1])), find(_net(match[2]))
-            # ports keep their names
-            if left in PORTS:
-                alias[right] = left
-            else:
-                alias[left] = right
+        if match := re.fullmatch(r"assign\s+(.+?)\s*=\s*(.+)", statement, re.S):
+            lefts, rights = bits(match[1]), bits(match[2])
+            if len(lefts) != len(rights):
+                raise BenchError(f"{verilog}: {len(lefts)} bits assigned from {len(rights)} in '{statement[:60]}'")
+            for left, right in zip(lefts, rights):
+                left, right = find(_net(left)), find(_net(right))
+                if left == right:
+                    continue
+                # ports keep their names
+                if left in PORTS:
+                    alias[right] = left
+                else:
+                    alias[left] = right
             continue
         match = re.fullmatch(r"(sky130_fd_sc_hd__\w+)\s+(\S+)\s*\((.*)\)", statement, re.S)
         if not match:
@@ -144,33 +178,6 @@ def gate_netlist(verilog, ports):
 # ----------------------------------------------------------------------------
 # Runs
 # ----------------------------------------------------------------------------
-
-def ngspice(deck, folder, minutes):
-    log = folder / deck.with_suffix(".log").name
-    try:
-        done = subprocess.run(["ngspice", "-b", str(deck)], cwd=folder, capture_output=True, text=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{deck.name} ran over {minutes} minutes") from None
-    log.write_text(done.stdout + done.stderr)
-    text = done.stdout
-    bad = [line for line in (text + done.stderr).splitlines()
-           if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line or "simulation(s) aborted" in line]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"{deck.name} failed: {bad[0] if bad else f'exit code {done.returncode}'}; see {log}")
-    values = {}
-    for name, value in re.findall(r"(?m)^\s*(\w+)\s*=\s*(\S+)", text):
-        try:
-            values[name.lower()] = float(value)
-        except ValueError:
-            pass
-    return values
-
-
-def measured(values, name, deck):
-    if name not in values:
-        raise BenchError(f"{deck} printed no {name}")
-    return values[name]
-
 
 def supplies(vdd, vref, vcm):
     return f"""
@@ -212,7 +219,7 @@ def analog_run(folder, header, netlist, vdd, vref, vcm):
 .include "{netlist}"
 .include "{ROOT}/cells/bidrel.spice"
 .include "{ROOT}/cells/controller.spice"
-.model controller_cosim_model d_cosim simulation="{COSIM}" delay=300p
+.model controller_cosim_model d_cosim simulation="{COSIM}" delay=2n
 {supplies(vdd, vref, vcm)}
 vin_source vin_source 0 pwl({' '.join(points)})
 rin vin_source vin 50
@@ -330,13 +337,6 @@ wrdata logic_codes.txt {capture}
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-
-def environment(name):
-    value = os.environ.get(name)
-    if not value:
-        raise BenchError(f"{name} is not set; the bench runs under signoff")
-    return value
-
 
 def main():
     try:

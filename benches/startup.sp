@@ -12,7 +12,9 @@ startup: calibration from a discharged reference, rst_n released 10 us after vre
 
 .include $ROOT/cells/bidrel.spice
 .include $ROOT/cells/controller.spice
-.model controller_cosim_model d_cosim simulation="$ROOT/build/cosim/controller_cosim.so" delay=300p
+* The controller's outputs move 2.0 ns after the clock edge, as the routed
+* controller's do at ss_n40C_1v60 (1.85 ns), rounded up.
+.model controller_cosim_model d_cosim simulation="$ROOT/build/cosim/controller_cosim.so" delay=2n
 
 * ----------------------------------------------------------------------------
 * Supplies, reference and bias

@@ -81,6 +81,9 @@ vts trim_search 0 0
 .csparam common = {vcm}
 * 1 in a mismatch sample, 0 at nominal (the kit's switch, set by signoff)
 .csparam mismatch_run = {MC_MM_SWITCH}
+* 1 for the table at vcm and the raw offset alone
+.param table_only = 0
+.csparam table_only = {table_only}
 .option reltol = 1e-5 abstol = 1e-15 vntol = 1e-8
 
 .control
@@ -121,7 +124,7 @@ let middle_last = 0
 let runs = 0
 let resolution = 0.025
 let broken = 0
-if mismatch_run > 0.5
+if mismatch_run + table_only > 0.5
   let jobs = 33
 end
 
@@ -333,7 +336,7 @@ end
 * the pair carries the integration's current. The plates are driven through
 * 50 ohm for it. A mismatch sample prints no bound and skips it.
 
-if mismatch_run + broken < 0.5
+if mismatch_run + broken + table_only < 0.5
   alter vt4 dc = $&supply
   alter vt3 dc = 0
   alter vt2 dc = 0
