@@ -1186,3 +1186,57 @@ nothing for such a table. The trim bench now skips those tables and the
 noise estimate once its table at vcm is not monotonic, and leaves the bound
 unmeasured. In the whole CI run of commit 3ae8495 the fault failed
 trim_step at all five corners (11 to 15 mV) and took 185 s.
+
+43. The controller's decision paths and outputs at the slow corner
+------------------------------------------------------------------
+
+The first routed controller (flow bench, stock ORFS on sky130_fd_sc_hd)
+missed setup at ss_n40C_1v60 by 0.88 ns. dec arrives up to 9 ns after the
+rising clock edge (clk_cmp rises at the falling edge and the
+metastable_settle row allows 4 ns), and its paths to the trim, vote and data
+registers ran through an input buffer and four gate levels. Writing the
+selection as a mux in the RTL did not keep it, because Yosys turned the
+hold-or-update feedback into enables and ABC merged the mux into the logic
+ahead of it. Both next states are now formed from the registers alone and dec
+selects between them through one inverting mux per steered bit, in a module
+kept whole; the dec paths went from -0.79 ns to +0.23 ns.
+
+The outputs could not meet the 1.5 ns budget of the design review (R9):
+a reset flip-flop's path is 1.76 to 1.85 ns at that corner (0.57 ns of clock
+tree, 0.83 to 0.94 ns clock to output, about 0.3 ns of port buffer), and
+turning off port buffering or widening the tree's clusters did not help.
+The set-type outputs (sample, d7, trim_search) are now stored inverted in
+reset flip-flops, which cut their arrival from 2.28 ns to about 1.81 ns. The
+budget is taken from the DAC instead: the settling bench moves the switch
+drivers 2.0 ns after the edge, and dac_settling read 0.055 LSB at ss_cold
+with it. Relaxing the outputs then left the reset removal checks 0.1 ps
+from failing at the slow corner, which the flow's own estimate did not see;
+the flow now repairs hold to a 0.3 ns margin.
+
+44. Whole-converter benches with the routed output delay
+--------------------------------------------------------
+
+With the d_cosim controller's outputs moved from 0.3 ns to the routed 2.0 ns,
+two samples of the offset bench at ss_cold lost their last level. The deck
+read each conversion 0.95 ns after the clock edge, before data7 had moved,
+and ended the run 12.5 ns after the edge, when the last valid pulse was
+still high, so the analysis left that pulse out. The deck now reads 2.65 ns
+after the edge, opens the servo window and moves vcm after that read, and
+ends 14.5 ns after the edge. The new controller's gate-level netlist also
+stopped the power bench, which read only single-bit assigns and plain names;
+it now reads ranges, concatenations and the escaped names of generate
+blocks. With both, offset at ss_cold met 0.63 mV on all four samples,
+dc_codes read every code exactly at ss_cold and ff_hot, and power read
+599 uW at tt (single-corner runs).
+
+45. xschem in batch
+-------------------
+
+In batch with -q, xschem exits 10 without a message when a net has no
+driver, for example a label on a net that only input pins touch, so the
+symbols' pin directions matter and the exit status is the only sign. Without
+PDK_ROOT the kit's xschemrc stops before it reads the project's symbol path,
+and every block comes out as a missing symbol. A subcircuit symbol with no
+schematic beside it is netlisted as an empty subcircuit unless it is marked
+spice_primitive. The make target and the test pass PDK_ROOT, give every
+symbol that mark and fail on any non-zero exit.
