@@ -1,0 +1,141 @@
+#!/usr/bin/env python3
+# ============================================================================
+# model.py    block runs at the corner, then the converter model
+# ============================================================================
+"""SNDR, SFDR and INL of the converter model, its parameters simulated at the
+corner (or the array alone in a mismatch sample)."""
+
+import os
+import re
+import subprocess
+import sys
+import time
+from pathlib import Path
+
+ROOT = Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from analysis.spectrum import SpectrumError  # noqa: E402
+from model import blocks  # noqa: E402
+from model.blocks import BlockError, BlockFigures  # noqa: E402
+from model.converter import evaluate, static_inl  # noqa: E402
+
+DECKS = ROOT / "benches/model_decks"
+
+# Seed of the model's own noise draws at a corner, so a rerun repeats it
+MODEL_SEED = 1
+
+MINUTES = {"array": 2, "switch": 2, "settling": 5, "trim": 15}
+
+
+class BenchError(RuntimeError):
+    """A run that failed or gave no usable result."""
+
+
+# ----------------------------------------------------------------------------
+# Runs
+# ----------------------------------------------------------------------------
+
+def deck(name, folder, header, netlist):
+    """The deck's template with the corner's header and cells after its title."""
+    title, body = (DECKS / f"{name}.sp").read_text().split("\n", 1)
+    path = folder / f"{name}.sp"
+    path.write_text(f'{title}\n.include "{header}"\n.include "{netlist}"\n{body}')
+    return path
+
+
+def ngspice(path, minutes):
+    """Run a deck in its folder and return its output; any error fails it."""
+    log = path.with_suffix(".log")
+    started = time.monotonic()
+    try:
+        done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True,
+                              text=True, timeout=60 * minutes)
+    except subprocess.TimeoutExpired:
+        raise BenchError(f"{path.name} ran over {minutes} minutes") from None
+    log.write_text(done.stdout + done.stderr)
+    bad = [line for line in (done.stdout + done.stderr).splitlines()
+           if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line or "simulation(s) aborted" in line]
+    if done.returncode != 0 or bad:
+        raise BenchError(f"{path.name} failed: {bad[0] if bad else f'exit code {done.returncode}'}; see {log}")
+    return done.stdout, time.monotonic() - started
+
+
+def run(name, folder, header, netlist, seconds):
+    path = deck(name, folder, header, netlist)
+    text, taken = ngspice(path, MINUTES[name])
+    seconds[name] = taken
+    return text, path
+
+
+# ----------------------------------------------------------------------------
+# Main
+# ----------------------------------------------------------------------------
+
+def environment(name, empty=False):
+    value = os.environ.get(name)
+    if value is None or (not value and not empty):
+        raise BenchError(f"{name} is not set; the bench runs under signoff")
+    return value
+
+
+def corner_figures(folder, header, netlist, seconds):
+    text, _ = run("array", folder, header, netlist, seconds)
+    figures = BlockFigures(blocks.read_figures(text, blocks.ARRAY_FIGURES, "array.sp"))
+
+    _, path = run("switch", folder, header, netlist, seconds)
+    figures.levels, figures.resistance = blocks.read_sweep(folder / "switch.txt")
+
+    text, _ = run("settling", folder, header, netlist, seconds)
+    figures.settling = blocks.read_figures(text, blocks.SETTLING_FIGURES, "settling.sp")
+
+    _, path = run("trim", folder, header, netlist, seconds)
+    figures.trips_mv, figures.raw_mv, figures.noise_uv = blocks.read_trim(path.with_suffix(".log"))
+    return figures
+
+
+def main():
+    seconds = {}
+    try:
+        folder = Path(environment("SIGNOFF_DIR"))
+        header, netlist = environment("SIGNOFF_HEADER"), environment("SIGNOFF_NETLIST")
+        vref = float(environment("SIGNOFF_VREF"))
+        vcm = float(environment("SIGNOFF_VCM"))
+        temp = float(environment("SIGNOFF_TEMP"))
+        sample = environment("SIGNOFF_SEED", empty=True)
+
+        # A mismatch sample judges INL alone, which needs only its array.
+        if sample:
+            text, _ = run("array", folder, header, netlist, seconds)
+            figures = BlockFigures(blocks.read_figures(text, blocks.ARRAY_FIGURES, "array.sp"))
+            inl = static_inl(blocks.array_only(figures, vref, vcm, temp))
+            print(f"note: sample {sample}, array measured at its seed, array run {seconds['array']:.1f} s")
+            print(f"inl_lsb = {inl:.4f}")
+            return 0
+
+        figures = corner_figures(folder, header, netlist, seconds)
+        converter = blocks.converter(figures, vref, vcm, temp)
+        result = evaluate(converter, seed=MODEL_SEED)
+    except (BenchError, BlockError, SpectrumError, ValueError, OSError) as error:
+        print(f"model: {error}", file=sys.stderr)
+        return 1
+
+    tau = converter.network.tau(converter.network.levels)
+    print(f"note: block runs {', '.join(f'{name} {taken:.1f} s' for name, taken in seconds.items())}")
+    print(f"note: array {converter.array.total * 1e15:.1f} fF, gain {converter.array.gain:.4f}, "
+          f"kT/C of the plates {converter.plate_sigma * 1e6:.1f} uV")
+    print(f"note: switch {figures.resistance.min():.2f} to {figures.resistance.max():.2f} ohm, "
+          f"tau {tau.min() * 1e12:.1f} to {tau.max() * 1e12:.1f} ps with the 50 ohm source")
+    print(f"note: comparator noise {figures.noise_uv:.1f} uV, an estimate from .noise; "
+          f"settling shares {converter.settling.release:.3g} at release, {converter.settling.step:.3g} a bit")
+    print(f"note: spur in bin {result.spur_bin}")
+    print(f"sndr_db = {result.sndr_db:.3f}")
+    print(f"sfdr_db = {result.sfdr_db:.3f}")
+    print(f"inl_lsb = {result.inl_lsb:.4f}")
+    print(f"trim_code = {result.trim_code}")
+    print(f"residual_mv = {result.residual_mv:.4f}")
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())
