@@ -113,13 +113,14 @@ class Converter:
 # Records
 # ----------------------------------------------------------------------------
 
-def sine_input(vref, count=RECORD, cycles=CYCLES, rate=SAMPLE_RATE):
+def sine_input(vref, count=RECORD, cycles=CYCLES, rate=SAMPLE_RATE, start=0.0):
     """Full-scale coherent sine and its slope at each sampling instant.
 
     The amplitude is half an LSB inside the input range, so the ideal
-    quantizer neither clips nor leaves an end code empty.
+    quantizer neither clips nor leaves an end code empty. start is the phase
+    of the first sample, in radians.
     """
-    phase = 2 * np.pi * cycles * np.arange(count) / count
+    phase = start + 2 * np.pi * cycles * np.arange(count) / count
     amplitude = vref / 2 - vref / (2 << BITS)
     frequency = cycles / count * rate
     vin = vref / 2 + amplitude * np.sin(phase)

@@ -20,7 +20,7 @@ rcm        vcm_source vcm 1k
 * Clock and controller outputs
 * ----------------------------------------------------------------------------
 * Rising edges at 2.5 ns + k 10 ns. vin = 0 is sampled in clocks 0 and 1,
-* released at clock 2 with d at 1000_0000, and d moves to 0100_0000 at clock 7.
+* released at clock 2 with d at 1000_0000, and d moves to 0100_0000 at clock 5.
 * Each output changes 0.3 ns after its edge and passes a kit buffer, as the
 * controller's outputs do.
 vclk clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
@@ -32,8 +32,8 @@ rclk clk_source clk 50
 
 vsample sample_source 0 pwl(0 {vdd} {at(2)} {vdd} {at(2)+edge} 0)
 vtrack  track_source  0 pwl(0 {vdd} {at(2)} {vdd} {at(2)+edge} 0)
-vd7     d7_source     0 pwl(0 {vdd} {at(7)} {vdd} {at(7)+edge} 0)
-vd6     d6_source     0 pwl(0 0     {at(7)} 0     {at(7)+edge} {vdd})
+vd7     d7_source     0 pwl(0 {vdd} {at(5)} {vdd} {at(5)+edge} 0)
+vd6     d6_source     0 pwl(0 0     {at(5)} 0     {at(5)+edge} {vdd})
 vdlow   dlow_source   0 0
 
 xsample_buffer sample_source vss vss vdd vdd sample sky130_fd_sc_hd__buf_2
@@ -84,7 +84,7 @@ cref_in       ref       vss 15f
 .control
 set num_threads=1
 save v(top) v(ref) v(clk_cmp)
-tran 50p 119n
+tran 50p 79n
 
 * Plates at each clk_cmp rise, on a uniform grid, searched from the clk
 * falling edge of the clock and interpolated between points. A clk_cmp found
@@ -93,8 +93,8 @@ linearize v(top) v(ref) v(clk_cmp)
 let step = time[1] - time[0]
 let half = supply / 2
 let broken = 0
-let top_at = vector(12) * 0
-foreach c 2 6 7 11
+let top_at = vector(8) * 0
+foreach c 2 4 5 7
   let i = floor((7.5n + $c * 10n) / step)
   if v(clk_cmp)[i] > half
     let broken = 1
@@ -111,13 +111,15 @@ let i = floor(22.5n / step)
 let top_sampled = v(top)[i]
 
 * Shares of the step still missing at the decision, signed: the plate at the
-* decision against its value four clocks later at the same code.
-let release_step = top_at[6] - top_sampled
-let bit_step = top_at[11] - top_at[6]
-let release_share = (top_at[2] - top_at[6]) / release_step
-let bit_share = (top_at[7] - top_at[11]) / bit_step
-let release_lsb = abs(top_at[2] - top_at[6]) / lsb
-let bit_lsb = abs(top_at[7] - top_at[11]) / lsb
+* decision against its value two clocks later at the same code. Four clocks,
+* as in the settling bench, moved the shares by 2e-7 of the step at tt, far
+* below an LSB.
+let release_step = top_at[4] - top_sampled
+let bit_step = top_at[7] - top_at[4]
+let release_share = (top_at[2] - top_at[4]) / release_step
+let bit_share = (top_at[5] - top_at[7]) / bit_step
+let release_lsb = abs(top_at[2] - top_at[4]) / lsb
+let bit_lsb = abs(top_at[5] - top_at[7]) / lsb
 let release_step_mv = 1000 * release_step
 let bit_step_mv = 1000 * bit_step
 

@@ -112,7 +112,9 @@ let plate = 0
 let plate_last = 0
 let middle_last = 0
 let runs = 0
-let resolution = 0.025
+* 0.05 mV is a fiftieth of the least step, far below the model's need, and
+* takes a third fewer runs than the trim bench's 0.025 mV.
+let resolution = 0.05
 
 while job < jobs
   let search = 0
@@ -164,6 +166,16 @@ while job < jobs
       if code = weight
         let middle = 2 * trips[code - 1] - trips[code - 2]
         let width = 0.4
+        * The step into code 8 is about 0.3 of the step before it short (0.57
+        * to 1.1 mV over the corners) and the one into code 16 about 1.45
+        * times as much, which a straight line misses by more than its
+        * bracket.
+        if code = 8
+          let middle = middle - 0.3 * (trips[7] - trips[6])
+        end
+        if code = 16
+          let middle = middle + 1.45 * (trips[8] - 2 * trips[7] + trips[6])
+        end
       else
         let middle = trips[code - weight] + trips[code - 2 * weight] - trips[code - 3 * weight]
         let width = 0.1
