@@ -18,6 +18,7 @@ sys.path.insert(0, str(ROOT))
 from analysis.spectrum import SpectrumError  # noqa: E402
 from model import blocks  # noqa: E402
 from model.blocks import BlockError, BlockFigures  # noqa: E402
+from model.comparator import calibrate  # noqa: E402
 from model.converter import evaluate, static_inl  # noqa: E402
 
 DECKS = ROOT / "benches/model_decks"
@@ -121,6 +122,7 @@ def main():
         return 1
 
     tau = converter.network.tau(converter.network.levels)
+    quiet_code = calibrate(converter.comparator)
     print(f"note: block runs {', '.join(f'{name} {taken:.1f} s' for name, taken in seconds.items())}")
     print(f"note: array {converter.array.total * 1e15:.1f} fF, gain {converter.array.gain:.4f}, "
           f"kT/C of the plates {converter.plate_sigma * 1e6:.1f} uV")
@@ -132,8 +134,11 @@ def main():
     print(f"sndr_db = {result.sndr_db:.3f}")
     print(f"sfdr_db = {result.sfdr_db:.3f}")
     print(f"inl_lsb = {result.inl_lsb:.4f}")
+    # residuals are trip points on the plates, after the search unit is off
     print(f"trim_code = {result.trim_code}")
     print(f"residual_mv = {result.residual_mv:.4f}")
+    print(f"noiseless_code = {quiet_code}")
+    print(f"noiseless_residual_mv = {converter.comparator.trip(quiet_code) * 1e3:.4f}")
     return 0
 
 
