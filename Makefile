@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 # The kit's magicrc and the LVS script find the kit through the environment
 export PDK_ROOT
 
-.PHONY: all cosim synth controller-bench reset-test controller-check layout comparator-extract comparator-lvs layout-plot test package noisy-calibration crossings lock clean
+.PHONY: all cosim synth controller-bench reset-test controller-check layout comparator-extract comparator-lvs layout-plot test package noisy-calibration crossings model-vs-transistors lock clean
 
 all: cosim synth comparator-extract
 
@@ -154,6 +154,12 @@ noisy-calibration: all
 # runs at a time, written to doc/crossings.rst
 crossings: all
 	$(PYTHON) records/crossings.py
+
+# The model against the whole converter on 64 conversions of a sine near
+# Nyquist at ss_cold (about 20 minutes on one core), written to
+# records/model_vs_transistors.rst
+model-vs-transistors: all
+	$(PYTHON) records/model_vs_transistors.py
 
 # The layout plot in doc/, written with KLayout's module, which $(PYTHON_EXE)
 # carries
