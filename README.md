@@ -67,8 +67,8 @@ mismatch, over four samples at each.
 | startup_drift (project row) | 0.2 mV | 0.0025 mV | tt | met |
 | startup_codes (project row) | 1 LSB | 0 LSB | tt | met |
 | controller_bench, reset_test | 0 | 0 | RTL, gate level | met |
-| sndr, inl, model_agreement | | | | model not built, pending |
-| sfdr (stretch) | 55 dB | | | model not built; printed, gates nothing |
+| sndr, sfdr (stretch), inl | | | | model built after this run, figures in section 4 |
+| model_agreement | | | | pending |
 | route_violations, setup_slack, hold_slack | | | | flow not built, pending |
 
 The drawn comparator alone (`signoff/comparator.toml`, same run) passed
@@ -145,7 +145,72 @@ comparator's `extracted` netlist in both configurations, so every bench of
 the converter simulates the drawn comparator. The schematic carries no
 estimated wire load and matches the layout device for device.
 
-## 4. Commands
+## 4. Converter model
+
+The SNDR, SFDR and INL rows are judged on a Python model of the converter
+(`model/`), whose parameters the `model` bench (`benches/model.py`) simulates
+at the corner being judged. The bench writes its own small decks
+(`benches/model_decks/`) around the corner's header and cells, runs them in
+ngspice, and hands their figures to the model. Each mechanism is one module,
+and each takes its figures from the deck given in the table below.
+
+| Mechanism | Module | Deck and figure |
+|---|---|---|
+| kT/C of the top plate and C_ref | `sampling.py` | `array.sp`, capacitances from an AC run |
+| input tracking, v_sampled = vin - tau(vin) dvin/dt when the top switch opens | `sampling.py` | `switch.sp`, the nine gates' resistance over 0 to 1.2 V in 10 mV steps, with the 50 ohm source and the array's capacitance |
+| bit capacitances, top-plate parasitic and gain | `array.py` | `array.sp`, each bit's current from its own bottom-plate source |
+| comparator noise, an estimate from .noise | `comparator.py` | `trim.sp`, at code 16 as in the trim bench |
+| trim table and the offset search (five bits, majority of five) | `comparator.py` | `trim.sp`, 32 codes at vcm to 0.05 mV, and code 16 with the search unit on |
+| DAC settling at the comparator clock | `settling.py` | `settling.sp`, share of the release step and of a 64 LSB bit step left at the clk_cmp edge |
+
+The model calibrates with noise, as the controller does, drawing the plates'
+kT/C once for each trim bit and the comparator's noise for each of its five
+decisions. It then converts 8192 samples of a full-scale sine (half an LSB
+inside the input range) at fin = 4095/8192 fs, with fresh kT/C and decision
+noise in every conversion, from a fixed seed. SNDR and SFDR come from
+`analysis/spectrum.py`. INL comes from the transition levels of the same
+part, noiseless and at DC, through `analysis/linearity.py`. The top switch's
+constant resistance only delays the sampled sine, so it is left out.
+
+Capacitor mismatch is not drawn in Python. A mismatch sample measures its
+own array in ngspice at the sample's seed, with the comparator, array and
+top switch placed first and in that order, as in the trim bench and the
+converter, so that the seed draws the same part. The kit's model library
+sets that draw (SKY130 SPICE models, global mismatch parameters: sw_mm_cmim
+= 4.7e-3 for sky130_fd_pr__cap_mim_m3_1, the sigma of the area capacitance
+being the coefficient over sqrt(W L) in um), which is 0.24 % for the array's
+2.0 um effective unit. A mismatch sample prints only inl_lsb, and the
+corners carry no mismatch. The model's residuals (`residual_mv`, and
+`noiseless_residual_mv` for the search without noise) are trip points on
+the plates after the search unit is switched off.
+
+The figures below are from the model, with block parameters from the
+extracted comparator and the other blocks' schematics, run with
+`signoff sim signoff/bidrel.toml model -j 1` on commit acde151. The last
+column is the time of the four ngspice runs, on one core of a shared
+machine, and the model itself adds about a second.
+
+| Corner | SNDR (dB) | SFDR (dB) | Trim code | Residual (mV) | Block runs (s) |
+|---|---|---|---|---|---|
+| tt | 49.62 | 69.62 | 16 | 0.98 | 57 |
+| ss_cold | 49.29 | 63.94 | 16 | 1.30 | 50 |
+| ss_hot | 49.66 | 69.73 | 15 | 0.16 | 60 |
+| ff_cold | 49.63 | 70.41 | 16 | -0.17 | 78 |
+| ff_hot | 49.57 | 69.97 | 16 | 0.09 | 68 |
+
+At ss_cold the input network's resistance runs from 6.2 to 52.5 ohm, and its
+second harmonic (bin 2) sets the SFDR. Elsewhere the largest spur is a
+quantization spur. The ten mismatch samples at tt gave an INL of 0.014 to
+0.055 LSB against the 0.75 LSB limit, in about 2 s each. The trim table takes
+most of a corner's time (103 to 129 transient runs). The planted fault
+`tests/faults/input_pmos_narrow.patch` draws the transmission gate's PMOS at
+0.42 um for 2.42 um, and the model's SNDR at ss_cold falls to 43.8 dB.
+
+`make model-vs-transistors` holds the model against the whole converter on
+64 conversions of a sine near Nyquist at ss_cold (about 20 minutes on one
+core) and writes `records/model_vs_transistors.rst`.
+
+## 5. Commands
 
 The main job builds the controller for d_cosim and its gate-level netlist,
 draws the comparator and extracts it, then calibrates the converter and converts the eight DC inputs on transistors
@@ -164,18 +229,20 @@ and print `signoff/pending`:
 Continuous integration (`.ci/run`) installs the Python packages of
 `requirements.txt` and runs the second command.
 
-Three longer runs are kept outside continuous integration, each with its own
+Four longer runs are kept outside continuous integration, each with its own
 configuration in `records/`, and their results are recorded in
-`doc/failures.rst` and `doc/crossings.rst`. The table below lists them.
+`doc/failures.rst`, `doc/crossings.rst` and `records/model_vs_transistors.rst`.
+The table below lists them.
 
 | Target | Runs |
 |---|---|
 | `make package` | the settling bench at ff_cold with and without a package model of 0.2 ohm, 1 nH and 1 pF on vref and each supply |
 | `make noisy-calibration` | one calibration at tt and ss_cold with seeded comparator noise, against the same part without it |
 | `make crossings` | dc_codes, trim and decision at eight process, supply, temperature and passive crossings, written to `doc/crossings.rst` |
+| `make model-vs-transistors` | 64 conversions of a sine, 31 cycles, on the whole converter at ss_cold against the model on the same instants, written to `records/model_vs_transistors.rst` |
 | `make layout-plot` | the layout plot `doc/comparator_layout.png`, with KLayout's module under `$PYTHON_EXE` |
 
-## 5. Tools
+## 6. Tools
 
 The project needs ngspice with XSPICE and d_cosim, Verilator, Yosys with
 read_slang, Icarus Verilog, Python 3 with numpy, scipy and pytest, Magic and
@@ -184,7 +251,7 @@ line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failed item stands in `signoff/pending` with its reason,
 and the design is not signed off.
 
-## 6. Operating requirements
+## 7. Operating requirements
 
 The reference, bias and supplies must be settled before the calibration runs,
 because the trim code is kept until the next reset. rst_n must therefore stay
@@ -205,23 +272,24 @@ gives the pins.
 | cal_done | output | high from the end of calibration |
 | trim[4:0] | output | the comparator's trim code |
 
-## 7. Stability and start-up
+## 8. Stability and start-up
 
 The converter has no feedback amplifier and no self-biased block. The
 mid-scale bias and the reference come from outside the chip, and the
 comparator is a dynamic latch that starts every decision from its reset, so
 no stability or start-up row applies.
 
-## 8. Layout of the repository
+## 9. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | analog blocks and the top `bidrel`, SPICE |
 | `rtl/` | controller, its d_cosim wrapper, testbenches, synthesis script |
-| `benches/` | ngspice benches, one a figure group |
+| `benches/` | ngspice benches, one a figure group, and the model bench's decks in `benches/model_decks/` |
 | `layout/` | the comparator's Magic script, its own extraction and Netgen match, the plot script |
 | `analysis/` | code capture and the benches' post-processing, Python |
+| `model/` | the converter model, one module a mechanism, Python |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `records/` | configurations of the runs kept outside continuous integration, and the crossings script |
+| `records/` | configurations of the runs kept outside continuous integration, the crossings and sine scripts, and the sine record |
 | `doc/` | design review table, design failures, crossings and the layout plot |
