@@ -188,7 +188,7 @@ The figures below are from the model, with block parameters from the
 extracted comparator and the other blocks' schematics, run with
 `signoff sim signoff/bidrel.toml model -j 1` on commit acde151. The last
 column is the time of the four ngspice runs, on one core of a shared
-machine, and the model itself adds about a second.
+machine. The model itself takes well under a second.
 
 | Corner | SNDR (dB) | SFDR (dB) | Trim code | Residual (mV) | Block runs (s) |
 |---|---|---|---|---|---|
