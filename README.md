@@ -172,10 +172,12 @@ noise in every conversion, from a fixed seed. SNDR and SFDR come from
 part, noiseless and at DC, through `analysis/linearity.py`. The top switch's
 constant resistance only delays the sampled sine, so it is left out.
 
-Capacitor mismatch is not drawn in Python. A mismatch sample measures its
-own array in ngspice at the sample's seed, with the comparator, array and
-top switch placed first and in that order, as in the trim bench and the
-converter, so that the seed draws the same part. The kit's model library
+Capacitor mismatch is not drawn in Python. A mismatch sample measures the
+capacitance of each of its bits in ngspice at the sample's seed, with the
+comparator, array and top switch placed first and in that order, as in the
+trim bench and the converter. The seed then draws the same part, so the
+model's INL belongs to the very array that the transistor benches of that
+sample simulate. The kit's model library
 sets that draw (SKY130 SPICE models, global mismatch parameters: sw_mm_cmim
 = 4.7e-3 for sky130_fd_pr__cap_mim_m3_1, the sigma of the area capacitance
 being the coefficient over sqrt(W L) in um), which is 0.24 % for the array's
