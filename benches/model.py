@@ -84,8 +84,11 @@ def corner_figures(folder, header, netlist, seconds):
     text, _ = run("array", folder, header, netlist, seconds)
     figures = BlockFigures(blocks.read_figures(text, blocks.ARRAY_FIGURES, "array.sp"))
 
-    _, path = run("switch", folder, header, netlist, seconds)
-    figures.levels, figures.resistance = blocks.read_sweep(folder / "switch.txt")
+    # a table left by an earlier run must not stand in for this one
+    table = folder / "switch.txt"
+    table.unlink(missing_ok=True)
+    run("switch", folder, header, netlist, seconds)
+    figures.levels, figures.resistance = blocks.read_sweep(table)
 
     text, _ = run("settling", folder, header, netlist, seconds)
     figures.settling = blocks.read_figures(text, blocks.SETTLING_FIGURES, "settling.sp")

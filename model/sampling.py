@@ -37,6 +37,8 @@ class InputNetwork:
             raise ValueError("switch resistance levels are not increasing")
         if not np.all(np.isfinite(resistance)) or np.any(resistance < 0):
             raise ValueError("switch resistance holds a negative or missing value")
+        if not capacitance > 0:
+            raise ValueError(f"array capacitance {capacitance!r} is not positive")
         self.levels = levels
         self.resistance = resistance
         self.capacitance = capacitance
