@@ -26,7 +26,7 @@ DECKS = ROOT / "benches/model_decks"
 # Seed of the model's own noise draws at a corner, so a rerun repeats it
 MODEL_SEED = 1
 
-MINUTES = {"array": 2, "switch": 2, "settling": 5, "trim": 15}
+MINUTES = {"array": 2, "tracking": 2, "settling": 5, "trim": 15}
 
 
 class BenchError(RuntimeError):
@@ -84,11 +84,8 @@ def corner_figures(folder, header, netlist, seconds):
     text, _ = run("array", folder, header, netlist, seconds)
     figures = BlockFigures(blocks.read_figures(text, blocks.ARRAY_FIGURES, "array.sp"))
 
-    # a table left by an earlier run must not stand in for this one
-    table = folder / "switch.txt"
-    table.unlink(missing_ok=True)
-    run("switch", folder, header, netlist, seconds)
-    figures.levels, figures.resistance = blocks.read_sweep(table)
+    text, _ = run("tracking", folder, header, netlist, seconds)
+    figures.levels, figures.delays = blocks.read_tracking(text, "tracking.sp")
 
     text, _ = run("settling", folder, header, netlist, seconds)
     figures.settling = blocks.read_figures(text, blocks.SETTLING_FIGURES, "settling.sp")
@@ -124,13 +121,12 @@ def main():
         print(f"model: {error}", file=sys.stderr)
         return 1
 
-    tau = converter.network.tau(converter.network.levels)
     quiet_code = calibrate(converter.comparator)
     print(f"note: block runs {', '.join(f'{name} {taken:.1f} s' for name, taken in seconds.items())}")
     print(f"note: array {converter.array.total * 1e15:.1f} fF, gain {converter.array.gain:.4f}, "
           f"kT/C of the plates {converter.plate_sigma * 1e6:.1f} uV")
-    print(f"note: switch {figures.resistance.min():.2f} to {figures.resistance.max():.2f} ohm, "
-          f"tau {tau.min() * 1e12:.1f} to {tau.max() * 1e12:.1f} ps with the 50 ohm source")
+    print(f"note: tracking delay {figures.delays.min() * 1e12:.1f} to {figures.delays.max() * 1e12:.1f} ps, "
+          f"most at {figures.levels[figures.delays.argmax()]:.3f} V")
     print(f"note: comparator noise {figures.noise_uv:.1f} uV, an estimate from .noise; "
           f"settling shares {converter.settling.release:.3g} at release, {converter.settling.step:.3g} a bit")
     print(f"note: spur in bin {result.spur_bin}")

@@ -5,7 +5,6 @@
 import math
 import re
 from dataclasses import dataclass
-from pathlib import Path
 
 import numpy as np
 
@@ -21,10 +20,10 @@ FIGURE = re.compile(r"^\s*(\w+)\s*=\s*(\S+)\s*$")
 ARRAY_FIGURES = [f"c_{port}_ff" for port in ("b7", "b6", "b5", "b4", "b3", "b2", "b1", "b0", "bt")] + ["c_top_ff", "c_ref_ff"]
 SETTLING_FIGURES = ["release_share", "bit_share"]
 
-# The sweep must span the input range, 0 to 1.2 V, in steps of 10 mV
-SWEEP_LOW = 0.0
-SWEEP_HIGH = 1.2
-SWEEP_POINTS = 121
+# The tracking run must span the input range, 0 to 1.2 V, in steps of 25 mV
+TRACK_LOW = 0.0
+TRACK_HIGH = 1.2
+TRACK_POINTS = 49
 
 
 class BlockError(ValueError):
@@ -58,26 +57,29 @@ def read_figures(text, names, source):
     return found
 
 
-def read_sweep(path):
-    """vin and resistance columns of the switch deck's table."""
-    path = Path(path)
-    if not path.is_file():
-        raise BlockError(f"{path}: no switch sweep")
-    rows = path.read_text(errors="replace").splitlines()
-    if not rows or rows[0].split() != ["v-sweep", "ron"]:
-        raise BlockError(f"{path}: header is not 'v-sweep ron'")
-    try:
-        table = np.array([[float(field) for field in row.split()] for row in rows[1:] if row.strip()])
-    except ValueError:
-        raise BlockError(f"{path}: a row that is not two numbers") from None
-    if table.ndim != 2 or table.shape != (SWEEP_POINTS, 2):
-        raise BlockError(f"{path}: {table.shape[0] if table.ndim == 2 else 0} rows of two, {SWEEP_POINTS} expected")
-    levels, resistance = table[:, 0], table[:, 1]
-    if not np.all(np.isfinite(table)) or np.any(resistance <= 0):
-        raise BlockError(f"{path}: a resistance that is not a positive number")
-    if abs(levels[0] - SWEEP_LOW) > 1e-9 or abs(levels[-1] - SWEEP_HIGH) > 1e-9 or np.any(np.diff(levels) <= 0):
-        raise BlockError(f"{path}: the sweep does not rise from {SWEEP_LOW} to {SWEEP_HIGH} V")
-    return levels, resistance
+def read_tracking(text, source):
+    """Input levels (V) and tracking delays (s) from the 'track' lines of a run."""
+    levels, delays = [], []
+    for line in text.splitlines():
+        words = line.split()
+        if not words or words[0] != "track":
+            continue
+        try:
+            if len(words) != 3:
+                raise ValueError
+            level, delay = float(words[1]), float(words[2])
+        except ValueError:
+            raise BlockError(f"{source}: garbled line '{line.strip()}'") from None
+        if not (math.isfinite(level) and math.isfinite(delay)) or delay <= 0:
+            raise BlockError(f"{source}: delay {words[2]} ps at {words[1]} V is not a positive number")
+        levels.append(level)
+        delays.append(delay * 1e-12)
+    if len(levels) != TRACK_POINTS:
+        raise BlockError(f"{source}: {len(levels)} tracking points, {TRACK_POINTS} expected")
+    levels = np.array(levels)
+    if abs(levels[0] - TRACK_LOW) > 1e-9 or abs(levels[-1] - TRACK_HIGH) > 1e-9 or np.any(np.diff(levels) <= 0):
+        raise BlockError(f"{source}: the levels do not rise from {TRACK_LOW} to {TRACK_HIGH} V")
+    return levels, np.array(delays)
 
 
 def read_trim(path):
@@ -99,7 +101,7 @@ def read_trim(path):
 class BlockFigures:
     capacitance_ff: dict
     levels: np.ndarray = None
-    resistance: np.ndarray = None
+    delays: np.ndarray = None
     trips_mv: list = None
     raw_mv: float = None
     noise_uv: float = None
@@ -129,7 +131,7 @@ def converter(figures, vref, vcm, temp_c):
         if getattr(figures, name) is None:
             raise BlockError(f"no {name} among the block figures")
     try:
-        network = InputNetwork(figures.levels, figures.resistance, parts.total)
+        network = InputNetwork(figures.levels, figures.delays)
         comparator = Comparator(figures.trips_mv, figures.raw_mv, figures.noise_uv)
         settling = DacSettling(figures.settling["release_share"], figures.settling["bit_share"])
     except (ValueError, KeyError, TypeError) as error:
@@ -141,4 +143,4 @@ def array_only(figures, vref, vcm, temp_c):
     """A noiseless converter with the measured array and ideal other parts,
     enough for the static INL of a mismatch sample."""
     parts = array(figures)
-    return Converter(parts, InputNetwork.ideal(parts.total), Comparator.ideal(), DacSettling(), vref, vcm, temp_c)
+    return Converter(parts, InputNetwork.ideal(), Comparator.ideal(), DacSettling(), vref, vcm, temp_c)

@@ -19,38 +19,44 @@ def ktc_sigma(capacitance, temp_c):
 
 
 class InputNetwork:
-    """The bottom switches and the array as one R C that follows vin.
+    """The sampling network as a delay that moves with vin.
 
-    Every bit's switch is its own weight in unit devices, so each bottom plate
-    sees the same R C and the whole array lags vin by one time constant. Only
-    the switch resistance moves with vin. The top switch adds a constant
-    resistance in series, which is a pure delay and moves no figure, so it is
-    left out.
+    While it tracks, the network lags vin by tau(vin), so the array holds
+    vin - tau dvin/dt when the top switch opens. tau is taken over the input
+    range at the levels given, and is interpolated between them.
     """
 
-    def __init__(self, levels, resistance, capacitance, source=SOURCE_OHM):
+    def __init__(self, levels, tau):
         levels = np.asarray(levels, dtype=float)
-        resistance = np.asarray(resistance, dtype=float)
-        if levels.ndim != 1 or levels.shape != resistance.shape or levels.size < 2:
-            raise ValueError("switch resistance needs matching level and resistance lists")
+        tau = np.asarray(tau, dtype=float)
+        if levels.ndim != 1 or levels.shape != tau.shape or levels.size < 2:
+            raise ValueError("tracking delay needs matching level and delay lists")
         if np.any(np.diff(levels) <= 0):
-            raise ValueError("switch resistance levels are not increasing")
-        if not np.all(np.isfinite(resistance)) or np.any(resistance < 0):
-            raise ValueError("switch resistance holds a negative or missing value")
-        if not capacitance > 0:
-            raise ValueError(f"array capacitance {capacitance!r} is not positive")
+            raise ValueError("tracking delay levels are not increasing")
+        if not np.all(np.isfinite(tau)) or np.any(tau < 0):
+            raise ValueError("tracking delay holds a negative or missing value")
         self.levels = levels
-        self.resistance = resistance
-        self.capacitance = capacitance
-        self.source = source
+        self.delays = tau
 
     @classmethod
-    def ideal(cls, capacitance):
-        return cls([0.0, 1.0], [0.0, 0.0], capacitance, source=0.0)
+    def from_resistance(cls, levels, resistance, capacitance, source=SOURCE_OHM):
+        """Each bit's switch is its own weight in unit devices, so every bottom
+        plate sees the same R C and the array lags as one capacitor behind the
+        switches and the source."""
+        resistance = np.asarray(resistance, dtype=float)
+        if not capacitance > 0:
+            raise ValueError(f"array capacitance {capacitance!r} is not positive")
+        if not np.all(np.isfinite(resistance)) or np.any(resistance < 0):
+            raise ValueError("switch resistance holds a negative or missing value")
+        return cls(levels, (source + resistance) * capacitance)
+
+    @classmethod
+    def ideal(cls):
+        return cls([0.0, 1.0], [0.0, 0.0])
 
     def tau(self, vin):
-        return (self.source + np.interp(vin, self.levels, self.resistance)) * self.capacitance
+        return np.interp(vin, self.levels, self.delays)
 
     def sampled(self, vin, slope):
-        """Bottom-plate voltage when the top switch opens, first order in tau."""
+        """Bottom-plate voltage against the top plate when the top switch opens."""
         return vin - self.tau(vin) * slope

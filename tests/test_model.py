@@ -29,18 +29,16 @@ VREF = 1.2
 
 def converter(array=None, levels=(0.0, 1.2), resistance=(0.0, 0.0), comparator=None, settling=None):
     array = array or CapacitorArray.nominal()
-    network = InputNetwork(levels, resistance, array.total, source=0.0)
+    network = InputNetwork.from_resistance(levels, resistance, array.total, source=0.0)
     return Converter(array, network, comparator or Comparator.ideal(), settling or DacSettling(), VREF)
 
 
-def sweep(path, rows=None):
-    levels = np.linspace(0.0, 1.2, 121)
-    resistance = 6.0 + 8.0 * levels
-    lines = ["v-sweep           ron"] + [f"{level:.10e}  {value:.10e}" for level, value in zip(levels, resistance)]
-    if rows is not None:
-        lines = rows(lines)
-    path.write_text("\n".join(lines) + "\n")
-    return path
+def tracking(lines=None):
+    """Output of the tracking deck: 460 ps at 0 V rising by 100 ps a volt."""
+    rows = [f"track {0.025 * step:g} {460 + 100 * 0.025 * step:g}" for step in range(49)]
+    if lines is not None:
+        rows = lines(rows)
+    return "Circuit: model tracking\n\n" + "\n".join(rows) + "\n"
 
 
 # ----------------------------------------------------------------------------
@@ -52,9 +50,11 @@ def test_ktc_of_one_picofarad():
 
 
 def test_tracking_lags_by_tau():
-    network = InputNetwork([0.0, 1.2], [100.0, 100.0], 2e-12, source=50.0)
+    network = InputNetwork.from_resistance([0.0, 1.2], [100.0, 100.0], 2e-12, source=50.0)
     assert network.sampled(0.6, 1e7) == pytest.approx(0.6 - 300e-12 * 1e7)
     assert network.sampled(0.6, -1e7) == pytest.approx(0.6 + 300e-12 * 1e7)
+    network = InputNetwork([0.0, 1.2], [100e-12, 340e-12])
+    assert network.sampled(0.9, 1e7) == pytest.approx(0.9 - 280e-12 * 1e7)
 
 
 def test_settling_lag_and_overshoot():
@@ -152,7 +152,7 @@ def test_search_with_noise_stays_within_one_code():
 
 def figures_from_cases(tmp_path):
     figures = BlockFigures(blocks.read_figures((CASES / "model_array.log").read_text(), blocks.ARRAY_FIGURES, "array"))
-    figures.levels, figures.resistance = blocks.read_sweep(sweep(tmp_path / "switch.txt"))
+    figures.levels, figures.delays = blocks.read_tracking(tracking(), "tracking")
     figures.settling = blocks.read_figures((CASES / "model_settling.log").read_text(), blocks.SETTLING_FIGURES, "settling")
     figures.trips_mv, figures.raw_mv, figures.noise_uv = blocks.read_trim(CASES / "trim_bound.log")
     return figures
@@ -164,7 +164,8 @@ def test_block_figures_make_a_model(tmp_path):
     assert model.array.parasitic == pytest.approx(48.43e-15)
     assert model.comparator.noise == pytest.approx(375e-6)
     assert model.settling.release == pytest.approx(-0.002)
-    assert model.network.tau(1.2) == pytest.approx((50.0 + 6.0 + 9.6) * 2048e-15)
+    assert model.network.tau(1.2) == pytest.approx(580e-12)
+    assert model.network.tau(0.3) == pytest.approx(490e-12)
     assert 45 < evaluate(model).sndr_db < 50
 
 
@@ -182,15 +183,17 @@ def test_repeated_or_infinite_figure_fails():
         blocks.read_figures(text.replace("bit_share = 0.001", "bit_share = nan"), blocks.SETTLING_FIGURES, "settling")
 
 
-def test_bad_sweeps_fail(tmp_path):
+@pytest.mark.parametrize("change", [
+    lambda rows: [],
+    lambda rows: rows[:-1],
+    lambda rows: rows[:20] + ["track 0.5 failed"] + rows[21:],
+    lambda rows: rows[:20] + ["track 0.5 -12.0"] + rows[21:],
+    lambda rows: rows[:20] + ["track 0.5"] + rows[21:],
+    lambda rows: rows[1:] + rows[:1],
+])
+def test_bad_tracking_fails(change):
     with pytest.raises(BlockError):
-        blocks.read_sweep(tmp_path / "none.txt")
-    with pytest.raises(BlockError):
-        blocks.read_sweep(sweep(tmp_path / "short.txt", lambda lines: lines[:-1]))
-    with pytest.raises(BlockError):
-        blocks.read_sweep(sweep(tmp_path / "garbled.txt", lambda lines: lines[:50] + ["5.0e-01  failed"] + lines[51:]))
-    with pytest.raises(BlockError):
-        blocks.read_sweep(sweep(tmp_path / "negative.txt", lambda lines: lines[:50] + ["4.9e-01  -1.0"] + lines[51:]))
+        blocks.read_tracking(tracking(change), "tracking")
 
 
 @pytest.mark.parametrize("case", ["trim_garbled.log", "trim_missing_code.log", "trim_centred.log"])
