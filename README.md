@@ -157,11 +157,22 @@ and each takes its figures from the deck given in the table below.
 | Mechanism | Module | Deck and figure |
 |---|---|---|
 | kT/C of the top plate and C_ref | `sampling.py` | `array.sp`, capacitances from an AC run |
-| input tracking, v_sampled = vin - tau(vin) dvin/dt when the top switch opens | `sampling.py` | `switch.sp`, the nine gates' resistance over 0 to 1.2 V in 10 mV steps, with the 50 ohm source and the array's capacitance |
+| input tracking, v_sampled = vin - tau(vin) dvin/dt when the top switch opens | `sampling.py` | `tracking.sp`, delay of the sampled difference behind the 50 ohm source at fin, over 0 to 1.2 V in 25 mV steps |
 | bit capacitances, top-plate parasitic and gain | `array.py` | `array.sp`, each bit's current from its own bottom-plate source |
 | comparator noise, an estimate from .noise | `comparator.py` | `trim.sp`, at code 16 as in the trim bench |
 | trim table and the offset search (five bits, majority of five) | `comparator.py` | `trim.sp`, 32 codes at vcm to 0.05 mV, and code 16 with the search unit on |
 | DAC settling at the comparator clock | `settling.py` | `settling.sp`, share of the release step and of a 64 LSB bit step left at the clk_cmp edge |
+
+The tracking delay is measured on the whole sampling network in tracking
+(transmission gates, array, top switch, vcm decoupling and the 50 ohm source),
+so it holds the gates' resistance and every capacitance that moves with vin.
+The largest of these is the channel of the gates' PMOS, which forms between
+0.5 and 0.9 V and then adds about 1.7 pF to its gate and 0.7 pF to its well
+over the 256 units at ss_cold (operating points of the tracking network).
+The gates' DC resistance on the array's capacitance alone gave a delay that
+moved less than half as much over the input range, and a second harmonic
+13 dB below the transistors' on the short sine described at the end of this
+section.
 
 The model calibrates with noise, as the controller does, drawing the plates'
 kT/C once for each trim bit and the comparator's noise for each of its five
@@ -169,48 +180,57 @@ decisions. It then converts 8192 samples of a full-scale sine (half an LSB
 inside the input range) at fin = 4095/8192 fs, with fresh kT/C and decision
 noise in every conversion, from a fixed seed. SNDR and SFDR come from
 `analysis/spectrum.py`. INL comes from the transition levels of the same
-part, noiseless and at DC, through `analysis/linearity.py`. The top switch's
-constant resistance only delays the sampled sine, so it is left out.
+part, noiseless and at DC, through `analysis/linearity.py`.
 
 Capacitor mismatch is not drawn in Python. A mismatch sample measures the
 capacitance of each of its bits in ngspice at the sample's seed, with the
 comparator, array and top switch placed first and in that order, as in the
 trim bench and the converter. The seed then draws the same part, so the
 model's INL belongs to the very array that the transistor benches of that
-sample simulate. The kit's model library
-sets that draw (SKY130 SPICE models, global mismatch parameters: sw_mm_cmim
-= 4.7e-3 for sky130_fd_pr__cap_mim_m3_1, the sigma of the area capacitance
-being the coefficient over sqrt(W L) in um), which is 0.24 % for the array's
-2.0 um effective unit. A mismatch sample prints only inl_lsb, and the
-corners carry no mismatch. The model's residuals (`residual_mv`, and
-`noiseless_residual_mv` for the search without noise) are trip points on
-the plates after the search unit is switched off.
+sample simulate. The kit's model library sets that draw (SKY130 SPICE
+models, global mismatch parameters: sw_mm_cmim = 4.7e-3 for
+sky130_fd_pr__cap_mim_m3_1, the sigma of the area capacitance being the
+coefficient over sqrt(W L) in um), which is 0.24 % for the array's 2.0 um
+effective unit. A mismatch sample prints only inl_lsb, and the corners carry
+no mismatch. The model's residuals (`residual_mv`, and
+`noiseless_residual_mv` for the search without noise) are trip points on the
+plates after the search unit is switched off.
 
 The figures below are from the model, with block parameters from the
 extracted comparator and the other blocks' schematics, run with
-`signoff sim signoff/bidrel.toml model -j 1` on commit acde151. The last
+`signoff sim signoff/bidrel.toml model -j 1` on commit 4f97ab7. The last
 column is the time of the four ngspice runs, on one core of a shared
 machine. The model itself takes well under a second.
 
-| Corner | SNDR (dB) | SFDR (dB) | Trim code | Residual (mV) | Block runs (s) |
-|---|---|---|---|---|---|
-| tt | 49.62 | 69.62 | 16 | 0.98 | 57 |
-| ss_cold | 49.29 | 63.94 | 16 | 1.30 | 50 |
-| ss_hot | 49.66 | 69.73 | 15 | 0.16 | 60 |
-| ff_cold | 49.63 | 70.41 | 16 | -0.17 | 78 |
-| ff_hot | 49.57 | 69.97 | 16 | 0.09 | 68 |
+| Corner | SNDR (dB) | SFDR (dB) | Tracking delay (ps) | Trim code | Residual (mV) | Block runs (s) |
+|---|---|---|---|---|---|---|
+| tt | 48.41 | 54.64 | 328 to 494 | 16 | 0.98 | 63 |
+| ss_cold | 46.94 | 51.61 | 460 to 745 | 16 | 1.30 | 55 |
+| ss_hot | 47.92 | 53.18 | 543 to 750 | 15 | 0.16 | 66 |
+| ff_cold | 48.69 | 55.90 | 231 to 380 | 16 | -0.17 | 84 |
+| ff_hot | 48.86 | 57.45 | 265 to 417 | 16 | 0.09 | 69 |
 
-At ss_cold the input network's resistance runs from 6.2 to 52.5 ohm, and its
-second harmonic (bin 2) sets the SFDR. Elsewhere the largest spur is a
-quantization spur. The ten mismatch samples at tt gave an INL of 0.014 to
-0.055 LSB against the 0.75 LSB limit, in about 2 s each. The trim table takes
-most of a corner's time (103 to 129 transient runs). The planted fault
+The SNDR row is met at every corner, with 0.94 dB to spare at ss_cold. The
+SFDR stretch row is missed at tt, ss_cold and ss_hot. At every corner the
+largest spur is the second harmonic (bin 2), from the tracking delay's rise
+with vin. The ten mismatch samples at tt gave an INL of 0.014 to 0.055 LSB
+against the 0.75 LSB limit, in about 2 s each. The trim table takes most of a
+corner's time (103 to 129 transient runs). The planted fault
 `tests/faults/input_pmos_narrow.patch` draws the transmission gate's PMOS at
-0.42 um for 2.42 um, and the model's SNDR at ss_cold falls to 43.8 dB.
+0.42 um for 2.42 um, and the model's SNDR at ss_cold falls to 39.7 dB.
 
 `make model-vs-transistors` holds the model against the whole converter on
 64 conversions of a sine near Nyquist at ss_cold (about 20 minutes on one
-core) and writes `records/model_vs_transistors.rst`.
+core) and writes `records/model_vs_transistors.rst`. Its run on commit
+4f97ab7 gave the figures in the table below. The largest spur of both is the
+second harmonic (bin 2). On commit acde151, with the tracking delay taken
+from the gates' DC resistance on the array alone, the model gave 49.33 dB
+and 56.93 dB on the same samples.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| SNDR (dB) | 46.72 | 46.44 |
+| SFDR (dB) | 49.69 | 51.65 |
 
 ## 5. Commands
 
