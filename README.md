@@ -70,8 +70,8 @@ mismatch, over four samples at each.
 | startup_drift (project row) | 0.2 mV | 0.0025 mV | tt | met |
 | startup_codes (project row) | 1 LSB | 0 LSB | tt | met |
 | controller_bench, reset_test | 0 | 0 | RTL, gate level | met |
-| sndr, inl, model_agreement | | | | model not built, pending |
-| sfdr (stretch) | 55 dB | | | model not built; printed, gates nothing |
+| sndr, sfdr (stretch), inl | | | | model built after this run, figures in section 4 |
+| model_agreement | | | | pending |
 | route_violations, setup_slack, hold_slack | | | | flow not built, pending |
 
 The drawn comparator alone (`signoff/comparator.toml`, same run) passed
@@ -149,7 +149,94 @@ comparator's `extracted` netlist in both configurations, so every bench of
 the converter simulates the drawn comparator. The schematic carries no
 estimated wire load and matches the layout device for device.
 
-## 4. Commands
+## 4. Converter model
+
+The SNDR, SFDR and INL rows are judged on a Python model of the converter
+(`model/`), whose parameters the `model` bench (`benches/model.py`) simulates
+at the corner being judged. The bench writes its own small decks
+(`benches/model_decks/`) around the corner's header and cells, runs them in
+ngspice, and hands their figures to the model. Each mechanism is one module,
+and each takes its figures from the deck given in the table below.
+
+| Mechanism | Module | Deck and figure |
+|---|---|---|
+| kT/C of the top plate and C_ref | `sampling.py` | `array.sp`, capacitances from an AC run |
+| input tracking, v_sampled = vin - tau(vin) dvin/dt when the top switch opens | `sampling.py` | `tracking.sp`, delay of the sampled difference behind the 50 ohm source at fin, over 0 to 1.2 V in 25 mV steps |
+| bit capacitances, top-plate parasitic and gain | `array.py` | `array.sp`, each bit's current from its own bottom-plate source |
+| comparator noise, an estimate from .noise | `comparator.py` | `trim.sp`, at code 16 as in the trim bench |
+| trim table and the offset search (five bits, majority of five) | `comparator.py` | `trim.sp`, 32 codes at vcm to 0.05 mV, and code 16 with the search unit on |
+| DAC settling at the comparator clock | `settling.py` | `settling.sp`, share of the release step and of a 64 LSB bit step left at the clk_cmp edge |
+
+The tracking delay is measured on the whole sampling network in tracking
+(transmission gates, array, top switch, vcm decoupling and the 50 ohm source),
+so it holds the gates' resistance and every capacitance that moves with vin.
+The largest of these is the channel of the gates' PMOS, which forms between
+0.5 and 0.9 V and then adds about 1.7 pF to its gate and 0.7 pF to its well
+over the 256 units at ss_cold (operating points of the tracking network).
+The gates' DC resistance on the array's capacitance alone gave a delay that
+moved less than half as much over the input range, and a second harmonic
+13 dB below the transistors' on the short sine described at the end of this
+section.
+
+The model calibrates with noise, as the controller does, drawing the plates'
+kT/C once for each trim bit and the comparator's noise for each of its five
+decisions. It then converts 8192 samples of a full-scale sine (half an LSB
+inside the input range) at fin = 4095/8192 fs, with fresh kT/C and decision
+noise in every conversion, from a fixed seed. SNDR and SFDR come from
+`analysis/spectrum.py`. INL comes from the transition levels of the same
+part, noiseless and at DC, through `analysis/linearity.py`.
+
+Capacitor mismatch is not drawn in Python. A mismatch sample measures the
+capacitance of each of its bits in ngspice at the sample's seed, with the
+comparator, array and top switch placed first and in that order, as in the
+trim bench and the converter. The seed then draws the same part, so the
+model's INL belongs to the very array that the transistor benches of that
+sample simulate. The kit's model library sets that draw (SKY130 SPICE
+models, global mismatch parameters: sw_mm_cmim = 4.7e-3 for
+sky130_fd_pr__cap_mim_m3_1, the sigma of the area capacitance being the
+coefficient over sqrt(W L) in um), which is 0.24 % for the array's 2.0 um
+effective unit. A mismatch sample prints only inl_lsb, and the corners carry
+no mismatch. The model's residuals (`residual_mv`, and
+`noiseless_residual_mv` for the search without noise) are trip points on the
+plates after the search unit is switched off.
+
+The figures below are from the model, with block parameters from the
+extracted comparator and the other blocks' schematics, run with
+`signoff sim signoff/bidrel.toml model -j 1` on commit 4f97ab7. The last
+column is the time of the four ngspice runs, on one core of a shared
+machine. The model itself takes well under a second.
+
+| Corner | SNDR (dB) | SFDR (dB) | Tracking delay (ps) | Trim code | Residual (mV) | Block runs (s) |
+|---|---|---|---|---|---|---|
+| tt | 48.41 | 54.64 | 328 to 494 | 16 | 0.98 | 63 |
+| ss_cold | 46.94 | 51.61 | 460 to 745 | 16 | 1.30 | 55 |
+| ss_hot | 47.92 | 53.18 | 543 to 750 | 15 | 0.16 | 66 |
+| ff_cold | 48.69 | 55.90 | 231 to 380 | 16 | -0.17 | 84 |
+| ff_hot | 48.86 | 57.45 | 265 to 417 | 16 | 0.09 | 69 |
+
+The SNDR row is met at every corner, with 0.94 dB to spare at ss_cold. The
+SFDR stretch row is missed at tt, ss_cold and ss_hot. At every corner the
+largest spur is the second harmonic (bin 2), from the tracking delay's rise
+with vin. The ten mismatch samples at tt gave an INL of 0.014 to 0.055 LSB
+against the 0.75 LSB limit, in about 2 s each. The trim table takes most of a
+corner's time (103 to 129 transient runs). The planted fault
+`tests/faults/input_pmos_narrow.patch` draws the transmission gate's PMOS at
+0.42 um for 2.42 um, and the model's SNDR at ss_cold falls to 39.7 dB.
+
+`make model-vs-transistors` holds the model against the whole converter on
+64 conversions of a sine near Nyquist at ss_cold (about 20 minutes on one
+core) and writes `records/model_vs_transistors.rst`. Its run on commit
+4f97ab7 gave the figures in the table below. The largest spur of both is the
+second harmonic (bin 2). On commit acde151, with the tracking delay taken
+from the gates' DC resistance on the array alone, the model gave 49.33 dB
+and 56.93 dB on the same samples.
+
+| Figure | Transistors | Model |
+|---|---|---|
+| SNDR (dB) | 46.72 | 46.44 |
+| SFDR (dB) | 49.69 | 51.65 |
+
+## 5. Commands
 
 The main job builds the controller for d_cosim and its gate-level netlist,
 draws the comparator and extracts it, then calibrates the converter and converts the eight DC inputs on transistors
@@ -168,18 +255,20 @@ and print `signoff/pending`:
 Continuous integration (`.ci/run`) installs the Python packages of
 `requirements.txt` and runs the second command.
 
-Three longer runs are kept outside continuous integration, each with its own
+Four longer runs are kept outside continuous integration, each with its own
 configuration in `records/`, and their results are recorded in
-`doc/failures.rst` and `doc/crossings.rst`. The table below lists them.
+`doc/failures.rst`, `doc/crossings.rst` and `records/model_vs_transistors.rst`.
+The table below lists them.
 
 | Target | Runs |
 |---|---|
 | `make package` | the settling bench at ff_cold with and without a package model of 0.2 ohm, 1 nH and 1 pF on vref and each supply |
 | `make noisy-calibration` | one calibration at tt and ss_cold with seeded comparator noise, against the same part without it |
 | `make crossings` | dc_codes, trim and decision at eight process, supply, temperature and passive crossings, written to `doc/crossings.rst` |
+| `make model-vs-transistors` | 64 conversions of a sine, 31 cycles, on the whole converter at ss_cold against the model on the same instants, written to `records/model_vs_transistors.rst` |
 | `make layout-plot` | the layout plot `doc/comparator_layout.png`, with KLayout's module under `$PYTHON_EXE` |
 
-## 5. Tools
+## 6. Tools
 
 The project needs ngspice with XSPICE and d_cosim, Verilator, Yosys with
 read_slang, Icarus Verilog, Python 3 with numpy, scipy and pytest, Magic and
@@ -188,7 +277,7 @@ line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failed item stands in `signoff/pending` with its reason,
 and the design is not signed off.
 
-## 6. Operating requirements
+## 7. Operating requirements
 
 The reference, bias and supplies must be settled before the calibration runs,
 because the trim code is kept until the next reset. rst_n must therefore stay
@@ -209,30 +298,31 @@ gives the pins.
 | cal_done | output | high from the end of calibration |
 | trim[4:0] | output | the comparator's trim code |
 
-## 7. Stability and start-up
+## 8. Stability and start-up
 
 The converter has no feedback amplifier and no self-biased block. The
 mid-scale bias and the reference come from outside the chip, and the
 comparator is a dynamic latch that starts every decision from its reset, so
 no stability or start-up row applies.
 
-## 8. Layout of the repository
+## 9. Layout of the repository
 
 | Folder | Contents |
 |---|---|
 | `cells/` | analog blocks and the top `bidrel`, SPICE |
 | `xschem/` | symbols of the blocks and the top-level schematic, with their generator |
 | `rtl/` | controller, its d_cosim wrapper, testbenches, synthesis script |
-| `benches/` | ngspice benches, one a figure group |
+| `benches/` | ngspice benches, one a figure group, and the model bench's decks in `benches/model_decks/` |
 | `layout/` | the comparator's Magic script, its own extraction and Netgen match, the plot script |
 | `analysis/` | code capture and the benches' post-processing, Python |
+| `model/` | the converter model, one module a mechanism, Python |
 | `signoff/` | sign-off configuration, locked limits and the pending list |
 | `tests/` | pytest, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
-| `records/` | configurations of the runs kept outside continuous integration, and the crossings script |
+| `records/` | configurations of the runs kept outside continuous integration, the crossings and sine scripts, and the sine record |
 | `flow/` | the controller's ORFS configuration, constraints, flow script and timing script |
 | `doc/` | design review table, design failures, crossings and the layout plot |
 
-## 9. Routed controller
+## 10. Routed controller
 
 The controller is placed and routed by the stock OpenROAD-flow-scripts flow
 for sky130hd at 100 MHz, from `rtl/controller.sv` with `flow/config.mk` and
