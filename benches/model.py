@@ -5,21 +5,22 @@
 """SNDR, SFDR and INL of the converter model, its parameters simulated at the
 corner (or the array alone in a mismatch sample)."""
 
-import os
-import re
-import subprocess
 import sys
 import time
 from pathlib import Path
 
+import numpy as np
+
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analysis.spectrum import SpectrumError  # noqa: E402
+from analysis.linearity import from_transitions  # noqa: E402
+from analysis.spectrum import SpectrumError, write_code_list  # noqa: E402
+from benches.spice_run import BenchError, environment, run_deck  # noqa: E402
 from model import blocks  # noqa: E402
 from model.blocks import BlockError, BlockFigures  # noqa: E402
 from model.comparator import calibrate  # noqa: E402
-from model.converter import evaluate, static_inl  # noqa: E402
+from model.converter import evaluate, static_transitions  # noqa: E402
 
 DECKS = ROOT / "benches/model_decks"
 
@@ -27,10 +28,6 @@ DECKS = ROOT / "benches/model_decks"
 MODEL_SEED = 1
 
 MINUTES = {"array": 2, "tracking": 2, "settling": 5, "trim": 15}
-
-
-class BenchError(RuntimeError):
-    """A run that failed or gave no usable result."""
 
 
 # ----------------------------------------------------------------------------
@@ -46,20 +43,10 @@ def deck(name, folder, header, netlist):
 
 
 def ngspice(path, minutes):
-    """Run a deck in its folder and return its output; any error fails it."""
-    log = path.with_suffix(".log")
+    """Run a deck in its folder; return its output and the seconds it took."""
     started = time.monotonic()
-    try:
-        done = subprocess.run(["ngspice", "-b", str(path)], cwd=path.parent, capture_output=True,
-                              text=True, timeout=60 * minutes)
-    except subprocess.TimeoutExpired:
-        raise BenchError(f"{path.name} ran over {minutes} minutes") from None
-    log.write_text(done.stdout + done.stderr)
-    bad = [line for line in (done.stdout + done.stderr).splitlines()
-           if re.match(r"\s*(Error|error:|Fatal)", line) or "Timestep too small" in line or "simulation(s) aborted" in line]
-    if done.returncode != 0 or bad:
-        raise BenchError(f"{path.name} failed: {bad[0] if bad else f'exit code {done.returncode}'}; see {log}")
-    return done.stdout, time.monotonic() - started
+    text = run_deck(path, path.parent, minutes)
+    return text, time.monotonic() - started
 
 
 def run(name, folder, header, netlist, seconds):
@@ -72,13 +59,6 @@ def run(name, folder, header, netlist, seconds):
 # ----------------------------------------------------------------------------
 # Main
 # ----------------------------------------------------------------------------
-
-def environment(name, empty=False):
-    value = os.environ.get(name)
-    if value is None or (not value and not empty):
-        raise BenchError(f"{name} is not set; the bench runs under signoff")
-    return value
-
 
 def corner_figures(folder, header, netlist, seconds):
     text, _ = run("array", folder, header, netlist, seconds)
@@ -109,7 +89,9 @@ def main():
         if sample:
             text, _ = run("array", folder, header, netlist, seconds)
             figures = BlockFigures(blocks.read_figures(text, blocks.ARRAY_FIGURES, "array.sp"))
-            inl = static_inl(blocks.array_only(figures, vref, vcm, temp))
+            transitions = static_transitions(blocks.array_only(figures, vref, vcm, temp))
+            np.savetxt(folder / "model_transitions.txt", transitions, header="transition levels (V), codes 1 to 255")
+            inl = from_transitions(transitions).inl_lsb
             print(f"note: sample {sample}, array measured at its seed, array run {seconds['array']:.1f} s")
             print(f"inl_lsb = {inl:.4f}")
             return 0
@@ -117,6 +99,8 @@ def main():
         figures = corner_figures(folder, header, netlist, seconds)
         converter = blocks.converter(figures, vref, vcm, temp)
         result = evaluate(converter, seed=MODEL_SEED)
+        write_code_list(folder / "model_codes.txt", result.codes, header="model codes, fin = 4095/8192 fs")
+        np.savetxt(folder / "model_transitions.txt", result.transitions, header="transition levels (V), codes 1 to 255")
     except (BenchError, BlockError, SpectrumError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1

@@ -29,6 +29,8 @@ class ModelFigures:
     inl_lsb: float
     trim_code: int
     residual_mv: float
+    codes: np.ndarray = None
+    transitions: np.ndarray = None
 
 
 class Converter:
@@ -133,13 +135,19 @@ def evaluate(converter, seed=1, noise=True, count=RECORD, cycles=CYCLES):
     rng = np.random.default_rng(seed) if noise else None
     converter.calibrate(rng)
     vin, slope = sine_input(converter.vref, count, cycles)
-    spectrum = sine_figures(converter.convert(vin, slope, rng), cycles)
-    linearity = from_transitions(converter.transitions())
+    codes = converter.convert(vin, slope, rng)
+    spectrum = sine_figures(codes, cycles)
+    transitions = converter.transitions()
+    linearity = from_transitions(transitions)
     return ModelFigures(spectrum.sndr_db, spectrum.sfdr_db, spectrum.spur_bin, linearity.inl_lsb,
-                        converter.code, converter.residual * 1e3)
+                        converter.code, converter.residual * 1e3, codes, transitions)
+
+
+def static_transitions(converter):
+    """Transition levels of the noiseless converter after a noiseless calibration."""
+    converter.calibrate()
+    return converter.transitions()
 
 
 def static_inl(converter):
-    """INL of the noiseless converter after a noiseless calibration."""
-    converter.calibrate()
-    return from_transitions(converter.transitions()).inl_lsb
+    return from_transitions(static_transitions(converter)).inl_lsb

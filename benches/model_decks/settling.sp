@@ -21,12 +21,12 @@ rcm        vcm_source vcm 1k
 * ----------------------------------------------------------------------------
 * Rising edges at 2.5 ns + k 10 ns. vin = 0 is sampled in clocks 0 and 1,
 * released at clock 2 with d at 1000_0000, and d moves to 0100_0000 at clock 5.
-* Each output changes 0.3 ns after its edge and passes a kit buffer, as the
-* controller's outputs do.
+* Each output changes 2.0 ns after its edge and passes a kit buffer, as the
+* routed controller's outputs do at ss_n40C_1v60 (1.85 ns, rounded up).
 vclk clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 rclk clk_source clk 50
 
-.param delay = 0.3n
+.param delay = 2.0n
 .param edge  = 100p
 .func at(k) {2.5n + k*10n + delay}
 
