@@ -30,7 +30,7 @@ RELEASE = 20e-9
 DONE = 392.5e-9
 CONVERSION = 10 * PERIOD
 
-ANALOG_CONVERSIONS = 8
+ANALOG_CONVERSIONS = 5
 LOGIC_CONVERSIONS = 4
 
 # Input codes, alternating ends so the reference sees its largest steps

@@ -205,6 +205,14 @@ while job < jobs
     let upper = middle + 0.2
   end
   let resolution = 0.025
+  * Once the table has fallen, the rest of it is read to 0.5 mV only.
+  if job < 32
+    if broken > 0.5
+      let resolution = 0.5
+      let lower = middle - 2
+      let upper = middle + 2
+    end
+  end
   if job > 32
     let resolution = 0.05
     let middle = trips[code]
@@ -272,23 +280,27 @@ while job < jobs
       end
     end
     let missed = 0
+    * A miss reaches eight times as far, so a trip point far off its
+    * prediction costs two or three widenings rather than six.
     if upper = edge_high
       let lower = edge_high - resolution
-      let upper = edge_high + 2 * width
+      let upper = edge_high + 8 * width
       let missed = 1
     end
     if lower = edge_low
       let upper = edge_low + resolution
-      let lower = edge_low - 2 * width
+      let lower = edge_low - 8 * width
       let missed = 1
     end
-    let width = 2 * width
     * A broken bank can put every trip point a few hundred millivolts out
     * (172 mV at tt with both banks on P), so the bracket may grow far past
     * the reach of a working bank before the search gives up.
-    if width > 1200
-      echo "search left its range at job $&job"
-      quit 1
+    if missed > 0
+      if width > 1200
+        echo "search left its range at job $&job"
+        quit 1
+      end
+      let width = 8 * width
     end
   end
 
@@ -315,13 +327,20 @@ while job < jobs
   * A table that falls somewhere gives the search no single code to end on
   * and its bound no meaning, so the common-mode tables and the noise
   * estimate are skipped and the bound is left unmeasured.
+  if job > 0
+    if job < 32
+      if broken < 0.5
+        if trips[code] < trips[code - 1]
+          let least = trips[code] - trips[code - 1]
+          echo "trim table not monotonic: a step of $&least mV at code $&code"
+          let broken = 1
+        end
+      end
+    end
+  end
   if job = 31
-    let steps = trips[1,31] - trips[0,30]
-    if vecmin(steps) < 0
-      let least = vecmin(steps)
-      echo "trim table not monotonic: a step of $&least mV"
+    if broken > 0.5
       let jobs = 33
-      let broken = 1
     end
   end
   let job = job + 1

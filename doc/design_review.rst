@@ -78,11 +78,12 @@ The findings are listed in the following table.
      - A model search with noise, fed a trim interpolated from three codes,
        disagrees with the transistors by a whole step.
      - serious
-     - The agreement bench is to feed the model the trip point of all 32
-       codes, bisected to 0.05 mV at the same corner and seed, and to run the
-       model's search without noise.
-     - Not covered yet. The model and the agreement bench are not built, and
-       ``model_agreement`` stands in ``signoff/pending``.
+     - The agreement bench feeds the model the trip point of all 32 codes,
+       bisected to 0.025 mV at the same corner and seed by the trim deck, and
+       runs the model's search without noise on them.
+     - Agreement bench (``agreement.offset_difference_mv``), held by
+       ``model_agreement`` (1 mV) at five corners against the whole
+       converter's residual at vcm on transistors.
    * - R6
      - Identical top and reference switches on a 4:1 capacitance ratio inject
        unequal charge, 8 to 14 mV of offset.
@@ -153,8 +154,9 @@ row of this design that now measures it.
      - The error of the top plate at the ``clk_cmp`` edge, for the worst bit
        transitions, is held to 0.25 LSB at every corner.
      - Settling bench figure ``settling.dac_error_lsb``, held by the project
-       row ``dac_settling`` at five corners. Its use in the model is not
-       covered yet, because the model is not built.
+       row ``dac_settling`` at five corners. The model bench runs a short
+       settling deck at each corner and carries the share of the release
+       and bit steps left at the ``clk_cmp`` edge into every decision.
    * - S2
      - A ``vcm`` wander of +-30 mV changes the trim strength, so a residual
        measured at nominal ``vcm`` alone reads low.
@@ -323,7 +325,9 @@ table is named.
      - The pending list left out the capture's FFT and histogram and the
        crossings, and no row held the top switch opening first.
      - minor
-     - The capture analysis stands in ``signoff/pending``. The crossings are
+     - The capture's spectrum and histogram are product code in
+       ``analysis/spectrum.py`` and ``analysis/linearity.py``, tested in
+       ``tests/test_spectrum.py``. The crossings are
        run by ``make crossings`` and recorded in ``doc/crossings.rst``. One
        crossing misses (the high trim reach at ss with the passives low,
        29.72 mV against 30 mV) and stands in ``signoff/pending``.

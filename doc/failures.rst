@@ -1240,3 +1240,20 @@ and every block comes out as a missing symbol. A subcircuit symbol with no
 schematic beside it is netlisted as an empty subcircuit unless it is marked
 spice_primitive. The make target and the test pass PDK_ROOT, give every
 symbol that mark and fail on any non-zero exit.
+
+46. Continuous integration past 30 minutes
+------------------------------------------
+
+With the model, agreement and flow benches and three planted faults, the
+whole CI run of commit 2f27937 took 31.5 minutes (1890 s): the benches 1430 s
+and the faults 399 s, of which the bank fault's trim runs, two at a time,
+took 393 s. Under that fault the trim bench spent most of its 280 to 330
+decisions widening brackets at the codes whose trip points the crossed bits
+move by 13 to 23 mV, two times wider at each miss. A miss now reaches eight
+times as far, and once a step of the table at vcm falls the rest of the
+table is read to 0.5 mV; the fault's trim run at ff_hot then took 211
+decisions in place of 334, and the clean table at tt 331 in place of 313.
+signoff starts the runs in the order of the rows, so the metastable and
+start-up rows, whose single runs take about three minutes, moved to the head
+of the project's rows, and the power bench's converter run holds five
+conversions in place of eight.
