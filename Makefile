@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 # The kit's magicrc and the LVS script find the kit through the environment
 export PDK_ROOT
 
-.PHONY: all cosim synth xschem controller-bench reset-test controller-check flow layout comparator-extract comparator-lvs layout-plot test package noisy-calibration crossings model-vs-transistors lock clean
+.PHONY: all cosim synth xschem controller-bench reset-test controller-check flow layout comparator-extract comparator-lvs layout-plot datasheet-plots test package noisy-calibration crossings model-vs-transistors lock clean
 
 all: cosim synth comparator-extract xschem
 
@@ -200,6 +200,11 @@ PYTHON_EXE ?= python3
 
 layout-plot: $(LAYOUT)
 	$(PYTHON_EXE) layout/render.py build/layout/comparator.gds doc/comparator_layout.png 800 800
+
+# The datasheet's plots from the last signoff run of the converter, with
+# matplotlib
+datasheet-plots:
+	$(PYTHON) doc/plots.py build/signoff/bidrel
 
 # ----------------------------------------------------------------------------
 # Locked limits, copied from the specification's lock (not used by CI)

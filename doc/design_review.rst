@@ -330,7 +330,8 @@ table is named.
        ``tests/test_spectrum.py``. The crossings are
        run by ``make crossings`` and recorded in ``doc/crossings.rst``. One
        crossing misses (the high trim reach at ss with the passives low,
-       29.72 mV against 30 mV) and stands in ``signoff/pending``.
+       29.72 mV against 30 mV, and 29.79 mV on the extracted comparator) and
+       stands in ``signoff/pending``.
      - Project rows ``top_switch_first`` (150 ps) and
        ``conversion_after_bottom`` (100 ps) at ff_cold, from the settling
        bench.

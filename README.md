@@ -35,44 +35,52 @@ parameter in which it differs from `cells/bidrel.spice`.
 
 ## 2. Results
 
-The figures below come from one whole run of continuous integration
-(`.ci/run`) on a clean clone of commit 3ae8495 on 2026-12-25. Every bench
-of the converter simulates the comparator's own extraction of its drawn
-layout (section 3) and the other blocks from their schematics; signoff's
-table labels these figures "on the schematic" because of those other
-blocks. No figure is from a model. Worst is over the corners named in the
-specification (tt, ss_cold, ss_hot, ff_cold, ff_hot) and, where a row draws
-mismatch, over four samples at each.
+The datasheet, `doc/datasheet.rst`, gives the same figures with the converter's
+pins, operating conditions and plots.
 
-| Row | Limit | Worst | Where | Status |
-|---|---|---|---|---|
-| function_typical: eight DC codes after calibration | 1 LSB | 0 LSB | tt | met |
-| dc_codes: the same at every corner | 1 LSB | 0 LSB | all five | met |
-| residual_offset, on the whole converter, worst of vcm and vcm +-30 mV | 2.5 mV | 1.375 mV | tt, sample 3 | met |
-| residual_offset_stretch | 1.2 mV | 1.375 mV | tt, sample 3 | missed (stretch) |
-| raw_offset at code 16, reported | none | -11.54 to +17.30 mV | 20 samples | reported |
-| calibration_clocks | 64 | 38 | all | met |
-| trim_range_low | -30 mV | -34.25 mV | ss_cold | met |
-| trim_range_high | +30 mV | +35.44 mV | ss_cold | met |
-| trim_margin_low, trim_margin_high (project rows) | -33 mV, +33 mV | -34.25 mV, +35.44 mV | ss_cold | met |
-| trim_step (project row) | 3.6 mV | 3.40 mV | ff_hot | met |
-| residual_bound (project row) | 2.5 mV | 3.57 mV | ff_hot | missed, pending |
-| decision_time | 3 ns | 1.91 ns | ss_hot | met |
-| metastable_overlap, metastable_settle (project rows) | 0 ps, 4 ns | 0 ps, 3.52 ns | ss_cold | met |
-| comparator_noise, an estimate from .noise | none | 329 uV at tt, 411 uV worst | ff_hot | reported |
-| sampling_settling | 0.25 LSB | 0.0023 LSB | ss_hot | met |
-| dac_settling (project row) | 0.25 LSB | 0.017 LSB | ff_hot | met |
-| bottom_plate_excursion (project row) | 200 mV | 104 mV | ss_hot | met |
-| top_plate_low (project row) | -0.25 V | -0.169 V | ff_cold | met |
-| top_switch_first, conversion_after_bottom (project rows) | 150 ps, 100 ps | 242 ps, 237 ps | ff_cold | met |
-| input_switch_span | 50 ohm | 46.3 ohm | ss_cold | met |
-| power, with the synthesized controller | 800 uW | 595 uW | tt | met |
-| startup_drift (project row) | 0.2 mV | 0.0025 mV | tt | met |
-| startup_codes (project row) | 1 LSB | 0 LSB | tt | met |
-| controller_bench, reset_test | 0 | 0 | RTL, gate level | met |
-| sndr, sfdr (stretch), inl | | | | model built after this run, figures in section 4 |
-| model_agreement | | | | pending |
-| route_violations, setup_slack, hold_slack | | | | flow not built, pending |
+The figures below come from one whole run of continuous integration
+(`.ci/run`) on a clean clone of commit b27672b on 2026-12-26. Every
+transistor bench of the converter simulates the comparator's own extraction
+of its drawn layout (section 3) and the other blocks from their schematics;
+signoff's table labels these figures "on the schematic" because of those
+other blocks. The sndr, sfdr and inl rows come from the Python model
+(section 4), whose block parameters the model bench simulates at the same
+corner, and model_agreement holds the model against the transistors. The
+controller's rows come from its routed layout (section 10). Worst is over
+the corners named in the specification (tt, ss_cold, ss_hot, ff_cold,
+ff_hot) and, where a row draws mismatch, over four samples at each (ten at
+tt for inl).
+
+| Row | Limit | Worst | Where | Source | Status |
+|---|---|---|---|---|---|
+| function_typical: eight DC codes after calibration | 1 LSB | 0 LSB | tt | transistors | met |
+| dc_codes: the same at every corner | 1 LSB | 0 LSB | all five | transistors | met |
+| residual_offset, on the whole converter, worst of vcm and vcm +-30 mV | 2.5 mV | 1.375 mV | tt, sample 3 | transistors | met |
+| residual_offset_stretch | 1.2 mV | 1.375 mV | tt, sample 3 | transistors | missed (stretch) |
+| raw_offset at code 16, reported | none | -11.54 to +17.31 mV | 20 samples | transistors | reported |
+| calibration_clocks | 64 | 38 | all | transistors | met |
+| trim_range_low, trim_margin_low | -30 mV, -33 mV | -34.25 mV | ss_cold | transistors | met |
+| trim_range_high, trim_margin_high | +30 mV, +33 mV | +35.46 mV | ss_cold | transistors | met |
+| trim_step (project row) | 3.6 mV | 3.41 mV | ff_hot | transistors | met |
+| residual_bound (project row) | 2.5 mV | 3.56 mV | ff_hot | transistors | missed, pending |
+| decision_time | 3 ns | 1.91 ns | ss_hot | transistors | met |
+| metastable_overlap, metastable_settle (project rows) | 0 ps, 4 ns | 0 ps, 3.52 ns | ss_cold | transistors | met |
+| comparator_noise, an estimate from .noise | none | 329 uV at tt, 411 uV worst | ff_hot | transistors | reported |
+| sampling_settling | 0.25 LSB | 0.0022 LSB | ss_hot | transistors | met |
+| dac_settling (project row) | 0.25 LSB | 0.055 LSB | ss_cold | transistors | met |
+| bottom_plate_excursion (project row) | 200 mV | 109 mV | ss_hot | transistors | met |
+| top_plate_low (project row) | -0.25 V | -0.169 V | ff_cold | transistors | met |
+| top_switch_first, conversion_after_bottom (project rows) | 150 ps, 100 ps | 242 ps, 237 ps | ff_cold | transistors | met |
+| input_switch_span | 50 ohm | 46.3 ohm | ss_cold | transistors | met |
+| power, with the synthesized controller | 800 uW | 597 uW | tt | transistors | met |
+| startup_drift, startup_codes (project rows) | 0.2 mV, 1 LSB | 0.0025 mV, 0 LSB | tt | transistors | met |
+| sndr | 46 dB | 46.94 dB | ss_cold | model | met |
+| sfdr (stretch) | 55 dB | 51.60 dB | ss_cold | model | missed (stretch) |
+| inl | 0.75 LSB | 0.055 LSB | tt, sample 6 | model | met |
+| model_agreement | 1 mV | 0.26 mV | ss_cold | model, transistors | met |
+| controller_bench, reset_test | 0 | 0 | RTL, gate level | logic | met |
+| route_violations | 0 | 0 | flow | routed | met |
+| setup_slack, hold_slack | 0 ns | 0.051 ns, 0.264 ns | slow, fast | routed | met |
 
 The drawn comparator alone (`signoff/comparator.toml`, same run) passed
 DRC in the kit's KLayout deck and in Magic, its decision_time (1.92 ns at
@@ -89,26 +97,32 @@ The run did not pass, and the design is not signed off: the job exited
 with status 0, and both configurations ended in SIGNOFF OPEN, every item
 that failed standing in `signoff/pending`. The comparator's LVS item is a
 `tool:` row there, which `make comparator-lvs` stands in for. The
-converter's planted bank fault failed trim_step at every corner (11 to
-15 mV) and was caught. `analysis/same_part.py` found all 20 mismatch
-samples calibrated to the code that their own trim table predicts, or one
-next to it (19 on it).
+converter's three planted faults were caught: the crossed bank bits failed
+trim_step at every corner, the narrow input PMOS failed sndr, and the vote
+kept on two decisions of five failed controller_bench. `analysis/same_part.py`
+found all 20 mismatch samples calibrated to the code that their own trim
+table predicts, or one next to it (19 on it).
 
-The job took 28 minutes of wall time on 8 cores (1677 s, 22:17 to 22:45
-UTC), while other simulations shared the machine; the run of commit
-10b338c before it, without the fault, took 1323 s. Nothing was placed
-beside the clone, so its lock item printed not applicable. The table below
-gives each bench's runs, each timed from its command file to its log in its
-run folder. The planted fault took a further 185 s after the benches.
+The job took 31.5 minutes of wall time on 8 cores (1890 s, 00:29 to 01:00
+UTC), against the 30 minutes aimed at: the benches took 1534 s and the
+planted faults 296 s after them (`doc/failures.rst`, item 46). The run of
+commit 2f27937 before it took 1890 s as well, with 1430 s of benches and
+399 s of faults. Nothing was placed beside the clone, so its lock item
+printed not applicable. The table below gives each bench's runs, each timed
+from its command file to its log in its run folder.
 
 | Bench | Runs | Minutes a run | Run-minutes |
 |---|---|---|---|
-| offset | 20 | 3.0 to 5.2 | 81 |
-| trim | 25 | 1.1 to 4.1 | 45 |
-| dc_codes | 5 | 3.9 to 4.2 | 20 |
-| settling | 5 | 1.2 to 1.6 | 7 |
-| metastable, startup | 1 each | 3.2, 2.6 | 6 |
-| decision, noise, input_switch | 8 | 0.8 or less | 2 |
+| offset | 20 | 3.4 to 5.0 | 81 |
+| trim | 25 | 1.0 to 4.2 | 43 |
+| dc_codes | 5 | 3.9 to 5.3 | 22 |
+| agreement | 5 | 4.1 to 4.7 | 22 |
+| power | 1 | 7.4 | 7 |
+| model | 15 | 1.6 or less | 6 |
+| settling | 5 | 1.1 to 1.3 | 6 |
+| metastable, startup | 1 each | 3.6, 3.0 | 7 |
+| flow, controller | 1 each | 2.1, 1.0 | 3 |
+| decision, noise, input_switch | 8 | 0.5 or less | 1 |
 
 The offset bench picks each conversion's input from the codes before it and
 ends once its three levels of vcm are bracketed to 0.25 mV, and the offset
@@ -201,18 +215,18 @@ no mismatch. The model's residuals (`residual_mv`, and
 plates after the search unit is switched off.
 
 The figures below are from the model, with block parameters from the
-extracted comparator and the other blocks' schematics, run with
-`signoff sim signoff/bidrel.toml model -j 1` on commit 4f97ab7. The last
-column is the time of the four ngspice runs, on one core of a shared
-machine. The model itself takes well under a second.
+extracted comparator and the other blocks' schematics, in the whole CI run
+of commit b27672b (section 2). The last column is the time of the four
+ngspice runs, eight runs sharing the machine. The model itself takes well
+under a second.
 
 | Corner | SNDR (dB) | SFDR (dB) | Tracking delay (ps) | Trim code | Residual (mV) | Block runs (s) |
 |---|---|---|---|---|---|---|
-| tt | 48.41 | 54.64 | 328 to 494 | 16 | 0.98 | 63 |
-| ss_cold | 46.94 | 51.61 | 460 to 745 | 16 | 1.30 | 55 |
+| tt | 48.41 | 54.64 | 328 to 494 | 16 | 0.98 | 75 |
+| ss_cold | 46.94 | 51.61 | 460 to 745 | 16 | 1.30 | 64 |
 | ss_hot | 47.92 | 53.18 | 543 to 750 | 15 | 0.16 | 66 |
-| ff_cold | 48.69 | 55.90 | 231 to 380 | 16 | -0.17 | 84 |
-| ff_hot | 48.86 | 57.45 | 265 to 417 | 16 | 0.09 | 69 |
+| ff_cold | 48.69 | 55.90 | 231 to 380 | 16 | -0.17 | 98 |
+| ff_hot | 48.86 | 57.45 | 265 to 417 | 16 | 0.09 | 81 |
 
 The SNDR row is met at every corner, with 0.94 dB to spare at ss_cold. The
 SFDR stretch row is missed at tt, ss_cold and ss_hot. At every corner the
@@ -267,12 +281,15 @@ The table below lists them.
 | `make crossings` | dc_codes, trim and decision at eight process, supply, temperature and passive crossings, written to `doc/crossings.rst` |
 | `make model-vs-transistors` | 64 conversions of a sine, 31 cycles, on the whole converter at ss_cold against the model on the same instants, written to `records/model_vs_transistors.rst` |
 | `make layout-plot` | the layout plot `doc/comparator_layout.png`, with KLayout's module under `$PYTHON_EXE` |
+| `make datasheet-plots` | the datasheet's plots in `doc/`, from the last `signoff run` of `signoff/bidrel.toml`, with matplotlib |
 
 ## 6. Tools
 
 The project needs ngspice with XSPICE and d_cosim, Verilator, Yosys with
-read_slang, Icarus Verilog, Python 3 with numpy, scipy and pytest, Magic and
-Netgen, OpenROAD with OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`, and `signoff`, the project's sign-off command. The last
+read_slang, Icarus Verilog, xschem, Python 3 with numpy, scipy and pytest
+(and matplotlib for the datasheet's plots), Magic and Netgen, OpenROAD with
+OpenROAD-flow-scripts under `$FLOW_HOME`, the SKY130 kit under `$PDK_ROOT`,
+and `signoff`, the project's sign-off command. The last
 line of `signoff run` is its verdict. Only SIGNOFF PASS is signed off. SIGNOFF
 OPEN means that every failed item stands in `signoff/pending` with its reason,
 and the design is not signed off.
@@ -320,7 +337,7 @@ no stability or start-up row applies.
 | `tests/` | pytest, test inputs in `tests/cases/`, planted faults in `tests/faults/` |
 | `records/` | configurations of the runs kept outside continuous integration, the crossings and sine scripts, and the sine record |
 | `flow/` | the controller's ORFS configuration, constraints, flow script and timing script |
-| `doc/` | design review table, design failures, crossings and the layout plot |
+| `doc/` | datasheet with its plots and their script, design review table, design failures, crossings and the layout plot |
 
 ## 10. Routed controller
 
@@ -362,8 +379,8 @@ violations from its route log and DRC report, and times the routed design in
 OpenSTA at each corner alone. Parasitics are extracted by OpenRCX with the
 kit's maximum RC at the slow corner and its minimum RC at the fast one, and
 every delay is derated by 5 %, early and late. The table below gives its
-figures from `signoff sim signoff/bidrel.toml flow --corner tt` on commit
-7a4184b, on the routed layout.
+figures from the flow bench in the whole CI run of commit b27672b (the same
+as its single run on commit 7a4184b), on the routed layout.
 
 | Figure | Value |
 |---|---|
