@@ -107,7 +107,10 @@ The job took 31.5 minutes of wall time on 8 cores (1890 s, 00:29 to 01:00
 UTC), against the 30 minutes aimed at: the benches took 1534 s and the
 planted faults 296 s after them (`doc/failures.rst`, item 46). The run of
 commit 2f27937 before it took 1890 s as well, with 1430 s of benches and
-399 s of faults. Nothing was placed beside the clone, so its lock item
+399 s of faults, and the run of commit cabe6a8 after it, which changed only
+documents, took 1707 s (28.5 minutes, benches 1360 s, faults 289 s), so the
+same benches take 28 to 32 minutes on this machine. Nothing was placed
+beside the clone, so its lock item
 printed not applicable. The table below gives each bench's runs, each timed
 from its command file to its log in its run folder.
 
