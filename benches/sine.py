@@ -62,7 +62,7 @@ def converter_deck(folder, header, netlist, vdd, vref, vcm):
 .include "{netlist}"
 .include "{ROOT}/cells/bidrel.spice"
 .include "{ROOT}/cells/controller.spice"
-.model controller_cosim_model d_cosim simulation="{COSIM}" delay=300p
+.model controller_cosim_model d_cosim simulation="{COSIM}" delay=2n
 
 vdda vdda 0 {vdd}
 vddd vddd 0 {vdd}

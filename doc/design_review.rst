@@ -108,7 +108,10 @@ The findings are listed in the following table.
      - moderate
      - The power bench runs the converter with d_cosim, records the ``dec``
        stream and replays it on the synthesized controller alone.
-     - Power bench (``power.total_uw``) at tt.
+     - Power bench (``power.total_uw``) at tt, 7.4 minutes in the whole CI
+       run of commit b27672b. The whole job took 28.5 and 31.5 minutes in
+       two runs of the same benches, against the 30 aimed at, and stands in
+       ``signoff/pending`` as ``ci_time``.
    * - R9
      - The controller output reaches the switches 1.5 ns after the clock
        edge at ss_n40C_1v60, not 1.0 ns. The routed controller needs up to

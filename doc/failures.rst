@@ -1257,3 +1257,23 @@ signoff starts the runs in the order of the rows, so the metastable and
 start-up rows, whose single runs take about three minutes, moved to the head
 of the project's rows, and the power bench's converter run holds five
 conversions in place of eight.
+
+47. Tracking distortion of the input switches, and the model that missed it
+---------------------------------------------------------------------------
+
+The first model took the tracking delay from the gates' DC resistance on
+the array's capacitance. On 64 conversions of a sine near Nyquist at
+ss_cold (``make model-vs-transistors``, commit acde151) it gave 49.33 dB
+SNDR and its largest spur in bin 4, where the whole converter on transistors
+gave 46.72 dB with a second harmonic 13 dB stronger. The cause is the PMOS
+of each input transmission gate: at ss_cold its channel forms between 0.5
+and 0.9 V and adds about 1.7 pF to its gate and 0.7 pF to its well over the
+256 units, which the 50 ohm source must charge, so the network's delay rises
+from 460 to 745 ps over the input range. The model now takes the measured
+small-signal delay of the whole sampling network at fin over 0 to 1.2 V
+(model bench, tracking deck), and gave 46.44 dB on the same samples (commit
+4f97ab7). The distortion itself stays: sndr is met with 0.94 dB to spare at
+ss_cold and the sfdr stretch row is missed there. A bootstrapped NMOS switch
+or a lower source impedance would remove it; neither was tried. That record
+ran with the controller's outputs 0.3 ns after the clock edge; the sine deck
+now uses the routed 2.0 ns, and has not been run again.
