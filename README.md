@@ -234,11 +234,12 @@ under a second.
 The SNDR row is met at every corner, with 0.94 dB to spare at ss_cold. The
 SFDR stretch row is missed at tt, ss_cold and ss_hot. At every corner the
 largest spur is the second harmonic (bin 2), from the tracking delay's rise
-with vin. The ten mismatch samples at tt gave an INL of 0.014 to 0.055 LSB
+with vin. In the same run the ten mismatch samples at tt gave an INL of 0.014 to 0.055 LSB
 against the 0.75 LSB limit, in about 2 s each. The trim table takes most of a
 corner's time (103 to 129 transient runs). The planted fault
 `tests/faults/input_pmos_narrow.patch` draws the transmission gate's PMOS at
-0.42 um for 2.42 um, and the model's SNDR at ss_cold falls to 39.7 dB.
+0.42 um for 2.42 um, and the model's SNDR at ss_cold falls to 39.74 dB (the
+faults check of the same CI run, model figures from the faulted schematic).
 
 `make model-vs-transistors` holds the model against the whole converter on
 64 conversions of a sine near Nyquist at ss_cold (about 20 minutes on one
