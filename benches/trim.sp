@@ -446,11 +446,13 @@ let low_mv = trips[0]
 let high_mv = trips[31]
 let step_mv = vecmax(steps)
 let least_step_mv = vecmin(steps)
+let least_step_ratio = least_step_mv / mean(steps)
 echo "raw_mv = $&raw"
 echo "low_mv = $&low_mv"
 echo "high_mv = $&high_mv"
 echo "step_mv = $&step_mv"
 echo "least_step_mv = $&least_step_mv"
+echo "least_step_ratio = $&least_step_ratio"
 echo "runs = $&runs"
 .endc
 
