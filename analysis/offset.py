@@ -18,6 +18,9 @@ COLUMNS = ("v(vin)", "v(vcm)", "v(xdut.s_top)", "v(rst_n)", "v(valid)", *DATA_BI
 # of the bench
 LEVELS = (("nominal", 0), ("cm_high", 1), ("cm_low", -1))
 
+# The bench's shift, the vcm_wander row's limit
+SHIFT = 12e-3
+
 # vin and vcm are read this long before the top switch opens
 BEFORE_OPEN = 500e-12
 
@@ -196,7 +199,7 @@ def main(argv=None):
     parser.add_argument("--vdd", type=float, default=float(os.environ.get("SIGNOFF_VDD", "1.8")))
     parser.add_argument("--vref", type=float, default=float(os.environ.get("SIGNOFF_VREF", "1.2")))
     parser.add_argument("--vcm", type=float, default=float(os.environ.get("SIGNOFF_VCM", "0.6")))
-    parser.add_argument("--shift", type=float, default=0.03)
+    parser.add_argument("--shift", type=float, default=SHIFT)
     parser.add_argument("--period", type=float, default=10e-9)
     arguments = parser.parse_args(argv)
 

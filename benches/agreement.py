@@ -12,7 +12,7 @@ from pathlib import Path
 ROOT = Path(__file__).resolve().parent.parent
 sys.path.insert(0, str(ROOT))
 
-from analysis.offset import calibration_figures, conversions, levels  # noqa: E402
+from analysis.offset import SHIFT, calibration_figures, conversions, levels  # noqa: E402
 from analysis.table import TableError, read_table  # noqa: E402
 from analysis.trim import TrimError, read_log  # noqa: E402
 from benches.spice_run import BenchError, environment, ngspice  # noqa: E402
@@ -63,7 +63,7 @@ def converter_residual(folder, header, netlist, vdd, vref, vcm):
     try:
         table = read_table(folder / "offset.txt")
         calibration, done = calibration_figures(table, vdd, PERIOD)
-        nominal = levels(conversions(table, vdd, done), vcm, 0.03, count=1)[0]
+        nominal = levels(conversions(table, vdd, done), vcm, SHIFT, count=1)[0]
     except TableError as error:
         raise BenchError(f"converter run: {error}") from None
     return (nominal.transition - vref / 2) * 1e3, calibration["trim_code"]

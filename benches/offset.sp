@@ -1,4 +1,4 @@
-offset: input-referred offset at the 127/128 transition after calibration, at vcm and vcm +-30 mV (whole converter)
+offset: input-referred offset at the 127/128 transition after calibration, at vcm and vcm +-12 mV (whole converter)
 * ============================================================================
 * offset.sp    residual offset of the calibrated converter
 * ============================================================================
@@ -33,28 +33,30 @@ vrst  rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst  rst_source rst_n 50
 
 .param t0     = 392.5n
-.param shift  = 30m
+.param shift  = 12m
 .param levels = 3
 
 * ----------------------------------------------------------------------------
 * Common mode
 * ----------------------------------------------------------------------------
 
-* The search below moves vcm to vcm + 30 mV once the transition at vcm is
-* bracketed, and to vcm - 30 mV once that level is. Each change starts as
-* the level's last conversion is read, once its decisions are made. The search writes the waveforms of vcm_source, vassist and vstep
-* with alter while the run is paused. Their second point, at 1 s, lies past
-* every run, so they add no breakpoint during calibration.
+* The shift is the vcm_wander row's limit on the step that a full-scale
+* input puts on vcm. The search below moves vcm to vcm + 12 mV once the
+* transition at vcm is bracketed, and to vcm - 12 mV once that level is.
+* Each change starts as the level's last conversion is read, once its
+* decisions are made. The search writes the waveforms of vcm_source,
+* vassist and vstep with alter while the run is paused. Their second point,
+* at 1 s, lies past every run, so they add no breakpoint during calibration.
 vcm_source vcm_source 0 pwl(0 {vcm} 1 {vcm})
 rcm        vcm_source vcm 1k
 
-* The 1 kohm and the 80 pF decoupling settle in about 80 ns, longer than one
-* conversion. For 13 ns after each change the bench adds the current of a
-* 20 ohm path from the new level, a time constant of about 2 ns at every
-* decap corner. It is off 6 ns before the sampling phase ends, so each level
-* is measured with the 1 kohm source alone.
+* The 1 kohm and the 240 to 260 pF decoupling settle in about 250 ns, longer
+* than two conversions. For 13 ns after each change the bench adds the
+* current of an 8 ohm path from the new level, a time constant of 1.9 to
+* 2.1 ns over the decap corners. It is off 6 ns before the sampling phase
+* ends, so each level is measured with the 1 kohm source alone.
 vassist assist 0 pwl(0 0 1 0)
-bassist 0 vcm i = v(assist) * (v(vcm_source) - v(vcm)) / 20
+bassist 0 vcm i = v(assist) * (v(vcm_source) - v(vcm)) / 8
 
 * ----------------------------------------------------------------------------
 * Input servo

@@ -4,6 +4,8 @@
 
 import importlib.util
 import math
+import re
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -12,6 +14,7 @@ from analysis import offset
 from analysis.table import TableError
 
 CASES = Path(__file__).parent / "cases"
+ROOT = Path(__file__).parent.parent
 
 _spec = importlib.util.spec_from_file_location("offset_case", CASES / "offset_case.py")
 case = importlib.util.module_from_spec(_spec)
@@ -125,6 +128,13 @@ def test_vcm_within_band_passes(tmp_path):
     assert run_figures(path)[0]["residual_mv"] == pytest.approx(0.375, abs=1e-6)
 
 
+def test_former_shift_fails(tmp_path):
+    former = 30e-3 - case.SHIFT
+    path = case.write(tmp_path / "run.txt", [0.5e-3] * 3, vcm_errors=(0.0, former, -former))
+    with pytest.raises(TableError, match="vcm lies"):
+        run_figures(path)
+
+
 def test_missing_level_fails(tmp_path):
     conversions = [item for item in case.servo([0.5e-3] * 3) if item[2] < 2]
     with pytest.raises(TableError):
@@ -166,3 +176,23 @@ def test_garbled_table_fails(tmp_path):
 def test_missing_table_fails(tmp_path, capsys):
     assert offset.main([str(tmp_path / "absent.txt")]) == 1
     assert "residual_mv = failed" in capsys.readouterr().out
+
+
+# ----------------------------------------------------------------------------
+# Common-mode shift
+# ----------------------------------------------------------------------------
+
+def test_shift_is_the_wander_limit():
+    with open(ROOT / "signoff" / "bidrel.toml", "rb") as file:
+        rows = {row["name"]: row for row in tomllib.load(file)["spec"]}
+    limit = rows["vcm_wander"]["max"] * 1e-3
+
+    deck = (ROOT / "benches" / "offset.sp").read_text()
+    bench = re.findall(r"^\.param\s+shift\s*=\s*(\d+(?:\.\d+)?)m\s*$", deck, re.MULTILINE)
+    trim = (ROOT / "benches" / "trim.sp").read_text()
+    tables = re.findall(r"^\s*let shift = (-?\d+(?:\.\d+)?)\s*$", trim, re.MULTILINE)
+
+    assert [float(value) * 1e-3 for value in bench] == pytest.approx([limit])
+    assert sorted(float(value) * 1e-3 for value in tables if float(value) != 0) == pytest.approx([-limit, limit])
+    assert offset.SHIFT == pytest.approx(limit)
+    assert case.SHIFT == pytest.approx(limit)
