@@ -17,7 +17,7 @@ export TMPDIR := /tmp
 # The kit's magicrc and the LVS script find the kit through the environment
 export PDK_ROOT
 
-.PHONY: all cosim synth xschem controller-bench reset-test controller-check flow layout comparator-extract comparator-lvs layout-plot datasheet-plots test package noisy-calibration crossings model-vs-transistors lock clean
+.PHONY: all cosim synth xschem controller-bench reset-test controller-check flow layout comparator-extract comparator-lvs layout-plot datasheet-plots test package noisy-calibration crossings model-vs-transistors offset-spread lock clean
 
 all: cosim synth comparator-extract xschem
 
@@ -193,6 +193,22 @@ crossings: all
 # records/model_vs_transistors.rst
 model-vs-transistors: all
 	$(PYTHON) records/model_vs_transistors.py
+
+# The raw offset of 30 mismatch samples on the trim bench at tt, seeds 1 to
+# 30 as the sign-off rows draw them (about 11 minutes on three cores),
+# written to records/offset_spread.rst. signoff exits 1 on residual_bound, a
+# pending row of the same bench, so its status goes to the log and the record
+# fails on any sample without a value instead. The folder is removed first so
+# that old values cannot stand in for a run that stopped.
+OFFSET_SPREAD := signoff sim signoff/bidrel.toml trim --corner tt --samples 30 --seed 0 -j 3 --out build/signoff/offset-spread
+
+offset-spread: all
+	rm -rf build/signoff/offset-spread
+	mkdir -p build/records
+	$(OFFSET_SPREAD) > build/records/offset_spread.txt 2>&1; \
+		echo "signoff exited with status $$?" >> build/records/offset_spread.txt
+	tail -4 build/records/offset_spread.txt
+	$(PYTHON) records/offset_spread.py --command "$(OFFSET_SPREAD)" build/signoff/offset-spread
 
 # The layout plot in doc/, written with KLayout's module, which $(PYTHON_EXE)
 # carries

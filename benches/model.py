@@ -3,7 +3,8 @@
 # model.py    block runs at the corner, then the converter model
 # ============================================================================
 """SNDR, SFDR and INL of the converter model, its parameters simulated at the
-corner (or the array alone in a mismatch sample)."""
+corner (or the array alone in a mismatch sample), and the share of a spread
+of parts that calibrates within 2.5 mV."""
 
 import sys
 import time
@@ -21,6 +22,7 @@ from model import blocks  # noqa: E402
 from model.blocks import BlockError, BlockFigures  # noqa: E402
 from model.comparator import calibrate  # noqa: E402
 from model.converter import evaluate, static_transitions  # noqa: E402
+from model.parts import WITHIN_MV, calibrate_parts  # noqa: E402
 
 DECKS = ROOT / "benches/model_decks"
 
@@ -101,6 +103,7 @@ def main():
         result = evaluate(converter, seed=MODEL_SEED)
         write_code_list(folder / "model_codes.txt", result.codes, header="model codes, fin = 4095/8192 fs")
         np.savetxt(folder / "model_transitions.txt", result.transitions, header="transition levels (V), codes 1 to 255")
+        parts = calibrate_parts(figures.trips_mv, figures.raw_mv, figures.noise_uv, converter.plate_sigma)
     except (BenchError, BlockError, SpectrumError, ValueError, OSError) as error:
         print(f"model: {error}", file=sys.stderr)
         return 1
@@ -122,6 +125,14 @@ def main():
     print(f"residual_mv = {result.residual_mv:.4f}")
     print(f"noiseless_code = {quiet_code}")
     print(f"noiseless_residual_mv = {converter.comparator.trip(quiet_code) * 1e3:.4f}")
+
+    # parts searched with noise on this corner's table, raw offsets from tt
+    spread = parts.spread
+    print(f"note: parts_within_share is the model's figure, {parts.count} parts with raw offsets drawn from "
+          f"a mean of {spread.mean_mv:+.2f} mV and a standard deviation of {spread.sigma_mv:.2f} mV "
+          f"(records/offset_spread.rst, {spread.samples} samples at tt) against the nominal part's "
+          f"{figures.raw_mv:+.2f} mV, worst residual {parts.worst_mv:+.3f} mV against {WITHIN_MV} mV")
+    print(f"parts_within_share = {parts.within_share:.4f}")
     return 0
 
 
