@@ -19,7 +19,7 @@ COLUMNS = ("v(vin)", "v(vcm)", "v(xdut.s_top)", "v(rst_n)", "v(valid)", *DATA_BI
 LEVELS = (("nominal", 0), ("cm_high", 1), ("cm_low", -1))
 
 # The bench's shift, the vcm_wander row's limit
-SHIFT = 12e-3
+SHIFT = 9e-3
 
 # vin and vcm are read this long before the top switch opens
 BEFORE_OPEN = 500e-12

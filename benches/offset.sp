@@ -1,4 +1,4 @@
-offset: input-referred offset at the 127/128 transition after calibration, at vcm and vcm +-12 mV (whole converter)
+offset: input-referred offset at the 127/128 transition after calibration, at vcm and vcm +-9 mV (whole converter)
 * ============================================================================
 * offset.sp    residual offset of the calibrated converter
 * ============================================================================
@@ -33,7 +33,7 @@ vrst  rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst  rst_source rst_n 50
 
 .param t0     = 392.5n
-.param shift  = 12m
+.param shift  = 9m
 .param levels = 3
 
 * ----------------------------------------------------------------------------
@@ -41,8 +41,8 @@ rrst  rst_source rst_n 50
 * ----------------------------------------------------------------------------
 
 * The shift is the vcm_wander row's limit on the step that a full-scale
-* input puts on vcm. The search below moves vcm to vcm + 12 mV once the
-* transition at vcm is bracketed, and to vcm - 12 mV once that level is.
+* input puts on vcm. The search below moves vcm to vcm + 9 mV once the
+* transition at vcm is bracketed, and to vcm - 9 mV once that level is.
 * Each change starts as the level's last conversion is read, once its
 * decisions are made. The search writes the waveforms of vcm_source,
 * vassist and vstep with alter while the run is paused. Their second point,

@@ -97,7 +97,7 @@ save v(dec) v(inp) v(inn) v(clk_cmp) v(xcomparator.outp) v(xcomparator.outn) v(x
 * One decision a run from reset, read 2.5 ns after the clock edge, dec = 1 when
 * the plates are above the trip point. Jobs 0 to 31 are codes 0 to 31 at vcm,
 * job 32 the raw offset (code 16 with the search unit on), jobs 33 to 64 and
-* 65 to 96 the codes at vcm + 12 mV and vcm - 12 mV, the vcm_wander row's
+* 65 to 96 the codes at vcm + 9 mV and vcm - 9 mV, the vcm_wander row's
 * limit. A mismatch sample stops after job 32. Each bracket starts from a
 * prediction and is moved outwards when the trip point lies beyond it.
 
@@ -140,11 +140,11 @@ while job < jobs
   end
   if job > 32
     let code = job - 33
-    let shift = 12
+    let shift = 9
   end
   if job > 64
     let code = job - 65
-    let shift = -12
+    let shift = -9
   end
 
   * trim code and common mode

@@ -11,20 +11,20 @@
 * ----------------------------------------------------------------------------
 * Decoupling array
 * ----------------------------------------------------------------------------
-* 2040 cells of 5 x 2 um, 139 pF at ss, -40 C. The MIM array is 22% high at
+* 2800 cells of 5 x 2 um, 191 pF at ss, -40 C. The MIM array is 22% high at
 * the ss corners, so a full-scale step moves 3.0 pC onto this net. With the
-* MIM stack above, the 2040 cells hold that step to 11.3 mV at ss and 8.3 mV
-* at ff, under half the 29.9 and 19.8 mV of 1400 cells alone. 1400 cells
-* under the same stack still stepped 16.5 mV at ss, -40 C and 12.0 mV at ff,
-* -40 C. Short channels keep the series resistance of each cell near 1 kohm.
+* MIM stack above, the 2800 cells hold that step to 8.3 mV at ss, -40 C and
+* 6.0 mV at ff, -40 C, against 29.9 and 19.5 mV with 1400 cells alone. The
+* common-mode tables of the trim bench shift by the wander row's limit, and
+* at 12 mV (2040 cells) the residual bound at ff, 85 C read 2.59 mV.
+* Short channels keep the series resistance of each cell near 1 kohm.
 *
 * A cell is about 2.3 um along the channel (the 2 um gate and a shared
 * 0.29 um source-drain strip with its contacts) by 5.8 um across it (5 um of
 * diffusion, the gate contact 0.44 um beyond it, the poly end and the poly
 * space), 13.3 um2, and about 14 um2 with the substrate taps and the array's
-* edge. The 2040 cells take about 28,600 um2, 154 um by 185 um, of which the
-* 640 beyond the former 1400 take 9,000 um2.
-xcell vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2040
+* edge. The 2800 cells take about 39,200 um2, 185 um by 212 um.
+xcell vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2800
 + ad=1.45 as=1.45 pd=10.58 ps=10.58
 
 * ----------------------------------------------------------------------------
@@ -34,12 +34,12 @@ xcell vss vcm vss vss sky130_fd_pr__nfet_01v8_lvt w=5 l=2 m=2040
 * vcm, as the contact of the lower MIM's capm plate and the bottom plate of
 * the upper one, and metal3 and metal5 carry vss, so both sit between vcm and
 * vss. The kit names the MIM on metal4 cap_mim_m3_2. A MIM may be drawn at
-* most 30 um a side, so each layer is five by six plates of 30 um at the
-* 0.84 um capm spacing, 154 um by 185 um over the cells. At 2.0 fF/um2
-* typical, 2.23 at cap high and 1.78 at cap low, the two layers give 109 pF
-* typical, 122 pF at ss and 96 pF at ff.
-xmim_m3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=30
-xmim_m4 vss vcm sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=30
+* most 30 um a side, so each layer is six by seven plates of 30 um at the
+* 0.84 um capm spacing, 185 um by 216 um over the cells. At 2.0 fF/um2
+* typical, 2.23 at cap high and 1.78 at cap low, the two layers give 153 pF
+* typical, 171 pF at ss and 135 pF at ff.
+xmim_m3 vcm vss sky130_fd_pr__cap_mim_m3_1 w=30 l=30 m=42
+xmim_m4 vss vcm sky130_fd_pr__cap_mim_m3_2 w=30 l=30 m=42
 
 * ----------------------------------------------------------------------------
 * Wire load estimate

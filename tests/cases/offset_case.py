@@ -9,7 +9,7 @@ from pathlib import Path
 VDD = 1.8
 VREF = 1.2
 VCM = 0.6
-SHIFT = 0.012
+SHIFT = 0.009
 PERIOD = 10e-9
 EDGE = 100e-12
 
