@@ -123,7 +123,7 @@ layout: $(LAYOUT)
 # Magic writes the generated subcells beside the cell. The folder is emptied
 # first because load reads an old comparator.mag and the script would paint
 # over it.
-$(LAYOUT): layout/comparator.tcl
+$(LAYOUT): layout/comparator.tcl layout/trim_unit.tcl
 	rm -rf build/layout
 	mkdir -p build/layout
 	cd build/layout && $(MAGIC) ../../layout/comparator.tcl > comparator.log 2>&1 \
