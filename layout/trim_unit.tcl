@@ -40,6 +40,10 @@ proc via3 {x y} {
     centred via3 $x $y 0.32 0.32
 }
 
+# ----------------------------------------------------------------------------
+# Trim unit dimensions
+# ----------------------------------------------------------------------------
+
 namespace eval trim {
     variable cap_cell sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 
@@ -61,7 +65,6 @@ namespace eval trim {
     variable switch_x    1.40
     variable switch_y    7.00
 }
-
 
 proc trim::pin {name layer x0 y0 x1 y1 index} {
     box values [um $x0] [um $y0] [um $x1] [um $y1]
@@ -114,6 +117,7 @@ proc trim::gate_y {track} {
 # against the model's 0.7833 fF. The siblings' pitch read 1.58 fF here.
 # tests/test_trim_unit.py repeats the comparison.
 
+# One terminal's shapes (PART side), or its bus column alone (column)
 proc trim::vpp_shapes {part rotate} {
     set s 1.8
     set shapes {
