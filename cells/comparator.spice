@@ -303,6 +303,13 @@ xfixed_p2_c fixed_p2 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 xfixed_p2_s fixed_p2 vss vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
 + ad=0.1218 as=0.1218 pd=1.42 ps=1.42
 xfixed_p2_d vss fixed_p2 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+* A fourth unit, its switch held off, adds the two cells in series, about
+* half what an always-on unit adds. It lifts the reach at ss, 1.62 V, -40 C
+* with the passives low, where the extracted wiring left the high end short.
+xfixed_p3_c fixed_p3 p vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
+xfixed_p3_s fixed_p3 vdd vdd vdd sky130_fd_pr__pfet_01v8 w=0.42 l=0.15
++ ad=0.1218 as=0.1218 pd=1.42 ps=1.42
+xfixed_p3_d vss fixed_p3 vss sky130_fd_pr__cap_vpp_01p8x01p8_m1m2_noshield
 
 * ----------------------------------------------------------------------------
 * Trim bank on Q

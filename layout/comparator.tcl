@@ -180,15 +180,17 @@ lappend pins [list q $cint_channel below $spine_q -1 cint_q c1]
 # Three rows of twelve units a side, P left of the axis and Q right of it,
 # mirrored unit for unit. Each row lists the gate track of its units from the
 # axis outward (track k holds bit 4 - k), F for the units that only one
-# side has (P's three always-on units, Q's search unit) and E for a filler,
-# which has the tracks, the rails and a unit's vss and p or q columns but no
-# devices. Track 5 holds search_b on Q and vss on P, so that the always-on
-# units are drawn as every other unit.
+# side has (P's three always-on units, Q's search unit), O for P's unit held
+# off, whose place on Q is a filler, and E for a filler. A filler has the
+# tracks and the rails, and the vss and p or q columns that a unit would show
+# the unit beside it, but no devices. At the outer end of a row it faces no
+# unit and is left without the columns. Track 5 holds search_b on Q and vss
+# on P, so that the always-on units are drawn as every other unit.
 
 set bank_rows {
     {0 1 0 2 0 F 0 3 0 1 0 E}
     {1 0 2 0 1 4 1 0 2 0 1 F}
-    {0 1 0 2 0 F 0 3 0 1 0 E}
+    {0 1 0 2 0 F 0 3 0 1 0 O}
 }
 # The banks' risers come down in the alley between them, so that none passes
 # over a unit, whose floating node would couple to it.
@@ -543,7 +545,7 @@ proc track_y {channel group net} {
 # ----------------------------------------------------------------------------
 
 draw_vpp_1p8
-foreach gate {0 1 2 3 4 5 none} { draw_trim_unit trim_unit_$gate $gate }
+foreach gate {0 1 2 3 4 5 vdd none blank} { draw_trim_unit trim_unit_$gate $gate }
 
 load comparator -silent
 box values 0 0 0 0
@@ -752,14 +754,19 @@ for {set row 0} {$row < [llength $bank_rows]} {incr row} {
     set slot 0
     foreach gate [lindex $bank_rows $row] {
         foreach side {p q} {
-            if {$gate eq "E"} {
+            if {$gate eq "E" || ($gate eq "O" && $side eq "q")} {
                 set cell trim_unit_none
+            } elseif {$gate eq "O"} {
+                set cell trim_unit_vdd
             } elseif {$gate ne "F"} {
                 set cell trim_unit_$gate
             } elseif {$side eq "p" || $row == 0} {
                 set cell trim_unit_5
             } else {
                 set cell trim_unit_none
+            }
+            if {$cell eq "trim_unit_none" && $slot == 11} {
+                set cell trim_unit_blank
             }
             if {$side eq "p"} {
                 set x [expr {-$bank_gap / 2.0 - ($slot + 1) * $trim::width}]

@@ -281,8 +281,8 @@ proc draw_trim_unit {name gate} {
         track_width track node_y node_y cap_cell cap_cell \
         cap_x cap_x cap_d_y cap_d_y cap_c_y cap_c_y cap_size size \
         switch_x x0 switch_y y0
-    if {$gate ni {0 1 2 3 4 5 none}} {
-        error "draw_trim_unit: gate must be 0 to 5 or none"
+    if {$gate ni {0 1 2 3 4 5 vdd none blank}} {
+        error "draw_trim_unit: gate must be 0 to 5, vdd, none or blank"
     }
 
     trim::begin $name
@@ -316,7 +316,7 @@ proc draw_trim_unit {name gate} {
 
     if {$gate eq "none"} {
         foreach shape [trim::edge_shapes] { rect {*}$shape }
-    } else {
+    } elseif {$gate ne "blank"} {
         # Capacitors
         box values [um $cap_x] [um $cap_d_y] \
             [um $cap_x] [um $cap_d_y]
@@ -369,11 +369,16 @@ proc draw_trim_unit {name gate} {
         rect m1 [expr {$x0 - 0.145}] [expr {$y0 - 0.90}] \
             [expr {$x0 + 0.145}] [expr {$y0 - 0.23}]
 
-        # Gate riser to its track
-        set y [trim::gate_y $gate]
+        # Gate riser to its track, or up to the vdd rail for a switch held off
         set via_y [expr {$y0 - 0.74}]
         centred via1 $x0 $via_y 0.26 0.26
-        centred via2 $x0 $y 0.28 0.28
+        if {$gate eq "vdd"} {
+            set y $h
+            via1 $x0 $y
+        } else {
+            set y [trim::gate_y $gate]
+            centred via2 $x0 $y 0.28 0.28
+        }
         rect m2 [expr {$x0 - 0.145}] [expr {min($y, $via_y) - 0.19}] \
             [expr {$x0 + 0.145}] [expr {max($y, $via_y) + 0.19}]
     }
