@@ -43,7 +43,8 @@ The findings are listed in the following table.
        is still charging at the end of the 20 ns window, an error of 0.3 to
        0.76 LSB.
      - serious
-     - ``vcm_decap`` puts about 80 pF of MOS capacitance on the ``vcm`` net.
+     - ``vcm_decap`` put about 95 pF of MOS capacitance on the ``vcm`` net,
+       and since D3 about 360 pF of MOS and stacked MIM capacitance.
      - Settling bench (``settling.error_lsb``) at ss_cold and ss_hot, both
        step directions, with the 1 kohm bias path and the decap in place.
    * - R3
@@ -133,7 +134,8 @@ The findings are listed in the following table.
      - moderate
      - None in the circuit, since the shift is common to both inputs.
      - Offset bench. ``residual_mv`` is the worst of the residuals at
-       ``vcm`` and at ``vcm`` +-30 mV, each also printed.
+       ``vcm`` and at ``vcm`` shifted by the limit of the ``vcm_wander`` row
+       (+-9 mV since D3, +-30 mV before), each also printed.
 
 2. Findings of the second review
 --------------------------------
@@ -165,7 +167,7 @@ row of this design that now measures it.
        measured at nominal ``vcm`` alone reads low.
      - moderate
      - ``residual_mv`` is the worst of the residuals at ``vcm`` and at
-       ``vcm`` +-30 mV.
+       ``vcm`` shifted by the ``vcm_wander`` limit (+-9 mV since D3).
      - Offset bench, with its analysis tested in ``tests/test_offset.py``.
    * - S3
      - An Id/gm spread of 1.8 over corners breaks the 3.6 mV step.
@@ -219,7 +221,7 @@ table is named.
      - serious
      - The offset bench converts with the whole top level: vin through
        50 ohm, the real bottom switches, array and top switch. A bench servo
-       brackets the 127/128 transition to 0.25 mV at vcm and vcm +-30 mV,
+       brackets the 127/128 transition to 0.25 mV at vcm and vcm +-9 mV,
        and the figure is input-referred (transition minus 128 LSB). A run of
        the former fixed 13-conversion deck at 10 ps and reltol 1e-5 gave the
        same 13 codes and residual at tt, sample 1 (``doc/failures.rst``,
@@ -246,15 +248,16 @@ table is named.
        the far codes.
      - serious
      - The trim bench prints a residual bound for every code the search can
-       end on: half the largest step, the code's trip movement over vcm
-       +-30 mV and the vote's noise allowance (sigma / 1.875, the slope of a
-       majority of five). The bound is not met at the far codes: the trim
-       strength follows the strong-inversion pair's Id/gm, which grows
-       about 3 % for vcm + 30 mV. Three attempts are recorded in
-       ``doc/failures.rst``, item 15.
+       end on: half the largest step, the code's trip movement over the
+       ``vcm_wander`` limit and the vote's noise allowance (sigma / 1.875,
+       the slope of a majority of five). The trim strength follows the
+       strong-inversion pair's Id/gm, which grows about 3 % for vcm +
+       30 mV, and at +-30 mV the bound was not met at the far codes after
+       three attempts (``doc/failures.rst``, item 15). With the quieter vcm
+       of D3 the shift is +-9 mV, and the bound is met at every corner
+       (item 50).
      - Project row ``residual_bound`` (``trim.bound_mv``, 2.5 mV at five
-       corners), open in ``signoff/pending``. The analysis is tested in
-       ``tests/test_trim.py``.
+       corners). The analysis is tested in ``tests/test_trim.py``.
    * - C4
      - The noise estimate was taken at an operating point below the
        integration's current, and at 1278 uV (ss_cold) broke the plan's
@@ -331,10 +334,10 @@ table is named.
      - The capture's spectrum and histogram are product code in
        ``analysis/spectrum.py`` and ``analysis/linearity.py``, tested in
        ``tests/test_spectrum.py``. The crossings are
-       run by ``make crossings`` and recorded in ``doc/crossings.rst``. One
-       crossing misses (the high trim reach at ss with the passives low,
-       29.72 mV against 30 mV, and 29.79 mV on the extracted comparator) and
-       stands in ``signoff/pending``.
+       run by ``make crossings`` and recorded in ``doc/crossings.rst``. The
+       high trim reach at ss with the passives low missed (29.72 mV against
+       30 mV, and 29.79 mV on the extracted comparator) until a fourth fixed
+       unit on P was drawn (``doc/failures.rst``, item 51).
      - Project rows ``top_switch_first`` (150 ps) and
        ``conversion_after_bottom`` (100 ps) at ff_cold, from the settling
        bench.
@@ -358,3 +361,78 @@ table is named.
        comparator (whole CI run of commit 3ae8495) it reads 2.39 to 3.40 mV,
        worst at ff_hot. The planted bank fault (bits 4 and 3 of the P bank
        crossed) fails it at every corner with 11 to 15 mV.
+
+4. Findings of the review of the drawn comparator and the model
+---------------------------------------------------------------
+
+The drawn comparator, the model, the routed controller and the datasheet
+were reviewed as landed, with the settling bench at ss_cold, the trim bench
+at ff_hot on the extraction and Magic extractions of the trim unit beside
+the kit's own vpp cells. The six findings are listed in the following
+table. D4 to D6 are not covered yet.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 5 30 9 28 28
+
+   * - Id
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - D1
+     - The benches simulate the kit's model of the 1.8 um vpp cell
+       (0.783 fF), but the drawn cell extracted at 1.229 fF on Magic's
+       ratio for the kit's m1m2 noshield cells, so the trim step in silicon
+       would be about 1.5 times the simulated one.
+     - serious
+     - The cell is redrawn with one finger a side on each layer and
+       extracts at 0.783 fF on that ratio (``doc/failures.rst``, item 48).
+     - ``tests/test_trim_unit.py`` in ``make test``: it draws the cell with
+       ``layout/trim_unit.tcl``, extracts it and the kit's 02p4x04p6 and
+       04p4x04p6 cells with Magic, and fails outside 10 % of the model or
+       when Magic, the kit or a cell is missing.
+   * - D2
+     - The trim steps into codes 8, 16 and 24 were 0.68, 0.51 and 0.68 of
+       the mean at ff_hot on the extraction, which costs reach.
+     - moderate
+     - The units beside the riser alley and beside a filler lacked the
+       neighbouring column that every other unit node couples to. The
+       alley ends and the inner fillers now carry it (item 49).
+     - Reported row ``trim_step_evenness`` (``trim.least_step_ratio``, the
+       smallest step over the mean) at five corners, and ``trim_step``.
+   * - D3
+     - The vcm net stepped 29.9 mV at ss_cold after a full-scale input
+       step, and the trip point's movement over vcm +-30 mV made 1.64 mV of
+       the 3.56 mV residual bound at ff_hot.
+     - moderate
+     - ``vcm_decap`` holds 2800 MOS cells under two layers of MIM plates,
+       about 360 pF at ss. The step is 8.3 mV at ss_cold, and the offset
+       bench and the bound's common-mode tables shift vcm by +-9 mV, the
+       limit of the new row (item 50).
+     - Project row ``vcm_wander`` (``settling.vcm_step_mv``, at most 9 mV)
+       at five corners, ``residual_bound`` and ``residual_offset``.
+       ``tests/test_offset.py`` fails when a bench's shift differs from
+       the row's limit.
+   * - D4
+     - The input gates' PMOS channel forms between 0.5 and 0.9 V, and the
+       second harmonic it causes is the largest spur at every corner (SFDR
+       51.6 dB, SNDR 46.94 dB at ss_cold, model).
+     - moderate
+     - Not made yet.
+     - Not covered yet. ``sndr`` is met and the ``sfdr`` stretch row is
+       missed.
+   * - D5
+     - The settling decks load the plates and clk_cmp with 15, 15 and
+       20 fF estimates in place of the comparator, and the decision deck
+       drives the bottom plates through ideal resistors and clocks the
+       comparator through its own inverters.
+     - moderate
+     - Not made yet.
+     - Not covered yet.
+   * - D6
+     - The layout script assigns tracks and risers by a left-edge packer
+       (about 270 lines) in place of fixed tables.
+     - minor
+     - Not made yet.
+     - Not covered yet.

@@ -18,7 +18,7 @@ is also drawn, and every bench simulates its extracted netlist (section 3).
              track                               sample
  vin ──50Ω──[TG]──┐                      ┌──[top_switch]──┐
  vref ─10Ω──[P ]──┼─ b7..b0, bt ─ array ─┤ top            ├── vcm net ──1kΩ── vcm pin
- vss ───────[N ]──┘   (256 C)            │                │   (vcm_decap, 80 pF)
+ vss ───────[N ]──┘   (256 C)            │                │   (vcm_decap, 360 pF)
    bottom_switch                         │     ┌─[C_ref switch]
                                      inp │     │ inn  (C_ref = 64 C)
                                    ┌─────┴─────┴────┐
@@ -152,10 +152,16 @@ The matching that the design needs is drawn as follows.
 | Latch, reset devices, output inverters, SR latch | mirrored about the axis, P side left and Q side right |
 | Routing | the two nets of each pair (p and q, outp and outn, inp and inn, set and clear, dec and dec_b) on mirrored tracks and risers; a net of its own on the axis or on two mirrored risers |
 | Integration capacitors | eleven kit vpp cells a node, in two mirrored columns |
-| Trim banks | three rows of twelve units a side, mirrored unit for unit, Q's search unit and fillers where P has its three always-on units; a ground track between each row's node track and its gate lines, and the risers in an alley between the banks with ground risers beside p and q |
+| Trim banks | three rows of twelve units a side, mirrored unit for unit, Q's search unit and fillers where P has its three always-on units and its unit held off; a ground track between each row's node track and its gate lines, and the risers in an alley between the banks with ground risers beside p and q |
+| Trim unit surroundings | every unit node faces the p or q and vss columns of a neighbour: the alley end of each row and every inner filler carry the same columns, so every unit node couples to its side within 3 % |
 
 The bank's unit capacitor, the kit's 1.8 um vpp cell, has a model but no
-layout in the kit, so the script draws it after its 4.4 um sibling. signoff
+layout in the kit, so `layout/trim_unit.tcl` draws it, with one finger a
+side on each layer. Magic's flat extraction reads the kit's own m1m2
+noshield cells at 1.275 and 1.303 times their models, and the drawn cell at
+1.010 fF, which is 0.783 fF on the mean of those ratios, the model's value.
+`tests/test_trim_unit.py` extracts the three cells and fails when the drawn
+cell moves more than 10 % from its model. signoff
 flattens a layout before Magic extracts it, and Magic writes vpp cells only
 as subcircuit calls, so signoff's own LVS finds none of them; that item
 stands in `signoff/pending` with the reason. `make comparator-lvs` stands in
@@ -273,9 +279,9 @@ and print `signoff/pending`:
 Continuous integration (`.ci/run`) installs the Python packages of
 `requirements.txt` and runs the second command.
 
-Four longer runs are kept outside continuous integration, each with its own
-configuration in `records/`, and their results are recorded in
-`doc/failures.rst`, `doc/crossings.rst` and `records/model_vs_transistors.rst`.
+Five longer runs are kept outside continuous integration, and their results
+are recorded in `doc/failures.rst`, `doc/crossings.rst`,
+`records/model_vs_transistors.rst` and `records/offset_spread.rst`.
 The table below lists them.
 
 | Target | Runs |
@@ -283,6 +289,7 @@ The table below lists them.
 | `make package` | the settling bench at ff_cold with and without a package model of 0.2 ohm, 1 nH and 1 pF on vref and each supply |
 | `make noisy-calibration` | one calibration at tt and ss_cold with seeded comparator noise, against the same part without it |
 | `make crossings` | dc_codes, trim and decision at eight process, supply, temperature and passive crossings, written to `doc/crossings.rst` |
+| `make offset-spread` | the trim bench at tt over 30 mismatch samples, whose raw offsets' mean and spread the model's parts are drawn from, written to `records/offset_spread.rst` |
 | `make model-vs-transistors` | 64 conversions of a sine, 31 cycles, on the whole converter at ss_cold against the model on the same instants, written to `records/model_vs_transistors.rst` |
 | `make layout-plot` | the layout plot `doc/comparator_layout.png`, with KLayout's module under `$PYTHON_EXE` |
 | `make datasheet-plots` | the datasheet's plots in `doc/`, from the last `signoff run` of `signoff/bidrel.toml`, with matplotlib |
