@@ -369,18 +369,20 @@ proc draw_trim_unit {name gate} {
         rect m1 [expr {$x0 - 0.145}] [expr {$y0 - 0.90}] \
             [expr {$x0 + 0.145}] [expr {$y0 - 0.23}]
 
-        # Gate riser to its track, or up to the vdd rail for a switch held off
+        # Gate riser to its track, or up to the vdd rail for a switch held off.
+        # Every riser spans all six tracks, so that each unit node sees the
+        # same length of its own gate line whatever its bit.
         set via_y [expr {$y0 - 0.74}]
         centred via1 $x0 $via_y 0.26 0.26
+        set low  [expr {min([trim::gate_y 0], $via_y) - 0.19}]
+        set high [expr {[trim::gate_y 5] + 0.19}]
         if {$gate eq "vdd"} {
-            set y $h
-            via1 $x0 $y
+            set high [expr {$h + 0.16}]
+            via1 $x0 $h
         } else {
-            set y [trim::gate_y $gate]
-            centred via2 $x0 $y 0.28 0.28
+            centred via2 $x0 [trim::gate_y $gate] 0.28 0.28
         }
-        rect m2 [expr {$x0 - 0.145}] [expr {min($y, $via_y) - 0.19}] \
-            [expr {$x0 + 0.145}] [expr {max($y, $via_y) + 0.19}]
+        rect m2 [expr {$x0 - 0.145}] $low [expr {$x0 + 0.145}] $high
     }
 
     property FIXED_BBOX [format "0 0 %d %d" [expr {round($w / 0.005)}] \
