@@ -1306,13 +1306,21 @@ unit beside the filler in row 2, had no such neighbour and coupled 0.08 to
 a side were weaker. The alley end of every row and every inner filler now
 carry the vss and p or q columns that a unit shows its neighbour, and every
 unit node couples to its side within 3.0 % (0.2445 to 0.2519 fF). The
-smallest step is now 0.92 of the mean at ff_hot and 0.94 at ss_cold (trim
-bench, nominal part, commit b73f5ef). The rest comes from the unit nodes'
-coupling to each other, 0.09 fF to each neighbour, which makes a unit's off
-capacitance depend on its neighbours' states. A cell whose side buses
-shield the neighbour halved that coupling but raised each node's coupling
-to p or q by a fifth, and with it the largest step at ff_hot to 3.54 mV, so
-it was not kept.
+smallest step was then 0.92 of the mean at ff_hot and 0.94 at ss_cold (trim
+bench, nominal part, commit b73f5ef), and the steps into codes 4, 12, 20 and
+28 were 4 % above the mean. A linear model of the extracted capacitances
+(unit nodes floating or held, solved for the charge that p and q see) gave
+the same pattern. Each unit's gate riser had run only as far as its own
+track, so its node saw a length of gate line that depended on its bit, and
+the bit-2 units came out 1.2 % stronger than the bit-0 units. Every riser
+now spans the six tracks. The units' strengths then agree within 0.4 % in
+that model, the largest step is 1.01 of the mean at ff_hot, the smallest
+0.89 (commit 9f5bd1d), and every step is about 1.6 % smaller. The rest
+comes from the unit nodes' coupling to each other, 0.09 fF to each
+neighbour, which makes a unit's off capacitance depend on its neighbours'
+states. A cell whose side buses shield the neighbour halved that coupling
+but raised each node's coupling to p or q by a fifth, and with it the
+largest step at ff_hot to 3.54 mV, so it was not kept.
 
 50. The vcm wander in the residual bound
 ----------------------------------------
@@ -1338,7 +1346,8 @@ The MIM plates (cap_mim_m3_1 and cap_mim_m3_2, 30 um a side) lie over the
 MOS cells. The third array is kept. It costs about 39,000 um2 against about
 19,600 um2 for the first, an estimate, since the array is not drawn. With
 the bank of item 49 and the fixed unit of item 51 the bound reads 2.42 mV at
-ff_hot, 2.11 mV at tt and 1.78 mV at ss_cold (commit b73f5ef).
+ff_hot, 2.11 mV at tt and 1.78 mV at ss_cold (commit b73f5ef), and with
+the equal risers of item 49 2.32, 2.08 and 1.76 mV (commit 9f5bd1d).
 
 51. Trim reach at ss, -40 C with the passives low, on the redrawn bank
 ---------------------------------------------------------------------
@@ -1353,3 +1362,11 @@ the rows' outer ends, where no unit faces them, lift it to 31.23 mV, with
 b73f5ef). The unit held off was first placed in row 0, where its gate riser
 to the vdd rail came 0.06 um from the riser of row 1's unit above it
 (metal2 spacing, Magic and KLayout), and now sits in row 2.
+
+``make crossings`` on commit b73f5ef then found the largest step at ff,
+1.98 V, 85 C with the passives high at 3.604 mV against 3.6 mV, 1.033 times
+the mean step there, from the steps into codes 4, 12, 20 and 28. With the
+equal risers of item 49 it reads 3.491 mV, and the two reaches that bound
+the centre read -33.67 mV at ss_cold (margin row -33 mV) and +30.66 mV at
+ss_cold_rc_low (trim bench, nominal part, commit 9f5bd1d). Moving the centre
+would help one at the other's cost.
