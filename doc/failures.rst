@@ -1282,91 +1282,40 @@ now uses the routed 2.0 ns, and has not been run again.
 -----------------------------------------
 
 The benches simulated the kit's model of the 1.8 um vpp cell (0.783 fF),
-which has no kit layout, while the layout script drew a cell with two
-fingers a side on each layer. Magic's flat extraction reads it at 1.585 fF,
-and the kit's own m1m2 noshield cells at 1.275 (02p4x04p6, 5.571 against
-4.37 fF) and 1.303 (04p4x04p6, 10.175 against 7.81 fF) times their models.
-On that ratio the drawn unit was 1.229 fF, 57 % above the simulated one, and
-the trim step in silicon would have been about 1.5 times the simulated one.
-The cell now has one finger a side on each layer, 0.285 um wide at 0.23 um
-gaps (``layout/trim_unit.tcl``). It extracts at 1.010 fF, 0.783 fF on the
-mean ratio. ``tests/test_trim_unit.py`` draws it with the layout's own
-procedure, extracts it and the two kit cells, and fails outside 10 %.
+but the drawn cell extracted at 1.585 fF, 1.229 fF on Magic's ratio for the
+kit's m1m2 noshield cells (1.275 and 1.303). The cell now has one finger a
+side on each layer and reads 0.783 fF on that ratio, which
+``tests/test_trim_unit.py`` holds within 10 %.
 
 49. Short trim steps at the carries into codes 8, 16 and 24
 -----------------------------------------------------------
 
-On the extracted comparator the steps into codes 8, 16 and 24 were 2.14,
-1.62 and 2.14 mV at ff_hot against a mean of 3.15 mV (smallest over mean
-0.51), and 0.65 of the mean at ss_cold. The schematic's table at ff_hot is
-even (0.99). Each unit node couples about 0.24 fF to the p or q column of
-the unit beside it. The unit at the alley end of each row, and Q's bit-4
-unit beside the filler in row 2, had no such neighbour and coupled 0.08 to
-0.12 fF, so two of P's sixteen bit-4 units, three of Q's and one bit-3 unit
-a side were weaker. The alley end of every row and every inner filler now
-carry the vss and p or q columns that a unit shows its neighbour, and every
-unit node couples to its side within 3.0 % (0.2445 to 0.2519 fF). The
-smallest step was then 0.92 of the mean at ff_hot and 0.94 at ss_cold (trim
-bench, nominal part, commit b73f5ef), and the steps into codes 4, 12, 20 and
-28 were 4 % above the mean. A linear model of the extracted capacitances
-(unit nodes floating or held, solved for the charge that p and q see) gave
-the same pattern. Each unit's gate riser had run only as far as its own
-track, so its node saw a length of gate line that depended on its bit, and
-the bit-2 units came out 1.2 % stronger than the bit-0 units. Every riser
-now spans the six tracks. The units' strengths then agree within 0.4 % in
-that model, the largest step is 1.01 of the mean at ff_hot, the smallest
-0.89 (commit 9f5bd1d), and every step is about 1.6 % smaller. The rest
-comes from the unit nodes' coupling to each other, 0.09 fF to each
-neighbour, which makes a unit's off capacitance depend on its neighbours'
-states. A cell whose side buses shield the neighbour halved that coupling
-but raised each node's coupling to p or q by a fifth, and with it the
-largest step at ff_hot to 3.54 mV, so it was not kept.
+On the extraction these steps were 0.51 to 0.68 of the mean at ff_hot. The
+units beside the riser alley and beside a filler lacked the neighbouring
+p or q column that every other unit node couples to (0.08 against 0.24 fF).
+The alley ends and the inner fillers now carry it, and every gate riser
+spans the six tracks, since a riser of its bit's length made the bit-2
+units 1.2 % stronger. The smallest step is 0.89 of the mean at ff_hot
+(commit 9f5bd1d). The rest comes from the units' nodes coupling 0.09 fF to
+each other.
 
 50. The vcm wander in the residual bound
 ----------------------------------------
 
-Each sample kicks the vcm net by the array's charge, and with 95 pF of MOS
-decoupling behind the 1 kohm pin the settling bench read a vcm step of
-29.9 mV at ss_cold and 19.5 mV at ff_cold. The residual bound took the trip
-point's movement over vcm +-30 mV, 1.64 of its 3.56 mV at ff_hot. Two
-decoupling arrays were tried, with the offset bench and the trim bench's
-common-mode tables shifted by the limit of the new vcm_wander row (settling
-bench, trim bench at ff_hot, nominal part, on the comparator as drawn
-before item 49).
+With 95 pF on the vcm net a full-scale step moved it 29.9 mV at ss_cold,
+and the trip point's movement over vcm +-30 mV made 1.64 of the 3.56 mV
+residual bound at ff_hot. 2040 MOS cells under 30 MIM plates a layer gave
+11.3 mV and a bound of 2.59 mV with a 12 mV row. 2800 cells under 42 plates
+give 8.3 mV, the vcm_wander row is 9 mV, and the bound reads 2.32 mV at
+ff_hot (commit 9f5bd1d), at an estimated 39,000 um2 of decoupling.
 
-=========================================  ============  ============  =========  ===============
-Decoupling                                 Step ss_cold  Step ff_cold  Row limit  Bound at ff_hot
-=========================================  ============  ============  =========  ===============
-1400 MOS cells                             29.9 mV       19.5 mV       (30 mV)    3.56 mV
-2040 MOS cells, 30 MIM plates a layer      11.3 mV       8.2 mV        12 mV      2.59 mV
-2800 MOS cells, 42 MIM plates a layer      8.3 mV        6.0 mV        9 mV       2.42 mV
-=========================================  ============  ============  =========  ===============
+51. Trim reach at the crossings
+-------------------------------
 
-The MIM plates (cap_mim_m3_1 and cap_mim_m3_2, 30 um a side) lie over the
-MOS cells. The third array is kept. It costs about 39,000 um2 against about
-19,600 um2 for the first, an estimate, since the array is not drawn. With
-the bank of item 49 and the fixed unit of item 51 the bound reads 2.42 mV at
-ff_hot, 2.11 mV at tt and 1.78 mV at ss_cold (commit b73f5ef), and with
-the equal risers of item 49 2.32, 2.08 and 1.76 mV (commit 9f5bd1d).
-
-51. Trim reach at ss, -40 C with the passives low, on the redrawn bank
----------------------------------------------------------------------
-
-The columns that item 49 added to the fillers put about 0.5 fF more wiring
-on q than on p, which moved the trim range down by 1.1 mV at ss_cold, and
-the high reach at the crossing ss_cold_rc_low fell from 29.79 to 29.17 mV
-(``signoff sim records/crossings.toml trim --corner ss_cold_rc_low``). A
-fourth fixed unit on P, its switch held off, and fillers without columns at
-the rows' outer ends, where no unit faces them, lift it to 31.23 mV, with
--34.15 / +36.96 mV at ss_cold against the +-33 mV margin rows (commit
-b73f5ef). The unit held off was first placed in row 0, where its gate riser
-to the vdd rail came 0.06 um from the riser of row 1's unit above it
-(metal2 spacing, Magic and KLayout), and now sits in row 2.
-
-``make crossings`` on commit b73f5ef then found the largest step at ff,
-1.98 V, 85 C with the passives high at 3.604 mV against 3.6 mV, 1.033 times
-the mean step there, from the steps into codes 4, 12, 20 and 28. With the
-equal risers of item 49 it reads 3.491 mV, and the two reaches that bound
-the centre read -33.67 mV at ss_cold (margin row -33 mV) and +30.66 mV at
-ss_cold_rc_low (trim bench, nominal part, commit 9f5bd1d). Moving the centre
-would help one at the other's cost.
+The columns of item 49 put 0.5 fF more wiring on q than on p, and the high
+reach at ss_cold_rc_low fell to 29.17 mV. A fourth fixed unit on P, its
+switch held off, and no columns in the fillers at the rows' outer ends lift
+it to 30.66 mV, with -33.67 mV at ss_cold against the -33 mV margin row.
+The largest step at ff_hot_rc_high read 3.604 mV against 3.6 mV until the
+risers of item 49 made it 3.491 mV (commit 9f5bd1d). In row 0 the held-off
+unit's riser to the vdd rail broke metal2 spacing, so it sits in row 2.
