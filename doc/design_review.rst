@@ -398,7 +398,9 @@ table. D4 to D6 are not covered yet.
      - moderate
      - The units beside the riser alley and beside a filler lacked the
        neighbouring column that every other unit node couples to. The
-       alley ends and the inner fillers now carry it (item 49).
+       alley ends and the inner fillers now carry it, and every gate riser
+       spans the six tracks, so that no unit's strength depends on its bit
+       (item 49). The smallest step is 0.89 of the mean at ff_hot.
      - Reported row ``trim_step_evenness`` (``trim.least_step_ratio``, the
        smallest step over the mean) at five corners, and ``trim_step``.
    * - D3
