@@ -25,7 +25,7 @@ MSB first. The calibration ends 38 clocks after reset is released.
 -------------------------
 
 Every figure below comes from one whole run of continuous integration
-(``.ci/run``) on a clean clone of commit b27672b (2026-12-26), unless it says otherwise.
+(``.ci/run``) on a clean clone of commit a715d7c (2026-12-26), unless it says otherwise.
 The comparator is simulated from its own extraction of the drawn layout, and
 the other blocks from their schematics. Rows marked "model" come from the
 Python model of the converter (``model/``), whose parameters the model bench
@@ -111,12 +111,12 @@ routed layout.
    * - residual input-referred offset after calibration
      - 2.5 mV
      - 1.375 mV
-     - tt, sample 3
+     - tt, sample 2
      - extracted
    * - residual offset, stretch
      - 1.2 mV
      - 1.375 mV (missed)
-     - tt, sample 3
+     - tt, sample 2
      - extracted
    * - clocks from reset release to the end of calibration
      - 64
@@ -125,22 +125,38 @@ routed layout.
      - extracted
    * - trip point at the most negative trim code
      - -30 mV
-     - -34.25 mV
+     - -33.67 mV
      - ss_cold
      - extracted
    * - trip point at the most positive trim code
      - +30 mV
-     - +35.46 mV
+     - +36.48 mV
      - ss_cold
      - extracted
    * - largest step between adjacent trim codes
      - 3.6 mV
-     - 3.41 mV
+     - 3.24 mV
      - ff_hot
      - extracted
+   * - smallest trim step over the mean step
+     - none
+     - 0.89
+     - ff_hot
+     - extracted
+   * - residual bound: half the largest step, the trip point's movement
+       over vcm +-9 mV and the vote's noise allowance
+     - 2.5 mV
+     - 2.32 mV
+     - ff_hot
+     - extracted
+   * - vcm net's step after a full-scale input step
+     - 9 mV
+     - 8.22 mV
+     - ss_hot
+     - schematic
    * - comparator decision time, 1 mV beyond the trip point
      - 3 ns
-     - 1.91 ns
+     - 1.92 ns
      - ss_hot
      - extracted
    * - comparator noise, an estimate from .noise
@@ -150,7 +166,7 @@ routed layout.
      - extracted
    * - full-scale step from 50 ohm, error at the end of sampling
      - 0.25 LSB
-     - 0.0022 LSB
+     - 0.0048 LSB
      - ss_hot
      - schematic
    * - DAC error at the comparator clock, worst bit transition
@@ -165,7 +181,7 @@ routed layout.
      - schematic
    * - power at 10 MS/s, logic and reference included
      - 800 uW
-     - 597 uW
+     - 598 uW
      - tt
      - extracted
    * - SNDR, fin = 4095/8192 fs
@@ -180,12 +196,12 @@ routed layout.
      - model
    * - INL with the kit's capacitor mismatch
      - 0.75 LSB
-     - 0.055 LSB
-     - tt, sample 6
+     - 0.043 LSB
+     - tt, sample 7
      - model
    * - residual offset, model against transistors
      - 1 mV
-     - 0.26 mV
+     - 0.30 mV
      - ss_cold
      - model and extracted
    * - controller, routed: DRC and antenna violations
@@ -204,13 +220,11 @@ routed layout.
      - ff_n40C_1v95
      - routed
 
-One project row of the trim is not met. The residual bound (half the
-largest trim step, plus the trip point's movement over vcm +-30 mV, plus the
-vote's noise allowance) reads 3.56 mV at ff_hot against 2.5 mV, after three
-recorded attempts, because the trim strength follows the input pair's Id/gm,
-which grows about 3 % for vcm + 30 mV. The residual offset measured on the
-whole converter, at vcm and at vcm +-30 mV, meets its 2.5 mV row at every
-corner and sample.
+The vcm net is decoupled on chip by about 360 pF at ss (MOS cells under two
+layers of MIM), so a full-scale input step moves it by at most 8.22 mV. The
+residual offset is measured on the whole converter at vcm and at vcm
++-9 mV, the limit of that step, and the residual bound takes the trip
+point's movement over the same +-9 mV.
 
 6. Offset before and after calibration
 --------------------------------------
@@ -222,14 +236,20 @@ converter after it.
 =========================================  ============================
 Figure                                     Value (extracted comparator)
 =========================================  ============================
-offset at code 16, before calibration      -11.54 to +17.31 mV
+offset at code 16, before calibration      +4.13 to +15.98 mV
 residual after calibration, magnitude      0.125 to 1.375 mV
-trim codes reached                         9 to 19
-samples on their predicted code            19 of 20, the other one next
+trim codes reached                         9 to 14
+samples on their predicted code            16 of 20, the others next
 =========================================  ============================
 
 The predicted code is the one that the search reaches on the sample's own
 32-code trim table.
+
+The model calibrates 1000 parts at each corner, their raw offsets drawn
+from the mean and standard deviation of 30 mismatch samples at tt (+2.40 mV
+and 14.00 mV, ``records/offset_spread.rst``). The share within 2.5 mV is
+0.992 at ss_cold and 0.997 to 0.999 at the other corners. The parts that
+miss are those whose raw offset lies beyond the trim range.
 
 The trim transfer below is the trip point on the plates against the trim
 code at each corner (trim bench, extracted comparator).
@@ -243,11 +263,11 @@ at each corner in the table below (agreement bench).
 =========  =========  =================  ======================  ==========
 Corner     Trim code  Model (mV)         Transistors (mV)        Difference
 =========  =========  =================  ======================  ==========
-tt         16         -0.970             -1.125                  0.155
-ss_cold    15         +0.138             -0.125                  0.263
-ss_hot     15         -0.158             -0.375                  0.218
-ff_cold    16         +0.166             +0.375                  0.209
-ff_hot     16         -0.086             +0.125                  0.211
+tt         15         +0.265             +0.125                  0.140
+ss_cold    15         -0.328             -0.625                  0.297
+ss_hot     15         -0.724             -0.875                  0.152
+ff_cold    16         -1.076             -0.875                  0.201
+ff_hot     16         -1.514             -1.375                  0.138
 =========  =========  =================  ======================  ==========
 
 7. Dynamic performance
@@ -262,11 +282,11 @@ table below gives the model's figures.
 =========  =========  =========  ===============
 Corner     SNDR (dB)  SFDR (dB)  Largest spur
 =========  =========  =========  ===============
-tt         48.41      54.64      second harmonic
+tt         48.44      54.58      second harmonic
 ss_cold    46.94      51.60      second harmonic
-ss_hot     47.92      53.18      second harmonic
-ff_cold    48.69      55.90      second harmonic
-ff_hot     48.86      57.45      second harmonic
+ss_hot     47.89      53.10      second harmonic
+ff_cold    48.65      56.01      second harmonic
+ff_hot     48.77      57.73      second harmonic
 =========  =========  =========  ===============
 
 The spectrum below is the model's at the corner of least SNDR.
@@ -314,10 +334,12 @@ resistance moves by at most 50 ohm over 0 to 1.2 V at ss, 1.62 V, -40 C
 ----------
 
 The comparator, with its trim banks, trim drivers and SR latch, is drawn in
-Magic (``layout/comparator.tcl``) on 8384 um^2, with 630 fF of wiring in its
-own extraction. It passes DRC in the kit's KLayout deck and in Magic, and
-Netgen matches its extraction to the schematic (271 devices). The rest of the
-converter is not drawn.
+Magic (``layout/comparator.tcl``, with the trim unit in
+``layout/trim_unit.tcl``) on 8384 um^2, with 661 fF of wiring in its own
+extraction. It passes DRC in the kit's KLayout deck and in Magic, and Netgen
+matches its extraction to the schematic (274 devices). The drawn 1.8 um trim
+capacitor extracts at its model's 0.783 fF on Magic's ratio for the kit's
+own cells. The rest of the converter is not drawn.
 
 .. image:: comparator_layout.png
 
@@ -329,11 +351,9 @@ The items below stand in ``signoff/pending``.
 ===========================  =================================================
 Item                         State
 ===========================  =================================================
-residual_bound               3.56 mV at ff_hot against 2.5 mV, three attempts
 comparator LVS in signoff    signoff's flat extraction loses the vpp cells;
                              ``make comparator-lvs`` stands in
 reference_decoupling         no damped on-chip decoupling for the package
-crossing_ss_cold_rc_low      trim reach +29.79 mV against 30 mV, extracted
 ci_time                      whole CI runs take 28.5 to 31.5 minutes, aim 30
 ===========================  =================================================
 

@@ -39,15 +39,16 @@ The datasheet, `doc/datasheet.rst`, gives the same figures with the converter's
 pins, operating conditions and plots.
 
 The figures below come from one whole run of continuous integration
-(`.ci/run`) on a clean clone of commit b27672b on 2026-12-26. Every
+(`.ci/run`) on a clean clone of commit a715d7c on 2026-12-26, with a copy of
+the shared folder beside it. Every
 transistor bench of the converter simulates the comparator's own extraction
 of its drawn layout (section 3) and the other blocks from their schematics;
 signoff's table labels these figures "on the schematic" because of those
-other blocks. The sndr, sfdr and inl rows come from the Python model
-(section 4), whose block parameters the model bench simulates at the same
-corner, and model_agreement holds the model against the transistors. The
-controller's rows come from its routed layout (section 10). Worst is over
-the corners named in the specification (tt, ss_cold, ss_hot, ff_cold,
+other blocks. The sndr, sfdr, inl and parts_within rows come from the Python
+model (section 4), whose block parameters the model bench simulates at the
+same corner, and model_agreement holds the model against the transistors.
+The controller's rows come from its routed layout (section 10). Worst is
+over the corners named in the specification (tt, ss_cold, ss_hot, ff_cold,
 ff_hot) and, where a row draws mismatch, over four samples at each (ten at
 tt for inl).
 
@@ -55,77 +56,77 @@ tt for inl).
 |---|---|---|---|---|---|
 | function_typical: eight DC codes after calibration | 1 LSB | 0 LSB | tt | transistors | met |
 | dc_codes: the same at every corner | 1 LSB | 0 LSB | all five | transistors | met |
-| residual_offset, on the whole converter, worst of vcm and vcm +-30 mV | 2.5 mV | 1.375 mV | tt, sample 3 | transistors | met |
-| residual_offset_stretch | 1.2 mV | 1.375 mV | tt, sample 3 | transistors | missed (stretch) |
-| raw_offset at code 16, reported | none | -11.54 to +17.31 mV | 20 samples | transistors | reported |
+| residual_offset, on the whole converter, worst of vcm and vcm +-9 mV | 2.5 mV | 1.375 mV | tt, sample 2 | transistors | met |
+| residual_offset_stretch | 1.2 mV | 1.375 mV | tt, sample 2 | transistors | missed (stretch) |
+| raw_offset at code 16, reported | none | +4.13 to +15.98 mV | 20 samples | transistors | reported |
 | calibration_clocks | 64 | 38 | all | transistors | met |
-| trim_range_low, trim_margin_low | -30 mV, -33 mV | -34.25 mV | ss_cold | transistors | met |
-| trim_range_high, trim_margin_high | +30 mV, +33 mV | +35.46 mV | ss_cold | transistors | met |
-| trim_step (project row) | 3.6 mV | 3.41 mV | ff_hot | transistors | met |
-| residual_bound (project row) | 2.5 mV | 3.56 mV | ff_hot | transistors | missed, pending |
-| decision_time | 3 ns | 1.91 ns | ss_hot | transistors | met |
-| metastable_overlap, metastable_settle (project rows) | 0 ps, 4 ns | 0 ps, 3.52 ns | ss_cold | transistors | met |
+| trim_range_low, trim_margin_low | -30 mV, -33 mV | -33.67 mV | ss_cold | transistors | met |
+| trim_range_high, trim_margin_high | +30 mV, +33 mV | +36.48 mV | ss_cold | transistors | met |
+| trim_step (project row) | 3.6 mV | 3.24 mV | ff_hot | transistors | met |
+| trim_step_evenness, smallest step over the mean step (project row) | none | 0.89 to 0.92 | ff_hot least | transistors | reported |
+| residual_bound (project row) | 2.5 mV | 2.32 mV | ff_hot | transistors | met |
+| vcm_wander (project row) | 9 mV | 8.22 mV | ss_hot | transistors | met |
+| decision_time | 3 ns | 1.92 ns | ss_hot | transistors | met |
+| metastable_overlap, metastable_settle (project rows) | 0 ps, 4 ns | 0 ps, 3.68 ns | ss_cold | transistors | met |
 | comparator_noise, an estimate from .noise | none | 329 uV at tt, 411 uV worst | ff_hot | transistors | reported |
-| sampling_settling | 0.25 LSB | 0.0022 LSB | ss_hot | transistors | met |
+| sampling_settling | 0.25 LSB | 0.0048 LSB | ss_hot | transistors | met |
 | dac_settling (project row) | 0.25 LSB | 0.055 LSB | ss_cold | transistors | met |
-| bottom_plate_excursion (project row) | 200 mV | 109 mV | ss_hot | transistors | met |
-| top_plate_low (project row) | -0.25 V | -0.169 V | ff_cold | transistors | met |
+| bottom_plate_excursion (project row) | 200 mV | 111 mV | ss_hot | transistors | met |
+| top_plate_low (project row) | -0.25 V | -0.171 V | ff_cold | transistors | met |
 | top_switch_first, conversion_after_bottom (project rows) | 150 ps, 100 ps | 242 ps, 237 ps | ff_cold | transistors | met |
 | input_switch_span | 50 ohm | 46.3 ohm | ss_cold | transistors | met |
-| power, with the synthesized controller | 800 uW | 597 uW | tt | transistors | met |
+| power, with the synthesized controller | 800 uW | 598 uW | tt | transistors | met |
 | startup_drift, startup_codes (project rows) | 0.2 mV, 1 LSB | 0.0025 mV, 0 LSB | tt | transistors | met |
 | sndr | 46 dB | 46.94 dB | ss_cold | model | met |
 | sfdr (stretch) | 55 dB | 51.60 dB | ss_cold | model | missed (stretch) |
-| inl | 0.75 LSB | 0.055 LSB | tt, sample 6 | model | met |
-| model_agreement | 1 mV | 0.26 mV | ss_cold | model, transistors | met |
+| inl | 0.75 LSB | 0.043 LSB | tt, sample 7 | model | met |
+| parts_within, share of 1000 parts within 2.5 mV (project row) | none | 0.992 | ss_cold | model | reported |
+| model_agreement | 1 mV | 0.30 mV | ss_cold | model, transistors | met |
 | controller_bench, reset_test | 0 | 0 | RTL, gate level | logic | met |
 | route_violations | 0 | 0 | flow | routed | met |
 | setup_slack, hold_slack | 0 ns | 0.051 ns, 0.264 ns | slow, fast | routed | met |
 
 The drawn comparator alone (`signoff/comparator.toml`, same run) passed
-DRC in the kit's KLayout deck and in Magic, its decision_time (1.92 ns at
+DRC in the kit's KLayout deck and in Magic, its decision_time (1.93 ns at
 ss_hot on the extraction) and its planted layout fault. The table below gives
 its figures.
 
 | Figure | Value |
 |---|---|
 | comparator.area_um2 | 8384 um^2 |
-| comparator.wiring_fF, the own extraction's wiring capacitance | 630 fF |
-| devices matched by `make comparator-lvs` | 271 |
+| comparator.wiring_fF, the own extraction's wiring capacitance | 661 fF |
+| devices matched by `make comparator-lvs` | 274 |
 
-The run did not pass, and the design is not signed off: the job exited
-with status 0, and both configurations ended in SIGNOFF OPEN, every item
-that failed standing in `signoff/pending`. The comparator's LVS item is a
-`tool:` row there, which `make comparator-lvs` stands in for. The
-converter's three planted faults were caught: the crossed bank bits failed
-trim_step at every corner, the narrow input PMOS failed sndr, and the vote
-kept on two decisions of five failed controller_bench. `analysis/same_part.py`
-found all 20 mismatch samples calibrated to the code that their own trim
-table predicts, or one next to it (19 on it).
+The converter's configuration ended in SIGNOFF PASS: all 32 of its rows met
+or reported, its three planted faults caught and its lock matched. The
+crossed bank bits failed trim_step at every corner, the narrow input PMOS
+failed sndr, and the vote kept on two decisions of five failed
+controller_bench. The comparator's configuration ended in SIGNOFF OPEN,
+because its LVS item is a `tool:` row in `signoff/pending`, which `make
+comparator-lvs` stands in for. The design is therefore not signed off as a
+whole. `analysis/same_part.py` found all 20 mismatch samples calibrated to
+the code that their own trim table predicts, or one next to it (16 on it).
+The job exited with status 0.
 
-The job took 31.5 minutes of wall time on 8 cores (1890 s, 00:29 to 01:00
-UTC), against the 30 minutes aimed at: the benches took 1534 s and the
-planted faults 296 s after them (`doc/failures.rst`, item 46). The run of
-commit 2f27937 before it took 1890 s as well, with 1430 s of benches and
-399 s of faults, and the run of commit cabe6a8 after it, which changed only
-documents, took 1707 s (28.5 minutes, benches 1360 s, faults 289 s), so the
-same benches take 28 to 32 minutes on this machine. Nothing was placed
-beside the clone, so its lock item
-printed not applicable. The table below gives each bench's runs, each timed
-from its command file to its log in its run folder.
+The job took 29.9 minutes of wall time on 8 cores (1793 s, 06:01 to 06:31
+UTC), against the 30 minutes aimed at: the converter's benches took 1537 s
+and its planted faults 208 s after them. Earlier runs of the same benches
+took 28.5 to 31.5 minutes (`doc/failures.rst`, item 46), so the aim is not
+held with margin. The table below gives each bench's runs, each timed from
+its command file to its log in its run folder, 193 run-minutes in all.
 
 | Bench | Runs | Minutes a run | Run-minutes |
 |---|---|---|---|
-| offset | 20 | 3.4 to 5.0 | 81 |
-| trim | 25 | 1.0 to 4.2 | 43 |
-| dc_codes | 5 | 3.9 to 5.3 | 22 |
-| agreement | 5 | 4.1 to 4.7 | 22 |
-| power | 1 | 7.4 | 7 |
-| model | 15 | 1.6 or less | 6 |
-| settling | 5 | 1.1 to 1.3 | 6 |
-| metastable, startup | 1 each | 3.6, 3.0 | 7 |
-| flow, controller | 1 each | 2.1, 1.0 | 3 |
-| decision, noise, input_switch | 8 | 0.5 or less | 1 |
+| offset | 20 | 3.9 to 6.1 | 99 |
+| trim | 25 | 0.6 to 2.3 | 26 |
+| agreement | 5 | 4.2 to 4.7 | 22 |
+| dc_codes | 5 | 3.3 to 4.4 | 20 |
+| power | 1 | 7.6 | 8 |
+| settling | 5 | 0.9 to 1.2 | 5 |
+| model | 15 | 1.1 or less | 5 |
+| metastable, startup | 1 each | 2.6, 3.2 | 6 |
+| flow, controller | 1 each | 2.0, 1.0 | 3 |
+| decision, noise, input_switch | 8 | 0.4 or less | 1 |
 
 The offset bench picks each conversion's input from the codes before it and
 ends once its three levels of vcm are bracketed to 0.25 mV, and the offset
@@ -225,27 +226,41 @@ plates after the search unit is switched off.
 
 The figures below are from the model, with block parameters from the
 extracted comparator and the other blocks' schematics, in the whole CI run
-of commit b27672b (section 2). The last column is the time of the four
+of commit a715d7c (section 2). The last column is the time of the four
 ngspice runs, eight runs sharing the machine. The model itself takes well
 under a second.
 
-| Corner | SNDR (dB) | SFDR (dB) | Tracking delay (ps) | Trim code | Residual (mV) | Block runs (s) |
-|---|---|---|---|---|---|---|
-| tt | 48.41 | 54.64 | 328 to 494 | 16 | 0.98 | 75 |
-| ss_cold | 46.94 | 51.61 | 460 to 745 | 16 | 1.30 | 64 |
-| ss_hot | 47.92 | 53.18 | 543 to 750 | 15 | 0.16 | 66 |
-| ff_cold | 48.69 | 55.90 | 231 to 380 | 16 | -0.17 | 98 |
-| ff_hot | 48.86 | 57.45 | 265 to 417 | 16 | 0.09 | 81 |
+| Corner | SNDR (dB) | SFDR (dB) | Tracking delay (ps) | Trim code | Residual (mV) | Parts within 2.5 mV | Block runs (s) |
+|---|---|---|---|---|---|---|---|
+| tt | 48.44 | 54.58 | 329 to 496 | 15 | -0.24 | 0.997 | 64 |
+| ss_cold | 46.94 | 51.60 | 462 to 749 | 15 | 0.34 | 0.992 | 42 |
+| ss_hot | 47.89 | 53.10 | 546 to 753 | 15 | 0.72 | 0.997 | 49 |
+| ff_cold | 48.65 | 56.01 | 232 to 381 | 16 | 1.05 | 0.997 | 66 |
+| ff_hot | 48.77 | 57.73 | 266 to 418 | 16 | 1.51 | 0.999 | 52 |
 
 The SNDR row is met at every corner, with 0.94 dB to spare at ss_cold. The
 SFDR stretch row is missed at tt, ss_cold and ss_hot. At every corner the
 largest spur is the second harmonic (bin 2), from the tracking delay's rise
-with vin. In the same run the ten mismatch samples at tt gave an INL of 0.014 to 0.055 LSB
-against the 0.75 LSB limit, in about 2 s each. The trim table takes most of a
-corner's time (103 to 129 transient runs). The planted fault
-`tests/faults/input_pmos_narrow.patch` draws the transmission gate's PMOS at
-0.42 um for 2.42 um, and the model's SNDR at ss_cold falls to 39.74 dB (the
-faults check of the same CI run, model figures from the faulted schematic).
+with vin. In the same run the ten mismatch samples at tt gave an INL of
+0.021 to 0.043 LSB against the 0.75 LSB limit. The trim table takes most of
+a corner's time. The planted fault `tests/faults/input_pmos_narrow.patch`
+draws the transmission gate's PMOS at 0.42 um for 2.42 um, and the model's
+SNDR at ss_cold falls to 39.68 dB (the faults check of the same CI run,
+model figures from the faulted schematic).
+
+The model also calibrates 1000 parts at each corner. Their raw offsets are
+drawn from a normal distribution with the mean and standard deviation that
+30 mismatch samples of the trim bench at tt gave (`make offset-spread`,
+`records/offset_spread.rst`: +2.40 mV and 14.00 mV, from -29.95 to
++28.80 mV). Each part's trim table is the corner's table moved by its raw
+offset less the nominal part's, and each is searched with noise as the
+controller searches. The parts_within row reports the share of parts whose
+residual lies within 2.5 mV, a figure of the model. The parts that miss are
+those whose raw offset lies beyond the trim range. At ss_cold, where the
+range is narrowest, 12 of the 1000 parts lie beyond it and 8 miss 2.5 mV.
+Every part within the range ends within 2.17 mV at every corner (the same
+draws replayed on that run's trim tables). The four mismatch samples at
+each corner of the transistor benches lie within the range.
 
 `make model-vs-transistors` holds the model against the whole converter on
 64 conversions of a sine near Nyquist at ss_cold (about 20 minutes on one
@@ -390,7 +405,7 @@ violations from its route log and DRC report, and times the routed design in
 OpenSTA at each corner alone. Parasitics are extracted by OpenRCX with the
 kit's maximum RC at the slow corner and its minimum RC at the fast one, and
 every delay is derated by 5 %, early and late. The table below gives its
-figures from the flow bench in the whole CI run of commit b27672b (the same
+figures from the flow bench in the whole CI run of commit a715d7c (the same
 as its single run on commit 7a4184b), on the routed layout.
 
 | Figure | Value |
