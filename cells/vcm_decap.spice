@@ -13,7 +13,7 @@
 * ----------------------------------------------------------------------------
 * 2800 cells of 5 x 2 um, 191 pF at ss, -40 C. The MIM array is 22% high at
 * the ss corners, so a full-scale step moves 3.0 pC onto this net. With the
-* MIM stack above, the 2800 cells hold that step to 8.3 mV at ss, -40 C and
+* MIM stack above, the 2800 cells hold that step to 8.2 mV at ss, -40 C and
 * 6.0 mV at ff, -40 C, against 29.9 and 19.5 mV with 1400 cells alone. The
 * common-mode tables of the trim bench shift by the wander row's limit, and
 * at 12 mV (2040 cells) the residual bound at ff, 85 C read 2.59 mV.

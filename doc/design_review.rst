@@ -409,7 +409,7 @@ table. D4 to D6 are not covered yet.
        the 3.56 mV residual bound at ff_hot.
      - moderate
      - ``vcm_decap`` holds 2800 MOS cells under two layers of MIM plates,
-       about 360 pF at ss. The step is 8.3 mV at ss_cold, and the offset
+       about 360 pF at ss. The step is 8.22 mV at worst (ss_hot), and the offset
        bench and the bound's common-mode tables shift vcm by +-9 mV, the
        limit of the new row (item 50).
      - Project row ``vcm_wander`` (``settling.vcm_step_mv``, at most 9 mV)
