@@ -111,8 +111,8 @@ The job exited with status 0.
 The job took 29.9 minutes of wall time on 8 cores (1793 s, 06:01 to 06:31
 UTC), against the 30 minutes aimed at: the converter's benches took 1537 s
 and its planted faults 208 s after them. A second whole run, of commit
-638855b (documents changed only), gave the same figures in every row and
-the same verdicts, but took 44.9 minutes (2692 s, 06:37 to 07:22 UTC,
+638855b (comments and documents changed only), gave the same figures in
+every row and the same verdicts, but took 44.9 minutes (2692 s, 06:37 to 07:22 UTC,
 benches 2323 s, faults 305 s), with every ngspice run about 1.5 times
 slower and nothing else running. Earlier runs of the same benches took
 28.5 to 31.5 minutes (`doc/failures.rst`, item 46), so the aim is not held. The table below gives each bench's runs, each timed from
