@@ -5,13 +5,12 @@
 a sign-off values file, and fail where they differ by more than one code."""
 
 import argparse
-import csv
 import sys
-from pathlib import Path
+
+from analysis.values import read_rows
 
 CALIBRATED = "calibrated_code"
 PREDICTED = "predicted_code"
-HEADER = ["row", "where", "value", "unit", "netlist"]
 
 CORNERS = ("tt", "ss_cold", "ss_hot", "ff_cold", "ff_hot")
 SAMPLES = 4
@@ -26,21 +25,8 @@ class ValuesError(ValueError):
 
 def read_codes(path):
     """{row: {where: code}} for the two code rows of a values file."""
-    path = Path(path)
-    if not path.is_file():
-        raise ValuesError(f"{path}: no such values file")
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != HEADER:
-        raise ValuesError(f"{path}: header is not {','.join(HEADER)}")
-
     found = {CALIBRATED: {}, PREDICTED: {}}
-    for number, fields in enumerate(lines[1:], start=2):
-        if not fields:
-            continue
-        if len(fields) != len(HEADER):
-            raise ValuesError(f"{path}:{number}: {len(fields)} fields, {len(HEADER)} expected")
-        row, where, value = fields[0], fields[1].strip(), fields[2]
+    for number, row, where, value, _, _ in read_rows(path, ValuesError):
         if row not in found:
             continue
         try:

@@ -4,17 +4,20 @@
 # ============================================================================
 
 import argparse
-import csv
 import math
 import pathlib
 import statistics
 import subprocess
 import sys
 
+ROOT = pathlib.Path(__file__).resolve().parent.parent
+sys.path.insert(0, str(ROOT))
+
+from analysis.values import read_rows  # noqa: E402
+
 ROW = "raw_offset"
 CORNER = "tt"
 SAMPLES = 30
-HEADER = ["row", "where", "value", "unit", "netlist"]
 OUTPUT = pathlib.Path("records/offset_spread.rst")
 
 
@@ -28,22 +31,9 @@ class RecordError(Exception):
 
 def read_offsets(path, samples=SAMPLES, corner=CORNER):
     """{sample: raw offset in mV} for samples 1 to samples, each exactly once."""
-    path = pathlib.Path(path)
-    if not path.is_file():
-        raise RecordError(f"{path}: no such values file")
-    with path.open(newline="") as handle:
-        lines = list(csv.reader(handle))
-    if not lines or lines[0] != HEADER:
-        raise RecordError(f"{path}: header is not {','.join(HEADER)}")
-
     expected = {f"{corner} sample {sample}": sample for sample in range(1, samples + 1)}
     found, netlists = {}, set()
-    for number, fields in enumerate(lines[1:], start=2):
-        if not fields:
-            continue
-        if len(fields) != len(HEADER):
-            raise RecordError(f"{path}:{number}: {len(fields)} fields, {len(HEADER)} expected")
-        row, where, value, unit, netlist = (field.strip() for field in fields)
+    for number, row, where, value, unit, netlist in read_rows(path, RecordError):
         if row != ROW:
             continue
         if where not in expected:

@@ -171,12 +171,19 @@ def test_record_reader_fails_on_an_unexpected_sample(tmp_path):
         read_offsets(path, samples=3)
 
 
-def test_record_of_three_samples(tmp_path):
+def write_record(tmp_path, case):
+    """Status of offset_spread.py on a run folder holding the case, and its output."""
     folder = tmp_path / "run"
     (folder / "spec").mkdir(parents=True)
-    (folder / "spec/values.csv").write_text((CASES / "offset_spread_three.csv").read_text())
+    (folder / "spec/values.csv").write_text((CASES / case).read_text())
     output = tmp_path / "record.rst"
-    assert offset_spread.main([str(folder), "--command", "signoff sim", "--samples", "3", "--output", str(output)]) == 0
+    status = offset_spread.main([str(folder), "--command", "signoff sim", "--samples", "3", "--output", str(output)])
+    return status, output
+
+
+def test_record_of_three_samples(tmp_path):
+    status, output = write_record(tmp_path, "offset_spread_three.csv")
+    assert status == 0
     text = output.read_text()
     assert re.search(r"^mean \(mV\) +\+1\.000$", text, re.MULTILINE)
     assert re.search(r"^standard deviation \(mV\) +4\.583$", text, re.MULTILINE)
@@ -184,11 +191,8 @@ def test_record_of_three_samples(tmp_path):
 
 
 def test_record_fails_on_a_missing_sample(tmp_path):
-    folder = tmp_path / "run"
-    (folder / "spec").mkdir(parents=True)
-    (folder / "spec/values.csv").write_text((CASES / "offset_spread_missing.csv").read_text())
-    output = tmp_path / "record.rst"
-    assert offset_spread.main([str(folder), "--command", "signoff sim", "--samples", "3", "--output", str(output)]) == 1
+    status, output = write_record(tmp_path, "offset_spread_missing.csv")
+    assert status == 1
     assert not output.exists()
 
 
