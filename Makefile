@@ -194,20 +194,14 @@ crossings: all
 model-vs-transistors: all
 	$(PYTHON) records/model_vs_transistors.py
 
-# The raw offset of 30 mismatch samples on the trim bench at tt, seeds 1 to
-# 30 as the sign-off rows draw them (about 11 minutes on three cores),
-# written to records/offset_spread.rst. signoff exits 1 on residual_bound, a
-# pending row of the same bench, so its status goes to the log and the record
-# fails on any sample without a value instead. The folder is removed first so
-# that old values cannot stand in for a run that stopped.
+# The raw offset of 30 mismatch samples on the trim bench at tt (about 11
+# minutes on three cores), written to records/offset_spread.rst. The folder
+# is removed first so that old values cannot stand in for a run that stopped.
 OFFSET_SPREAD := signoff sim signoff/bidrel.toml trim --corner tt --samples 30 --seed 0 -j 3 --out build/signoff/offset-spread
 
 offset-spread: all
 	rm -rf build/signoff/offset-spread
-	mkdir -p build/records
-	$(OFFSET_SPREAD) > build/records/offset_spread.txt 2>&1; \
-		echo "signoff exited with status $$?" >> build/records/offset_spread.txt
-	tail -4 build/records/offset_spread.txt
+	$(OFFSET_SPREAD)
 	$(PYTHON) records/offset_spread.py --command "$(OFFSET_SPREAD)" build/signoff/offset-spread
 
 # The layout plot in doc/, written with KLayout's module, which $(PYTHON_EXE)

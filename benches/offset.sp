@@ -50,11 +50,12 @@ rrst  rst_source rst_n 50
 vcm_source vcm_source 0 pwl(0 {vcm} 1 {vcm})
 rcm        vcm_source vcm 1k
 
-* The 1 kohm and the 240 to 260 pF decoupling settle in about 250 ns, longer
-* than two conversions. For 13 ns after each change the bench adds the
-* current of an 8 ohm path from the new level, a time constant of 1.9 to
-* 2.1 ns over the decap corners. It is off 6 ns before the sampling phase
-* ends, so each level is measured with the 1 kohm source alone.
+* The 1 kohm and the 330 to 360 pF decoupling settle in about 350 ns, more
+* than three conversions. For 13 ns after each change the bench adds the
+* current of an 8 ohm path from the new level, a time constant of 2.7 to
+* 2.9 ns over the decap corners. It is off 6 ns before the sampling phase
+* ends, so each level is measured with the 1 kohm source alone, and the
+* analysis fails a level whose vcm lies over 0.5 mV from it while sampling.
 vassist assist 0 pwl(0 0 1 0)
 bassist 0 vcm i = v(assist) * (v(vcm_source) - v(vcm)) / 8
 

@@ -15,9 +15,9 @@
 * the ss corners, so a full-scale step moves 3.0 pC onto this net. With the
 * MIM stack above, the 2800 cells hold that step to 8.2 mV at ss, -40 C and
 * 6.0 mV at ff, -40 C, against 29.9 and 19.5 mV with 1400 cells alone. The
-* common-mode tables of the trim bench shift by the wander row's limit, and
-* at 12 mV (2040 cells) the residual bound at ff, 85 C read 2.59 mV.
-* Short channels keep the series resistance of each cell near 1 kohm.
+* residual bound shifts vcm by the wander row's limit, which fewer cells
+* would leave too wide. Short channels keep the series resistance of each
+* cell near 1 kohm.
 *
 * A cell is about 2.3 um along the channel (the 2 um gate and a shared
 * 0.29 um source-drain strip with its contacts) by 5.8 um across it (5 um of

@@ -394,24 +394,28 @@ table. D4 to D6 are not covered yet.
        when Magic, the kit or a cell is missing.
    * - D2
      - The trim steps into codes 8, 16 and 24 were 0.68, 0.51 and 0.68 of
-       the mean at ff_hot on the extraction, which costs reach.
+       the mean at ff_hot on the extraction (trim bench, commit f76a0c9),
+       which costs reach.
      - moderate
      - The units beside the riser alley and beside a filler lacked the
        neighbouring column that every other unit node couples to. The
        alley ends and the inner fillers now carry it, and every gate riser
        spans the six tracks, so that no unit's strength depends on its bit
-       (item 49). The smallest step is 0.89 of the mean at ff_hot.
+       (item 49). The smallest step is 0.89 of the mean at ff_hot (whole CI
+       run of commit a715d7c).
      - Reported row ``trim_step_evenness`` (``trim.least_step_ratio``, the
        smallest step over the mean) at five corners, and ``trim_step``.
    * - D3
      - The vcm net stepped 29.9 mV at ss_cold after a full-scale input
        step, and the trip point's movement over vcm +-30 mV made 1.64 mV of
-       the 3.56 mV residual bound at ff_hot.
+       the 3.56 mV residual bound at ff_hot (whole CI run of commit
+       b27672b).
      - moderate
      - ``vcm_decap`` holds 2800 MOS cells under two layers of MIM plates,
-       about 360 pF at ss. The step is 8.22 mV at worst (ss_hot), and the offset
-       bench and the bound's common-mode tables shift vcm by +-9 mV, the
-       limit of the new row (item 50).
+       about 360 pF at ss. The step is 8.22 mV at worst (ss_hot, whole CI
+       run of commit a715d7c), and the offset bench and the bound's
+       common-mode tables shift vcm by +-9 mV, the limit of the new row
+       (item 50).
      - Project row ``vcm_wander`` (``settling.vcm_step_mv``, at most 9 mV)
        at five corners, ``residual_bound`` and ``residual_offset``.
        ``tests/test_offset.py`` fails when a bench's shift differs from

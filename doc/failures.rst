@@ -1290,32 +1290,38 @@ side on each layer and reads 0.783 fF on that ratio, which
 49. Short trim steps at the carries into codes 8, 16 and 24
 -----------------------------------------------------------
 
-On the extraction these steps were 0.51 to 0.68 of the mean at ff_hot. The
+On the extraction these steps were 0.51 to 0.68 of the mean at ff_hot (trim
+bench, nominal part, commit f76a0c9). The
 units beside the riser alley and beside a filler lacked the neighbouring
 p or q column that every other unit node couples to (0.08 against 0.24 fF).
 The alley ends and the inner fillers now carry it, and every gate riser
 spans the six tracks, since a riser of its bit's length made the bit-2
 units 1.2 % stronger. The smallest step is 0.89 of the mean at ff_hot
 (commit 9f5bd1d). The rest comes from the units' nodes coupling 0.09 fF to
-each other.
+each other. The couplings were read from the extracted netlists with a
+listing, and the 1.2 % from a linear capacitance model of them, neither
+kept in the project.
 
 50. The vcm wander in the residual bound
 ----------------------------------------
 
-With 95 pF on the vcm net a full-scale step moved it 29.9 mV at ss_cold,
-and the trip point's movement over vcm +-30 mV made 1.64 of the 3.56 mV
-residual bound at ff_hot. 2040 MOS cells under 30 MIM plates a layer gave
-11.3 mV and a bound of 2.59 mV with a 12 mV row. 2800 cells under 42 plates
-give 8.3 mV, the vcm_wander row is 9 mV, and the bound reads 2.32 mV at
-ff_hot (commit 9f5bd1d), at an estimated 39,000 um2 of decoupling.
+With 95 pF on the vcm net a full-scale step moved it 29.9 mV at ss_cold
+(settling bench, commit f76a0c9), and the trip point's movement over vcm
++-30 mV made 1.64 of the 3.56 mV residual bound at ff_hot. 2040 MOS cells
+under 30 MIM plates a layer gave 11.3 mV and a bound of 2.59 mV with a
+12 mV row (settling and trim benches, commit 8da5cea). 2800 cells under 42
+plates give 8.22 mV at worst, the vcm_wander row is 9 mV, and the bound
+reads 2.32 mV at ff_hot (whole CI run of commit a715d7c), at an estimated
+39,000 um2 of decoupling.
 
 51. Trim reach at the crossings
 -------------------------------
 
 The columns of item 49 put 0.5 fF more wiring on q than on p, and the high
-reach at ss_cold_rc_low fell to 29.17 mV. A fourth fixed unit on P, its
-switch held off, and no columns in the fillers at the rows' outer ends lift
-it to 30.66 mV, with -33.67 mV at ss_cold against the -33 mV margin row.
-The largest step at ff_hot_rc_high read 3.604 mV against 3.6 mV until the
+reach at ss_cold_rc_low fell to 29.17 mV (trim bench, commit a690f2c). A
+fourth fixed unit on P, its switch held off, and no columns in the fillers
+at the rows' outer ends lift it to 30.66 mV, with -33.67 mV at ss_cold
+against the -33 mV margin row. The largest step at ff_hot_rc_high read
+3.604 mV against 3.6 mV (``make crossings`` on commit b73f5ef) until the
 risers of item 49 made it 3.491 mV (commit 9f5bd1d). In row 0 the held-off
 unit's riser to the vdd rail broke metal2 spacing, so it sits in row 2.

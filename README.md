@@ -157,13 +157,14 @@ The matching that the design needs is drawn as follows.
 | Routing | the two nets of each pair (p and q, outp and outn, inp and inn, set and clear, dec and dec_b) on mirrored tracks and risers; a net of its own on the axis or on two mirrored risers |
 | Integration capacitors | eleven kit vpp cells a node, in two mirrored columns |
 | Trim banks | three rows of twelve units a side, mirrored unit for unit, Q's search unit and fillers where P has its three always-on units and its unit held off; a ground track between each row's node track and its gate lines, and the risers in an alley between the banks with ground risers beside p and q |
-| Trim unit surroundings | every unit node faces the p or q and vss columns of a neighbour: the alley end of each row and every inner filler carry the same columns, so every unit node couples to its side within 3 % |
+| Trim unit surroundings | every unit node faces the p or q and vss columns of a neighbour: the alley end of each row and every inner filler carry the same columns, so every unit node couples to its side within 3 % (the extracted netlist of commit a690f2c, read by a listing that is not kept in the project) |
 
 The bank's unit capacitor, the kit's 1.8 um vpp cell, has a model but no
 layout in the kit, so `layout/trim_unit.tcl` draws it, with one finger a
 side on each layer. Magic's flat extraction reads the kit's own m1m2
 noshield cells at 1.275 and 1.303 times their models, and the drawn cell at
-1.010 fF, which is 0.783 fF on the mean of those ratios, the model's value.
+1.010 fF, which is 0.783 fF on the mean of those ratios, the model's value
+(Magic's extraction in `tests/test_trim_unit.py`, run on commit a715d7c).
 `tests/test_trim_unit.py` extracts the three cells and fails when the drawn
 cell moves more than 10 % from its model. signoff
 flattens a layout before Magic extracts it, and Magic writes vpp cells only
@@ -262,7 +263,7 @@ residual lies within 2.5 mV, a figure of the model. The parts that miss are
 those whose raw offset lies beyond the trim range. At ss_cold, where the
 range is narrowest, 12 of the 1000 parts lie beyond it and 8 miss 2.5 mV.
 Every part within the range ends within 2.17 mV at every corner (the same
-draws replayed on that run's trim tables). The four mismatch samples at
+draws replayed by hand on that run's trim tables, a replay that is not kept). The four mismatch samples at
 each corner of the transistor benches lie within the range.
 
 `make model-vs-transistors` holds the model against the whole converter on
