@@ -157,7 +157,7 @@ The matching that the design needs is drawn as follows.
 | Routing | the two nets of each pair (p and q, outp and outn, inp and inn, set and clear, dec and dec_b) on mirrored tracks and risers; a net of its own on the axis or on two mirrored risers |
 | Integration capacitors | eleven kit vpp cells a node, in two mirrored columns |
 | Trim banks | three rows of twelve units a side, mirrored unit for unit, Q's search unit and fillers where P has its three always-on units and its unit held off; a ground track between each row's node track and its gate lines, and the risers in an alley between the banks with ground risers beside p and q |
-| Trim unit surroundings | every unit node faces the p or q and vss columns of a neighbour: the alley end of each row and every inner filler carry the same columns, so every unit node couples to its side within 3 % (the extracted netlist of commit a690f2c, read by a listing that is not kept in the project) |
+| Trim unit surroundings | every unit node faces the p or q and vss columns of a neighbour: the alley end of each row and every inner filler carry the same columns, so every unit node couples to its side within 3.0 % (the extracted netlist of commit 656287a, read by a listing that is not kept in the project) |
 
 The bank's unit capacitor, the kit's 1.8 um vpp cell, has a model but no
 layout in the kit, so `layout/trim_unit.tcl` draws it, with one finger a
