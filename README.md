@@ -114,8 +114,13 @@ and its planted faults 208 s after them. A second whole run, of commit
 638855b (comments and documents changed only), gave the same figures in
 every row and the same verdicts, but took 44.9 minutes (2692 s, 06:37 to 07:22 UTC,
 benches 2323 s, faults 305 s), with every ngspice run about 1.5 times
-slower and nothing else running. Earlier runs of the same benches took
-28.5 to 31.5 minutes (`doc/failures.rst`, item 46), so the aim is not held. The table below gives each bench's runs, each timed from
+slower and nothing else running. A third, of commit ee7906e (a shared
+reader of values files and comments since), on a clone with nothing beside
+it, took 46.7 minutes (2802 s, benches 2446 s, faults 291 s) with the same
+verdicts and the same figures but for one noise estimate in its last
+digits (240.646 against 240.671 uV at ss_cold). Earlier runs of the same
+benches took 28.5 to 31.5 minutes (`doc/failures.rst`, item 46), so the aim
+is not held. The table below gives each bench's runs, each timed from
 its command file to its log in its run folder, 193 run-minutes in all.
 
 | Bench | Runs | Minutes a run | Run-minutes |
