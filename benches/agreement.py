@@ -4,7 +4,6 @@
 # ============================================================================
 """Residual offset of the calibrated converter on transistors against the model's."""
 
-import re
 import subprocess
 import sys
 from pathlib import Path
@@ -15,34 +14,11 @@ sys.path.insert(0, str(ROOT))
 from analysis.offset import SHIFT, calibration_figures, conversions, levels  # noqa: E402
 from analysis.table import TableError, read_table  # noqa: E402
 from analysis.trim import TrimError, read_log  # noqa: E402
-from benches.spice_run import BenchError, environment, ngspice  # noqa: E402
+from benches.spice_run import BenchError, converter_cells, deck_body, environment, ngspice  # noqa: E402
 from model.array import CapacitorArray  # noqa: E402
 from model.comparator import Comparator, calibrate  # noqa: E402
 
-COSIM = ROOT / "build/cosim/controller_cosim.so"
 PERIOD = 10e-9
-
-# Lines of the benches' decks that signoff replaces in a deck bench and that
-# a command bench supplies itself
-OWN_CELLS = re.compile(r"^\s*\.(include\s+\$ROOT/|model\s+controller_cosim_model)", re.IGNORECASE)
-
-
-def deck_body(name, overrides):
-    """A bench deck without its title and own cell lines, with .param lines replaced."""
-    lines = (ROOT / "benches" / name).read_text().splitlines()[1:]
-    body = []
-    for line in lines:
-        if OWN_CELLS.match(line):
-            continue
-        match = re.match(r"^\.param\s+(\w+)\s*=", line)
-        if match and match[1] in overrides:
-            line = f".param {match[1]} = {overrides[match[1]]}"
-        body.append(line)
-    missing = set(overrides) - {re.match(r"^\.param\s+(\w+)", line)[1] for line in body if line.startswith(".param")}
-    if missing:
-        raise BenchError(f"benches/{name} has no .param {', '.join(sorted(missing))}")
-    return "\n".join(body) + "\n"
-
 
 # ----------------------------------------------------------------------------
 # Transistors
@@ -51,13 +27,8 @@ def deck_body(name, overrides):
 def converter_residual(folder, header, netlist, vdd, vref, vcm):
     """Residual at vcm of the whole converter after calibration, in mV, and its trim code."""
     deck = folder / "converter.sp"
-    deck.write_text(f"""agreement: whole converter, calibration and the 127/128 transition at vcm
-.include "{header}"
-.include "{netlist}"
-.include "{ROOT}/cells/bidrel.spice"
-.include "{ROOT}/cells/controller.spice"
-.model controller_cosim_model d_cosim simulation="{COSIM}" delay=2n
-""" + deck_body("offset.sp", {"levels": 1}))
+    deck.write_text("agreement: whole converter, calibration and the 127/128 transition at vcm\n"
+                    + converter_cells(header, netlist) + deck_body("offset.sp", {"levels": 1}))
     ngspice(deck, folder, 20)
 
     try:

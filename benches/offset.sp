@@ -24,10 +24,14 @@ cref        vref 0 100n
 * Clock and reset
 * ----------------------------------------------------------------------------
 
-* Rising edges at 2.5 ns + k 10 ns. Reset is released at 20 ns, so cal_done
+* Rising edges at 12.5 ns + k 10 ns. Reset is released at 20 ns, so cal_done
 * rises at t0 = 392.5 ns, conversion n samples from t0 + n 100 ns and its
 * valid pulse starts at t0 + (n + 1) 100 ns.
-vclk  clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+*
+* The clock starts high. The controller's outputs sit low at the operating
+* point until its first event 2 ns in, and a low clock would fire the
+* comparator on unsampled plates then.
+vclk  clk_source 0 pulse({vdd} 0 7.5n 100p 100p 4.9n 10n)
 rclk  clk_source clk 50
 vrst  rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst  rst_source rst_n 50

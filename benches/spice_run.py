@@ -6,6 +6,15 @@
 import os
 import re
 import subprocess
+from pathlib import Path
+
+BENCHES = Path(__file__).resolve().parent
+ROOT = BENCHES.parent
+COSIM = ROOT / "build/cosim/controller_cosim.so"
+
+# Lines of the benches' decks that signoff replaces in a deck bench and that
+# a command bench supplies itself
+OWN_CELLS = re.compile(r"^\s*\.(include\s+\$ROOT/|model\s+controller_cosim_model)", re.IGNORECASE)
 
 
 class BenchError(RuntimeError):
@@ -49,3 +58,28 @@ def measured(values, name, deck):
     if name not in values:
         raise BenchError(f"{deck} printed no {name}")
     return values[name]
+
+
+def deck_body(name, overrides=None):
+    """A bench deck without its title and own cell lines, with .param lines replaced."""
+    overrides = overrides or {}
+    lines = (BENCHES / name).read_text().splitlines()[1:]
+    body = []
+    for line in lines:
+        if OWN_CELLS.match(line):
+            continue
+        match = re.match(r"^\.param\s+(\w+)\s*=", line)
+        if match and match[1] in overrides:
+            line = f".param {match[1]} = {overrides[match[1]]}"
+        body.append(line)
+    missing = set(overrides) - {re.match(r"^\.param\s+(\w+)", line)[1] for line in body if line.startswith(".param")}
+    if missing:
+        raise BenchError(f"benches/{name} has no .param {', '.join(sorted(missing))}")
+    return "\n".join(body) + "\n"
+
+
+def converter_cells(header, netlist):
+    """The include lines of a whole-converter deck: signoff's header and cells, the top level and the controller."""
+    return (f'.include "{header}"\n.include "{netlist}"\n'
+            f'.include "{ROOT}/cells/bidrel.spice"\n.include "{ROOT}/cells/controller.spice"\n'
+            f'.model controller_cosim_model d_cosim simulation="{COSIM}" delay=2n\n')
