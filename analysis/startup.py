@@ -19,16 +19,15 @@ EXPECTED = (127, 128)
 # capacitance, so the top plate follows half of the reference's drift.
 B7_SHARE = 128 / 256
 
-# Each trim bit samples vcm on the top plate again, then votes five times:
-# seven clocks from one sampling to the bit's last vote. The reference's rise
-# within that window is what the search sees.
-BIT_WINDOW = 70e-9
+# Every vote of the search samples vcm on the top plate again and decides in
+# the next clock. The reference's rise within that clock is what a vote sees.
+VOTE_WINDOW = 10e-9
 
 REFERENCE_COLUMNS = ("v(vref)", "v(vref_source)", "v(cal_done)", "v(rst_n)")
 
 
 def reference_figures(table, vdd):
-    """(shortfall of vref at reset release, largest top-plate drift within one trim bit), in volts."""
+    """(shortfall of vref at reset release, largest top-plate drift within one vote), in volts."""
     time = table["time"]
     release = rising_crossings(time, table["v(rst_n)"], vdd / 2)
     done = rising_crossings(time, table["v(cal_done)"], vdd / 2)
@@ -37,10 +36,10 @@ def reference_figures(table, vdd):
     done = done[done > release[0]]
     if done.size == 0:
         raise TableError("cal_done never rises after reset release")
-    if done[0] - release[0] < BIT_WINDOW:
-        raise TableError("the calibration is shorter than one trim bit")
-    starts = time[(time >= release[0]) & (time <= done[0] - BIT_WINDOW)]
-    rise = value_at(time, table["v(vref)"], starts + BIT_WINDOW) - value_at(time, table["v(vref)"], starts)
+    if done[0] - release[0] < VOTE_WINDOW:
+        raise TableError("the calibration is shorter than one vote")
+    starts = time[(time >= release[0]) & (time <= done[0] - VOTE_WINDOW)]
+    rise = value_at(time, table["v(vref)"], starts + VOTE_WINDOW) - value_at(time, table["v(vref)"], starts)
     shortfall = value_at(time, table["v(vref_source)"], release[0]) - value_at(time, table["v(vref)"], release[0])
     drift = float(rise.max()) * B7_SHARE
     return float(shortfall), drift

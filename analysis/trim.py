@@ -102,16 +102,23 @@ def predicted_code(trips, raw):
 
 
 def residual_bounds(table):
-    """Bound on the residual in mV for every code the search can end on."""
+    """Bound on the residual in mV for every code the search can end on.
+
+    A part whose offset sits on the search's threshold between two adjacent
+    codes may end on either. The search unit puts that threshold its own
+    shift below the upper code's trip point, so the residual reaches the
+    larger of that shift and the step less it, worst over the table.
+    """
     if table.up is None or table.noise_uv is None:
         raise TrimError("no common-mode tables or noise figure")
+    search_shift = table.trips[START] - table.raw
     steps = [high - low for low, high in zip(table.trips, table.trips[1:])]
-    half_step = max(abs(step) for step in steps) / 2
+    rounding = max(max(search_shift, abs(step) - search_shift) for step in steps)
     noise = table.noise_uv * 1e-3 / VOTE_GAIN
     bounds = []
     for trip, up, down in zip(table.trips, table.up, table.down):
         moved = max(abs(up - trip), abs(down - trip))
-        bounds.append(half_step + moved + noise)
+        bounds.append(rounding + moved + noise)
     return bounds
 
 

@@ -28,7 +28,7 @@ rcm        vcm_source vcm 1k
 * ----------------------------------------------------------------------------
 
 * Rising edges at 2.5 ns + k 10 ns. Reset is released at 20 ns, so the first
-* edge after release is 22.5 ns and cal_done rises at the 38th (392.5 ns).
+* edge after release is 22.5 ns and cal_done rises at the 53rd (542.5 ns).
 vclk  clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 rclk  clk_source clk 50
 vrst  rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
@@ -41,7 +41,7 @@ rrst  rst_source rst_n 50
 * Code centres (k + 0.5) vref / 256 for k = 2, 253, 37, 182, 73, 128, 109, 127,
 * each stepped in as its conversion's sampling starts (t0 + n 100 ns).
 .param lsb = {vref / 256}
-.param t0 = 392.5n
+.param t0 = 542.5n
 .param edge = 100p
 vin_source vin_source 0 pwl(
 + 0                {2.5 * lsb}
@@ -82,7 +82,7 @@ save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(d
 * in place of Sparse gave the same trim code and eight codes at all five
 * corners, in about a quarter less time.
 option abstol=1e-14 vntol=1e-7 klu
-tran 20p 1205n 0 50p
+tran 20p 1355n 0 50p
 set wr_vecnames
 set wr_singlescale
 wrdata codes.txt v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

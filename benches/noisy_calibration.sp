@@ -92,7 +92,7 @@ rin        vin_source vin 50
 * Clock and reset
 * ----------------------------------------------------------------------------
 
-* Reset is released at 20 ns and cal_done rises at 392.5 ns, as in the offset
+* Reset is released at 20 ns and cal_done rises at 542.5 ns, as in the offset
 * bench. The trim code is read 5 ns later.
 vclk  clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 rclk  clk_source clk 50
@@ -128,7 +128,7 @@ save v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0) v(vdda) v(xdut.ref
 option abstol=1e-14 vntol=1e-7
 
 * Noisy calibration
-tran 20p 400n 0 50p
+tran 20p 550n 0 50p
 meas tran sigma find v(xdut.sigma) at=1n
 if sigma < 0
   echo "noisy_trim_code = failed"
@@ -140,7 +140,7 @@ let half = supply / 2
 set threshold = "$&half"
 meas tran done_at when v(cal_done)=$threshold rise=1
 let noise_difference = v(xdut.ref_noisy) - v(xdut.ref)
-meas tran noise_seen rms noise_difference from=20n to=390n
+meas tran noise_seen rms noise_difference from=20n to=540n
 let read_at = done_at + 5n
 meas tran bit4 find v(trim4) at=$&read_at
 meas tran bit3 find v(trim3) at=$&read_at
@@ -155,7 +155,7 @@ set noise_uv = "$&noise_uv"
 * Noiseless calibration of the same part
 alterparam noise_scale = 0
 reset
-tran 20p 400n 0 50p
+tran 20p 550n 0 50p
 meas tran quiet_done_at when v(cal_done)=$threshold rise=1
 let quiet_read_at = quiet_done_at + 5n
 meas tran quiet4 find v(trim4) at=$&quiet_read_at

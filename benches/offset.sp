@@ -25,7 +25,7 @@ cref        vref 0 100n
 * ----------------------------------------------------------------------------
 
 * Rising edges at 12.5 ns + k 10 ns. Reset is released at 20 ns, so cal_done
-* rises at t0 = 392.5 ns, conversion n samples from t0 + n 100 ns and its
+* rises at t0 = 542.5 ns, conversion n samples from t0 + n 100 ns and its
 * valid pulse starts at t0 + (n + 1) 100 ns.
 *
 * The clock starts high. The controller's outputs sit low at the operating
@@ -36,7 +36,7 @@ rclk  clk_source clk 50
 vrst  rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst  rst_source rst_n 50
 
-.param t0     = 392.5n
+.param t0     = 542.5n
 .param shift  = 9m
 .param levels = 3
 
@@ -173,7 +173,7 @@ let edge = first_valid
 let moment = edge + read_after
 
 stop when time = $&moment
-tran 20p 2710n 0 50p
+tran 20p 2860n 0 50p
 
 while running > 0
   let count = count + 1

@@ -23,11 +23,11 @@ COSIM = ROOT / "build/cosim/controller_cosim.so"
 # ----------------------------------------------------------------------------
 
 # Rising edges at 2.5 ns + k 10 ns and release at 20 ns, so cal_done rises at
-# the 38th edge after release and every later conversion starts on a multiple
+# the 53rd edge after release and every later conversion starts on a multiple
 # of 100 ns from there.
 PERIOD = 10e-9
 RELEASE = 20e-9
-DONE = 392.5e-9
+DONE = 542.5e-9
 CONVERSION = 10 * PERIOD
 
 ANALOG_CONVERSIONS = 5

@@ -35,10 +35,10 @@ CYCLES = 31
 MODEL_SEED = 1
 
 # Rising edges at 2.5 ns + k 10 ns, reset released at 20 ns, cal_done at the
-# 38th edge after it. Conversion n releases its plates at the rising edge two
+# 53rd edge after it. Conversion n releases its plates at the rising edge two
 # clocks after it starts, at DONE + 20 ns + n 100 ns.
 PERIOD = 10e-9
-DONE = 392.5e-9
+DONE = 542.5e-9
 CONVERSION = 10 * PERIOD
 RELEASE = DONE + 2 * PERIOD
 

@@ -40,7 +40,7 @@ rcm        vcm_source vcm 1k
 * ----------------------------------------------------------------------------
 
 * Run time 0 is t_release - 100 ns. Rising edges at 2.5 ns + k 10 ns; reset is
-* released at 100 ns, so cal_done rises at the 38th edge after it (472.5 ns).
+* released at 100 ns, so cal_done rises at the 53rd edge after it (622.5 ns).
 vclk  clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
 rclk  clk_source clk 50
 vrst  rst_source 0 pwl(0 0 {pre_release} 0 {pre_release + 100p} {vdd})
@@ -53,7 +53,7 @@ rrst  rst_source rst_n 50
 * The code centres of 127 and 128, where the trip point of the comparator sits
 * closest to the input, stepped in as each conversion's sampling starts.
 .param lsb = {vref / 256}
-.param t0 = 472.5n
+.param t0 = 622.5n
 .param edge = 100p
 vin_source vin_source 0 pwl(
 + 0                {127.5 * lsb}
@@ -86,7 +86,7 @@ save v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(d
 * As in the dc_codes bench, a 50 ps step holds the latch's decisions to the
 * applied input.
 option abstol=1e-14 vntol=1e-7
-tran 20p 705n 0 50p
+tran 20p 855n 0 50p
 set wr_vecnames
 set wr_singlescale
 wrdata codes.txt v(valid) v(data7) v(data6) v(data5) v(data4) v(data3) v(data2) v(data1) v(data0) v(cal_done) v(trim4) v(trim3) v(trim2) v(trim1) v(trim0)

@@ -19,7 +19,10 @@ bank, searching for the code with a majority of five decisions a bit, and
 holds that code until the next reset.
 
 A conversion takes ten clocks: two to sample and eight to resolve the bits,
-MSB first. The calibration ends 38 clocks after reset is released.
+MSB first. The calibration takes ten clocks for each of the five trim bits,
+five pairs of a sampling clock and a decision clock, and ends 53 clocks
+after reset is released. In reset the trim code is 15, so that every unit of
+the bank is driven before the search starts.
 
 2. Sources of the figures
 -------------------------

@@ -32,8 +32,9 @@ The findings are listed in the following table.
        ends on code 15 at -3.9 mV instead of code 16 at +0.1 mV.
      - serious
      - One extra trim unit on node Q, switched by ``trim_search``, is on
-       during the search and off from ``cal_done``, so the residual lies
-       within half a step.
+       during the search and off from ``cal_done``, so the search's
+       threshold lies near the middle of each step (0.577 of the step into
+       code 16 at tt, ``doc/failures.rst``, item 52).
      - Offset bench (``offset.residual_mv``) at five corners and four seeds.
        Controller testbench case ``r1_trip_above_zero``: trip point just above
        zero at code 16 must end on code 16.
@@ -345,10 +346,9 @@ table is named.
      - The first vote of each trial sees 0.11 to 0.19 mV more than votes 2
        to 5.
      - minor
-     - None. The difference stays within the kickback term of the offset
-       budget.
-     - None needed. The offset bench measures the residual on the whole
-       converter, which includes it.
+     - Each vote now decides on plates sampled again for it (D7).
+     - The offset bench measures the residual on the whole converter after
+       a power-up.
    * - C12
      - The MOS-varactor bank's own capacitance swing gave 1.25 of the 1.78
        spread of trim strength, so the largest step missed 3.6 mV at
@@ -368,8 +368,9 @@ table is named.
 The drawn comparator, the model, the routed controller and the datasheet
 were reviewed as landed, with the settling bench at ss_cold, the trim bench
 at ff_hot on the extraction and Magic extractions of the trim unit beside
-the kit's own vpp cells. The six findings are listed in the following
-table. D4 to D6 are not covered yet.
+the kit's own vpp cells. The findings are listed in the following table,
+with D7, which a power-up of the whole converter showed later. D4 to D6 are
+not covered yet.
 
 .. list-table::
    :header-rows: 1
@@ -442,3 +443,10 @@ table. D4 to D6 are not covered yet.
      - minor
      - Not made yet.
      - Not covered yet.
+   * - D7
+     - From a 0 V power-up the nominal part at tt calibrated to code 16,
+       2.625 mV.
+     - moderate
+     - Reset code 15 drives every trim unit, and each vote samples the
+       plates again (``doc/failures.rst``, item 52).
+     - ``residual_offset``, offset bench from power-up.

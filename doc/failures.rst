@@ -1325,3 +1325,40 @@ against the -33 mV margin row. The largest step at ff_hot_rc_high read
 3.604 mV against 3.6 mV (``make crossings`` on commit b73f5ef) until the
 risers of item 49 made it 3.491 mV (commit 9f5bd1d). In row 0 the held-off
 unit's riser to the vdd rail broke metal2 spacing, so it sits in row 2.
+
+52. A calibration from power-up one trim step off
+-------------------------------------------------
+
+After the supplies ramped from 0 V and 10 us of reset, the nominal part at
+tt calibrated to code 16 and read 2.625 mV (offset bench from power-up,
+commit 89d1b3a), where a start from the operating point gave code 15 and
+0.125 mV. The figures below give the search's threshold for bit 4 as the
+source in series with the comparator's reference input at which the
+trial's majority turns, against the conversion's trip points in the same
+terms, +0.025 mV at code 15 and -2.525 mV at code 16, whose midpoint is
+-1.25 mV (tt, nominal part, extracted comparator, probe decks that are not
+kept).
+
+Two causes put the threshold at +0.04 mV after the power-up. A trim unit
+that no code had switched on kept the level that the ramp left on its
+floating node, about 1.3 V, and its switch's drain junction then loaded P
+less than at vdd (16 such units at 0.9 V moved the trial's trip point by
+0.72 mV on the schematic). The five votes were also taken on held plates,
+so the first vote's kickback stayed on them, 0.13 mV after a 0 and
+0.58 mV after a 1, and the other four votes followed it.
+
+- Attempt 1, reset code 15, so that every unit is on before the first
+  trial: -0.92 mV from the operating point and -0.52 mV from the power-up.
+  The first vote still set the others, so it was not kept.
+- Attempt 2, kept: reset code 15, and the plates sampled again for one
+  clock before each of the five votes, ten clocks a trim bit and 53 to
+  cal_done. -1.00 mV from both starts, and the offset bench reads code 15
+  and 0.125 mV from the power-up (signoff sim offset --corner tt).
+
+The threshold still lies 0.25 mV above the midpoint. The search unit moves
+the trip point by 0.577 of the step from code 15 to 16 on the trim bench,
+because it is 0.536 of the mean step on the extraction (0.506 on the
+schematic) and the carry into code 16 is one of the short steps of item 49,
+0.93 of the mean. residual_bound now takes
+the larger of the search unit's shift and the step less it, in place of
+half the step, and reads 2.147 mV at tt (2.08 mV before).

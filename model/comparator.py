@@ -48,15 +48,18 @@ class Comparator:
 def calibrate(comparator, plate_sigma=0.0, rng=None, votes=VOTES):
     """Trim code after the controller's search.
 
-    Each trim bit is trialled on freshly sampled plates, so their kT/C noise
-    is drawn once a bit and shared by its five decisions. The bit is kept on
+    Every decision of a trial is made on freshly sampled plates, so each
+    draws its own kT/C as well as its own decision noise. The bit is kept on
     a majority of ones. Without rng the search is noiseless.
     """
     code = START
     for bit in range(TRIM_BITS - 1, -1, -1):
         trial = 1 << bit
-        plates = rng.normal(0.0, plate_sigma) if rng is not None and plate_sigma > 0 else 0.0
-        ones = sum(bool(comparator.decide(plates, comparator.trip(code, search=True), rng)) for _ in range(votes))
+        if rng is not None and plate_sigma > 0:
+            plates = rng.normal(0.0, plate_sigma, votes)
+        else:
+            plates = np.zeros(votes)
+        ones = int(np.count_nonzero(comparator.decide(plates, comparator.trip(code, search=True), rng)))
         if 2 * ones < votes:
             code &= ~trial
         code |= trial >> 1

@@ -34,8 +34,8 @@ module controller (
   // Sequencer state
   // --------------------------------------------------------------------------
 
-  // step counts the clocks of a trim trial (0 to 6) or of a conversion (0 to
-  // 9). START is only reached from reset and opens the first trial.
+  // step counts the clocks of a trim trial or of a conversion (0 to 9).
+  // START is only reached from reset and opens the first trial.
   localparam logic [3:0] START = 4'd15;
 
   typedef struct packed {
@@ -54,6 +54,11 @@ module controller (
 
   // sample is high in reset, so the top switch holds both plates at vcm and
   // clk_cmp stays low until the first trial releases them.
+  //
+  // Code 15 in reset switches on the bank units that code 16 leaves off. Each
+  // unit is thus driven to vdd before the first trial, and none holds the
+  // level that the supply ramp left on its node, which moved the first trial's
+  // trip point by about 1 mV.
   localparam state_t RESET = '{
       step:        START,
       trim_bit:    3'd4,
@@ -61,7 +66,7 @@ module controller (
       sample:      1'b1,
       track:       1'b0,
       d:           8'b1000_0000,
-      trim:        5'b00000,
+      trim:        5'b01111,
       trim_search: 1'b1,
       data:        8'h00,
       valid:       1'b0,
@@ -74,6 +79,7 @@ module controller (
   localparam state_t STORED_INVERTED = '{
       sample:      1'b1,
       d:           8'b1000_0000,
+      trim:        5'b01111,
       trim_search: 1'b1,
       default:     '0
   };
@@ -95,23 +101,26 @@ module controller (
 
     if (!now.cal_done) begin
 
-      // offset search, seven clocks a trim bit
+      // Offset search, ten clocks a trim bit. The plates are sampled again
+      // for one clock before each of the five decisions, so that every vote
+      // starts from freshly released plates as a conversion's first decision
+      // does. Held plates kept each vote's kickback, which lifted the next
+      // four votes by 0.13 to 0.58 mV with the first one's outcome.
       case (now.step)
-        4'd0: next.step = 4'd1;
-
-        4'd1: begin
-          next.step   = 4'd2;
+        4'd0, 4'd2, 4'd4, 4'd6, 4'd8: begin
+          next.step   = now.step + 4'd1;
           next.sample = 1'b0;
         end
 
-        4'd2, 4'd3, 4'd4, 4'd5: begin
-          next.step = now.step + 4'd1;
+        4'd1, 4'd3, 4'd5, 4'd7: begin
+          next.step   = now.step + 4'd1;
+          next.sample = 1'b1;
           if (decision && now.votes != 2'd3) next.votes = now.votes + 2'd1;
         end
 
         // Fifth decision closes the vote. The last trim bit hands over to
         // conversion at the same edge, so sampling starts at once.
-        4'd6: begin
+        4'd9: begin
           next.step   = 4'd0;
           next.votes  = 2'd0;
           next.sample = 1'b1;

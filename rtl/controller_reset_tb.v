@@ -34,7 +34,7 @@ module controller_reset_tb;
   wire [25:0] outputs = {cal_done, valid, data, trim_search, trim, d, track, sample};
 
   // sample is high in reset: the top switch holds the plates at vcm
-  localparam [25:0] RESET_LEVEL = {1'b0, 1'b0, 8'h00, 1'b1, 5'b00000, 8'h80, 1'b0, 1'b1};
+  localparam [25:0] RESET_LEVEL = {1'b0, 1'b0, 8'h00, 1'b1, 5'b01111, 8'h80, 1'b0, 1'b1};
 
   // An output bit counts once, whether it was unknown or at the wrong level
   reg [25:0] bad;

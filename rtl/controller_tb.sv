@@ -172,7 +172,7 @@ module controller_tb;
   endtask
 
   task automatic expect_reset_levels(input string phase);
-    check(sample == 1'b1 && track == 1'b0 && d == 8'h80 && trim == 5'd0 && trim_search == 1'b1
+    check(sample == 1'b1 && track == 1'b0 && d == 8'h80 && trim == 5'b01111 && trim_search == 1'b1
           && data == 8'd0 && valid == 1'b0 && cal_done == 1'b0,
           $sformatf("%s: outputs not at their reset levels", phase));
   endtask
@@ -193,27 +193,41 @@ module controller_tb;
     done_clock = -1;
   endtask
 
-  // Two synchronizer clocks, one start clock, then seven clocks a trim bit:
-  // two sampling with track low, five decisions. The plates sample from reset
-  // on, and the first trial code is applied two clocks before its release.
+  // Two synchronizer clocks, one start clock, then ten clocks a trim bit:
+  // five pairs of a sampling clock and a decision clock, track low. The
+  // comparator fires in the low half of each decision clock, and the clock
+  // that ends a bit's last decision opens the next bit's first sampling.
   task automatic calibrate(input logic [4:0] exp_code);
     logic [4:0] kept = 5'd0;
     logic [4:0] trial_code;
     int         ones;
 
-    repeat (2) expect_clock("reset release", 1, 0, 8'h80, 5'd0, 1, 0, 0);
+    repeat (2) expect_clock("reset release", 1, 0, 8'h80, 5'b01111, 1, 0, 0);
     for (int bit_index = 4; bit_index >= 0; bit_index--) begin
       trial      = 4 - bit_index;
       trial_code = kept | (5'd1 << bit_index);
-      if (bit_index == 4)
-        expect_clock("trim sample", 1, 0, 8'h80, trial_code, 1, 0, 0);
-      else
-        expect_clock("trim decision", 1, 0, 8'h80, trial_code, 1, 0, 0);
       firings.delete();
-      expect_clock("trim sample", 1, 0, 8'h80, trial_code, 1, 0, 0);
-      repeat (5) expect_clock("trim vote", 0, 0, 8'h80, trial_code, 1, 0, 0);
-      @(negedge clk);
-      #1;
+      for (int vote = 0; vote < 5; vote++) begin
+
+        // sampling clock
+        expect_clock($sformatf("trim bit %0d sample %0d", bit_index, vote), 1, 0, 8'h80, trial_code, 1, 0, 0);
+        @(negedge clk);
+        #1;
+        check(sample, $sformatf("trim bit %0d: sample low on sampling clock %0d", bit_index, vote));
+        check(firings.size() == vote, $sformatf("trim bit %0d: %0d decisions before vote %0d",
+                                                bit_index, firings.size(), vote));
+
+        // decision clock
+        expect_clock($sformatf("trim bit %0d vote %0d", bit_index, vote), 0, 0, 8'h80, trial_code, 1, 0, 0);
+        @(negedge clk);
+        #1;
+        check(!sample, $sformatf("trim bit %0d: sample high on decision clock %0d", bit_index, vote));
+        check(firings.size() == vote + 1, $sformatf("trim bit %0d: %0d decisions after vote %0d",
+                                                    bit_index, firings.size(), vote));
+        if (forced)
+          check(dec == votes[trial][4 - vote], $sformatf("trim bit %0d: dec = %b on forced vote %0d",
+                                                         bit_index, dec, vote));
+      end
       check(firings.size() == 5, $sformatf("trim bit %0d: %0d decisions", bit_index, firings.size()));
       ones = forced ? $countones(votes[trial]) : 0;
       if (!forced) foreach (firings[index]) ones += int'(firings[index]);
@@ -223,7 +237,7 @@ module controller_tb;
     expect_clock("calibration end", 1, 1, 8'h80, kept, 0, 0, 1);
     check(kept == exp_code, $sformatf("search kept %0d, %0d expected", kept, exp_code));
     check(trim == exp_code, $sformatf("calibrated trim %0d, %0d expected", trim, exp_code));
-    check(done_clock == 38, $sformatf("cal_done at clock %0d after release", done_clock));
+    check(done_clock == 53, $sformatf("cal_done at clock %0d after release", done_clock));
   endtask
 
   // Enters after the clock that starts sampling, leaves after the clock that

@@ -37,7 +37,7 @@ def test_committed_case():
     assert values["residual_cm_low_mv"] == pytest.approx(1.875, abs=1e-6)
     assert values["residual_mv"] == pytest.approx(1.875, abs=1e-6)
     assert values["trim_code"] == 0b10011
-    assert values["cal_clocks"] == 38
+    assert values["cal_clocks"] == 53
 
 
 @pytest.mark.parametrize("transition", [-3.6e-3, -3.3e-3, -0.1e-3, 0.05e-3, 2.4e-3, 3.6e-3])

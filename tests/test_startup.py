@@ -30,7 +30,7 @@ def figures(path):
 def test_ten_microseconds_is_within_the_margin(tmp_path):
     shortfall, drift = figures(write_reference(tmp_path / "reference.txt", 10e-6))
     assert shortfall == pytest.approx(VREF * math.exp(-10), rel=1e-3)
-    # about 4 uV of rise in 70 ns, half of it on the top plate
+    # about 0.5 uV of rise in 10 ns, half of it on the top plate
     assert drift < 0.01e-3
 
 

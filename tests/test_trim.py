@@ -40,16 +40,24 @@ def test_search_ends_on_last_negative_trial():
 def test_bound_takes_the_worst_code_either_way():
     table = trim.read_log(CASES / "trim_bound.log")
     bounds = trim.residual_bounds(table)
-    assert bounds[5] == pytest.approx(1.7 + 0.9 + 0.2)
-    assert bounds[20] == pytest.approx(1.7 + 1.0 + 0.2)
-    assert bounds[0] == pytest.approx(1.7 + 0.1 + 0.2)
+    # search unit 1.5 mV, largest step 3.4 mV: 1.9 mV on the far side
+    assert bounds[5] == pytest.approx(1.9 + 0.9 + 0.2)
+    assert bounds[20] == pytest.approx(1.9 + 1.0 + 0.2)
+    assert bounds[0] == pytest.approx(1.9 + 0.1 + 0.2)
+
+
+@pytest.mark.parametrize("search_shift", [1.8, 1.2])
+def test_bound_follows_an_off_centre_search_unit(search_shift):
+    trips = [3.0 * (code - 16) for code in range(32)]
+    table = trim.TrimTable(trips, trips[16] - search_shift, list(trips), list(trips), 0.0)
+    assert max(trim.residual_bounds(table)) == pytest.approx(1.8)
 
 
 def test_main_prints_code_and_bound(capsys):
     assert trim.main([str(CASES / "trim_bound.log")]) == 0
     printed = capsys.readouterr().out
     assert "predicted_code = 16" in printed
-    assert "bound_mv = 2.9000" in printed
+    assert "bound_mv = 3.1000" in printed
     assert "bound_code = 20" in printed
 
 

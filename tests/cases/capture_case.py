@@ -10,8 +10,8 @@ VDD = 1.8
 PERIOD = 10e-9
 EDGE = 100e-12
 
-# cal_done rises at the 38th clock after a release at 20 ns, as in the bench
-DONE = 392.5e-9
+# cal_done rises at the 53rd clock after a release at 20 ns, as in the bench
+DONE = 542.5e-9
 
 
 def levels(value, width, low, high):

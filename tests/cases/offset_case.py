@@ -14,7 +14,7 @@ PERIOD = 10e-9
 EDGE = 100e-12
 
 RELEASE = 20e-9
-DONE = 392.5e-9
+DONE = 542.5e-9
 LEVELS = (0, 1, -1)
 
 # The bench's search: 0.25 mV steps, a first bracket of +-2 mV at vcm and of

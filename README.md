@@ -136,9 +136,14 @@ its command file to its log in its run folder, 193 run-minutes in all.
 | flow, controller | 1 each | 2.0, 1.0 | 3 |
 | decision, noise, input_switch | 8 | 0.4 or less | 1 |
 
-The offset bench picks each conversion's input from the codes before it and
-ends once its three levels of vcm are bracketed to 0.25 mV, and the offset
-and dc_codes decks use KLU (`doc/failures.rst`, item 39).
+The offset bench calibrates the converter after a power-up. Its first run
+(`benches/power_up.sp`) ramps the supplies, the reference and the bias from
+0 V in 20 ns and holds reset for 10 us, with the clock held high and a 5 ns
+step cap. The calibration and the conversions (`benches/offset.sp`) then
+start from every node's voltage at the end of that run. The offset bench
+picks each conversion's input from the codes before it and ends once its
+three levels of vcm are bracketed to 0.25 mV, and the offset and dc_codes
+decks use KLU (`doc/failures.rst`, item 39).
 
 ## 3. Comparator layout
 
@@ -211,9 +216,9 @@ moved less than half as much over the input range, and a second harmonic
 13 dB below the transistors' on the short sine described at the end of this
 section.
 
-The model calibrates with noise, as the controller does, drawing the plates'
-kT/C once for each trim bit and the comparator's noise for each of its five
-decisions. It then converts 8192 samples of a full-scale sine (half an LSB
+The model calibrates with noise, as the controller does. Every decision of
+the search is made on plates sampled again for it, so each of the five
+decisions of a trim bit draws its own kT/C and its own comparator noise. It then converts 8192 samples of a full-scale sine (half an LSB
 inside the input range) at fin = 4095/8192 fs, with fresh kT/C and decision
 noise in every conversion, from a fixed seed. SNDR and SFDR come from
 `analysis/spectrum.py`. INL comes from the transition levels of the same
@@ -392,9 +397,9 @@ bits from its registers alone, and dec selects one of them through a single
 inverting mux in front of each of those 16 flip-flops. The mux is a module of
 its own (`decision_select`), which synthesis keeps, so that it is neither
 merged into the logic ahead of it nor turned into a flip-flop enable. The
-outputs that reset high (sample, d[7] and trim_search) are stored inverted in
-reset flip-flops, which are about 0.6 ns faster from clock to output than the
-set type at the slow corner.
+outputs that reset high (sample, d[7], trim[3:0] and trim_search) are stored
+inverted in reset flip-flops, which are about 0.6 ns faster from clock to
+output than the set type at the slow corner.
 
 The output budget is taken from the DAC. At the slow corner the clock tree
 takes 0.57 ns and a reset flip-flop with its port buffer about 1.2 ns, so the
