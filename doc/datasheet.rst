@@ -28,7 +28,8 @@ the bank is driven before the search starts.
 -------------------------
 
 Every figure below comes from one whole run of continuous integration
-(``.ci/run``) on a clean clone of commit a715d7c (2026-12-26), unless it says otherwise.
+(``.ci/run``) on a clean clone of commit ada52f8 (2026-12-26), unless it says
+otherwise.
 The comparator is simulated from its own extraction of the drawn layout, and
 the other blocks from their schematics. Rows marked "model" come from the
 Python model of the converter (``model/``), whose parameters the model bench
@@ -111,19 +112,19 @@ routed layout.
      - 0 LSB
      - every corner
      - extracted
-   * - residual input-referred offset after calibration
+   * - residual input-referred offset after a calibration from power-up
      - 2.5 mV
-     - 1.375 mV
+     - 1.625 mV
      - tt, sample 2
      - extracted
    * - residual offset, stretch
      - 1.2 mV
-     - 1.375 mV (missed)
+     - 1.625 mV (missed)
      - tt, sample 2
      - extracted
    * - clocks from reset release to the end of calibration
      - 64
-     - 38
+     - 53
      - every sample
      - extracted
    * - trip point at the most negative trim code
@@ -146,10 +147,11 @@ routed layout.
      - 0.89
      - ff_hot
      - extracted
-   * - residual bound: half the largest step, the trip point's movement
-       over vcm +-9 mV and the vote's noise allowance
+   * - residual bound: the search threshold's distance from the farther of
+       two adjacent codes, the trip point's movement over vcm +-9 mV and
+       the vote's noise allowance
      - 2.5 mV
-     - 2.32 mV
+     - 2.41 mV
      - ff_hot
      - extracted
    * - vcm net's step after a full-scale input step
@@ -184,12 +186,12 @@ routed layout.
      - schematic
    * - power at 10 MS/s, logic and reference included
      - 800 uW
-     - 598 uW
+     - 597 uW
      - tt
      - extracted
    * - SNDR, fin = 4095/8192 fs
      - 46 dB
-     - 46.94 dB
+     - 46.96 dB
      - ss_cold
      - model
    * - SFDR, fin = 4095/8192 fs, stretch
@@ -204,8 +206,8 @@ routed layout.
      - model
    * - residual offset, model against transistors
      - 1 mV
-     - 0.30 mV
-     - ss_cold
+     - 0.20 mV
+     - ff_cold
      - model and extracted
    * - controller, routed: DRC and antenna violations
      - 0
@@ -214,19 +216,20 @@ routed layout.
      - routed
    * - controller setup slack, slow and fast with 5 % derate
      - 0 ns
-     - 0.051 ns
+     - 0.069 ns
      - ss_n40C_1v60
      - routed
    * - controller hold slack, slow and fast with 5 % derate
      - 0 ns
-     - 0.264 ns
+     - 0.257 ns
      - ff_n40C_1v95
      - routed
 
 The vcm net is decoupled on chip by about 360 pF at ss (MOS cells under two
 layers of MIM), so a full-scale input step moves it by at most 8.22 mV. The
 residual offset is measured on the whole converter at vcm and at vcm
-+-9 mV, the limit of that step, and the residual bound takes the trip
++-9 mV, the limit of that step, after its supplies, reference and bias ramp
+from 0 V and reset is held for 10 us. The residual bound takes the trip
 point's movement over the same +-9 mV.
 
 6. Offset before and after calibration
@@ -240,9 +243,9 @@ converter after it.
 Figure                                     Value (extracted comparator)
 =========================================  ============================
 offset at code 16, before calibration      +4.13 to +15.98 mV
-residual after calibration, magnitude      0.125 to 1.375 mV
+residual after calibration, magnitude      0.125 to 1.625 mV
 trim codes reached                         9 to 14
-samples on their predicted code            16 of 20, the others next
+samples on their predicted code            16 of 20, the others one below
 =========================================  ============================
 
 The predicted code is the one that the search reaches on the sample's own
@@ -267,7 +270,7 @@ at each corner in the table below (agreement bench).
 Corner     Trim code  Model (mV)         Transistors (mV)        Difference
 =========  =========  =================  ======================  ==========
 tt         15         +0.265             +0.125                  0.140
-ss_cold    15         -0.328             -0.625                  0.297
+ss_cold    15         -0.328             -0.375                  0.047
 ss_hot     15         -0.724             -0.875                  0.152
 ff_cold    16         -1.076             -0.875                  0.201
 ff_hot     16         -1.514             -1.375                  0.138
@@ -285,11 +288,11 @@ table below gives the model's figures.
 =========  =========  =========  ===============
 Corner     SNDR (dB)  SFDR (dB)  Largest spur
 =========  =========  =========  ===============
-tt         48.44      54.58      second harmonic
-ss_cold    46.94      51.60      second harmonic
-ss_hot     47.89      53.10      second harmonic
-ff_cold    48.65      56.01      second harmonic
-ff_hot     48.77      57.73      second harmonic
+tt         48.44      54.60      second harmonic
+ss_cold    46.96      51.60      second harmonic
+ss_hot     47.88      53.17      second harmonic
+ff_cold    48.66      56.00      second harmonic
+ff_hot     48.79      57.73      second harmonic
 =========  =========  =========  ===============
 
 The spectrum below is the model's at the corner of least SNDR.
@@ -357,7 +360,7 @@ Item                         State
 comparator LVS in signoff    signoff's flat extraction loses the vpp cells;
                              ``make comparator-lvs`` stands in
 reference_decoupling         no damped on-chip decoupling for the package
-ci_time                      whole CI runs take 28.5 to 46.7 minutes, aim 30
+ci_time                      whole CI runs take 28.5 to 64.7 minutes, aim 30
 ===========================  =================================================
 
 The plots are generated by ``doc/plots.py`` from the run folders of the same

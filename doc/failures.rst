@@ -1256,7 +1256,9 @@ decisions in place of 334, and the clean table at tt 331 in place of 313.
 signoff starts the runs in the order of the rows, so the metastable and
 start-up rows, whose single runs take about three minutes, moved to the head
 of the project's rows, and the power bench's converter run holds five
-conversions in place of eight.
+conversions in place of eight. The whole run of commit ada52f8 took 64.7
+minutes with 419 run-minutes, its unchanged benches 1.9 to 2.3 times slower
+than in the 29.9 minute run of commit a715d7c (README, section 2).
 
 47. Tracking distortion of the input switches, and the model that missed it
 ---------------------------------------------------------------------------
@@ -1359,6 +1361,16 @@ The threshold still lies 0.25 mV above the midpoint. The search unit moves
 the trip point by 0.577 of the step from code 15 to 16 on the trim bench,
 because it is 0.536 of the mean step on the extraction (0.506 on the
 schematic) and the carry into code 16 is one of the short steps of item 49,
-0.93 of the mean. residual_bound now takes
-the larger of the search unit's shift and the step less it, in place of
-half the step, and reads 2.147 mV at tt (2.08 mV before).
+0.93 of the mean. residual_bound now takes the larger of the search unit's
+shift and the step less it, in place of half the step, and reads 2.147 mV
+at tt (2.08 mV before).
+
+In the whole CI run of commit ada52f8 every sample calibrated within 1.625 mV
+from the power-up, and residual_bound reads 2.41 mV at worst (ff_hot). The
+1.625 mV is tt, sample 2, at vcm + 9 mV, which read 1.375 mV on the former
+controller from the operating point. That part sits near the threshold
+between codes 12 and 13. From the operating point this controller also
+reads 1.375 mV at all three levels, and with the search's grid at 0.05 mV
+the part reads 1.425 mV after the power-up against 1.375 mV on the former
+controller from the operating point (single runs at tt, not kept).
+

@@ -39,7 +39,7 @@ The datasheet, `doc/datasheet.rst`, gives the same figures with the converter's
 pins, operating conditions and plots.
 
 The figures below come from one whole run of continuous integration
-(`.ci/run`) on a clean clone of commit a715d7c on 2026-12-26, with a copy of
+(`.ci/run`) on a clean clone of commit ada52f8 on 2026-12-26, with a copy of
 the shared folder beside it. Every
 transistor bench of the converter simulates the comparator's own extraction
 of its drawn layout (section 3) and the other blocks from their schematics;
@@ -56,15 +56,15 @@ tt for inl).
 |---|---|---|---|---|---|
 | function_typical: eight DC codes after calibration | 1 LSB | 0 LSB | tt | transistors | met |
 | dc_codes: the same at every corner | 1 LSB | 0 LSB | all five | transistors | met |
-| residual_offset, on the whole converter, worst of vcm and vcm +-9 mV | 2.5 mV | 1.375 mV | tt, sample 2 | transistors | met |
-| residual_offset_stretch | 1.2 mV | 1.375 mV | tt, sample 2 | transistors | missed (stretch) |
+| residual_offset, on the whole converter after a power-up, worst of vcm and vcm +-9 mV | 2.5 mV | 1.625 mV | tt, sample 2 | transistors | met |
+| residual_offset_stretch | 1.2 mV | 1.625 mV | tt, sample 2 | transistors | missed (stretch) |
 | raw_offset at code 16, reported | none | +4.13 to +15.98 mV | 20 samples | transistors | reported |
-| calibration_clocks | 64 | 38 | all | transistors | met |
+| calibration_clocks | 64 | 53 | all | transistors | met |
 | trim_range_low, trim_margin_low | -30 mV, -33 mV | -33.67 mV | ss_cold | transistors | met |
 | trim_range_high, trim_margin_high | +30 mV, +33 mV | +36.48 mV | ss_cold | transistors | met |
 | trim_step (project row) | 3.6 mV | 3.24 mV | ff_hot | transistors | met |
 | trim_step_evenness, smallest step over the mean step (project row) | none | 0.89 to 0.92 | ff_hot least | transistors | reported |
-| residual_bound (project row) | 2.5 mV | 2.32 mV | ff_hot | transistors | met |
+| residual_bound (project row) | 2.5 mV | 2.41 mV | ff_hot | transistors | met |
 | vcm_wander (project row) | 9 mV | 8.22 mV | ss_hot | transistors | met |
 | decision_time | 3 ns | 1.92 ns | ss_hot | transistors | met |
 | metastable_overlap, metastable_settle (project rows) | 0 ps, 4 ns | 0 ps, 3.68 ns | ss_cold | transistors | met |
@@ -75,16 +75,16 @@ tt for inl).
 | top_plate_low (project row) | -0.25 V | -0.171 V | ff_cold | transistors | met |
 | top_switch_first, conversion_after_bottom (project rows) | 150 ps, 100 ps | 242 ps, 237 ps | ff_cold | transistors | met |
 | input_switch_span | 50 ohm | 46.3 ohm | ss_cold | transistors | met |
-| power, with the synthesized controller | 800 uW | 598 uW | tt | transistors | met |
-| startup_drift, startup_codes (project rows) | 0.2 mV, 1 LSB | 0.0025 mV, 0 LSB | tt | transistors | met |
-| sndr | 46 dB | 46.94 dB | ss_cold | model | met |
+| power, with the synthesized controller | 800 uW | 597 uW | tt | transistors | met |
+| startup_drift, startup_codes (project rows) | 0.2 mV, 1 LSB | 0.0004 mV, 0 LSB | tt | transistors | met |
+| sndr | 46 dB | 46.96 dB | ss_cold | model | met |
 | sfdr (stretch) | 55 dB | 51.60 dB | ss_cold | model | missed (stretch) |
 | inl | 0.75 LSB | 0.043 LSB | tt, sample 7 | model | met |
 | parts_within, share of 1000 parts within 2.5 mV (project row) | none | 0.992 | ss_cold | model | reported |
-| model_agreement | 1 mV | 0.30 mV | ss_cold | model, transistors | met |
+| model_agreement | 1 mV | 0.20 mV | ff_cold | model, transistors | met |
 | controller_bench, reset_test | 0 | 0 | RTL, gate level | logic | met |
 | route_violations | 0 | 0 | flow | routed | met |
-| setup_slack, hold_slack | 0 ns | 0.051 ns, 0.264 ns | slow, fast | routed | met |
+| setup_slack, hold_slack | 0 ns | 0.069 ns, 0.257 ns | slow, fast | routed | met |
 
 The drawn comparator alone (`signoff/comparator.toml`, same run) passed
 DRC in the kit's KLayout deck and in Magic, its decision_time (1.93 ns at
@@ -105,36 +105,40 @@ controller_bench. The comparator's configuration ended in SIGNOFF OPEN,
 because its LVS item is a `tool:` row in `signoff/pending`, which `make
 comparator-lvs` stands in for. The design is therefore not signed off as a
 whole. `analysis/same_part.py` found all 20 mismatch samples calibrated to
-the code that their own trim table predicts, or one next to it (16 on it).
+the code that their own trim table predicts, or one below it (16 on it).
 The job exited with status 0.
 
-The job took 29.9 minutes of wall time on 8 cores (1793 s, 06:01 to 06:31
-UTC), against the 30 minutes aimed at: the converter's benches took 1537 s
-and its planted faults 208 s after them. A second whole run, of commit
-638855b (comments and documents changed only), gave the same figures in
-every row and the same verdicts, but took 44.9 minutes (2692 s, 06:37 to 07:22 UTC,
-benches 2323 s, faults 305 s), with every ngspice run about 1.5 times
-slower and nothing else running. A third, of commit ee7906e (a shared
-reader of values files and comments since), on a clone with nothing beside
-it, took 46.7 minutes (2802 s, benches 2446 s, faults 291 s) with the same
-verdicts and the same figures but for one noise estimate in its last
-digits (240.646 against 240.671 uV at ss_cold). Earlier runs of the same
-benches took 28.5 to 31.5 minutes (`doc/failures.rst`, item 46), so the aim
-is not held. The table below gives each bench's runs, each timed from
-its command file to its log in its run folder, 193 run-minutes in all.
+The residual_offset_stretch row reads 1.625 mV at tt, sample 2, at vcm +
+9 mV. That part sits near the search's threshold between codes 12 and 13.
+With the offset bench's grid at 0.05 mV in place of 0.25 mV, it read
+1.425 mV at vcm + 9 mV after the power-up on this controller and 1.375 mV
+from the operating point on the former one (single runs outside CI, not
+kept), so most of the difference is the 0.25 mV grid
+(`doc/failures.rst`, item 52).
+
+The job took 64.7 minutes of wall time on 8 cores (3880 s, 22:46 to 23:51
+UTC), against the 30 minutes aimed at: the converter's benches took 3388 s
+and its planted faults 400 s after them. The benches whose simulations
+commits 89d1b3a and ada52f8 left unchanged (settling, metastable, trim and
+model) ran 1.9 to 2.3 times slower than in the whole run of commit a715d7c,
+which took 29.9 minutes (1793 s), and two later runs of those same benches
+took 44.9 and 46.7 minutes. Earlier runs took 28.5 to 31.5 minutes
+(`doc/failures.rst`, item 46), so the aim is not held. The table below gives each bench's runs, each
+timed from its command file to its log in its run folder, 419 run-minutes
+in all. The power-up run takes 0.3 to 0.6 minutes of each offset run.
 
 | Bench | Runs | Minutes a run | Run-minutes |
 |---|---|---|---|
-| offset | 20 | 3.9 to 6.1 | 99 |
-| trim | 25 | 0.6 to 2.3 | 26 |
-| agreement | 5 | 4.2 to 4.7 | 22 |
-| dc_codes | 5 | 3.3 to 4.4 | 20 |
-| power | 1 | 7.6 | 8 |
-| settling | 5 | 0.9 to 1.2 | 5 |
-| model | 15 | 1.1 or less | 5 |
-| metastable, startup | 1 each | 2.6, 3.2 | 6 |
-| flow, controller | 1 each | 2.0, 1.0 | 3 |
-| decision, noise, input_switch | 8 | 0.4 or less | 1 |
+| offset | 20 | 8.8 to 13.0 | 211 |
+| agreement | 5 | 10.0 to 11.4 | 53 |
+| trim | 25 | 1.2 to 4.5 | 50 |
+| dc_codes | 5 | 8.2 to 10.1 | 46 |
+| power | 1 | 17.8 | 18 |
+| settling | 5 | 2.1 to 2.7 | 12 |
+| model | 15 | 2.3 or less | 9 |
+| metastable, startup | 1 each | 5.5, 8.9 | 14 |
+| flow, controller | 1 each | 2.5, 1.5 | 4 |
+| decision, noise, input_switch | 8 | 1.0 or less | 2 |
 
 The offset bench calibrates the converter after a power-up. Its first run
 (`benches/power_up.sp`) ramps the supplies, the reference and the bias from
@@ -240,26 +244,26 @@ plates after the search unit is switched off.
 
 The figures below are from the model, with block parameters from the
 extracted comparator and the other blocks' schematics, in the whole CI run
-of commit a715d7c (section 2). The last column is the time of the four
+of commit ada52f8 (section 2). The last column is the time of the four
 ngspice runs, eight runs sharing the machine. The model itself takes well
 under a second.
 
 | Corner | SNDR (dB) | SFDR (dB) | Tracking delay (ps) | Trim code | Residual (mV) | Parts within 2.5 mV | Block runs (s) |
 |---|---|---|---|---|---|---|---|
-| tt | 48.44 | 54.58 | 329 to 496 | 15 | -0.24 | 0.997 | 64 |
-| ss_cold | 46.94 | 51.60 | 462 to 749 | 15 | 0.34 | 0.992 | 42 |
-| ss_hot | 47.89 | 53.10 | 546 to 753 | 15 | 0.72 | 0.997 | 49 |
-| ff_cold | 48.65 | 56.01 | 232 to 381 | 16 | 1.05 | 0.997 | 66 |
-| ff_hot | 48.77 | 57.73 | 266 to 418 | 16 | 1.51 | 0.999 | 52 |
+| tt | 48.44 | 54.60 | 329 to 496 | 15 | -0.24 | 0.997 | 123 |
+| ss_cold | 46.96 | 51.60 | 462 to 749 | 15 | 0.34 | 0.992 | 82 |
+| ss_hot | 47.88 | 53.17 | 546 to 753 | 15 | 0.72 | 0.997 | 92 |
+| ff_cold | 48.66 | 56.00 | 232 to 381 | 16 | 1.05 | 0.997 | 139 |
+| ff_hot | 48.79 | 57.73 | 266 to 418 | 16 | 1.51 | 0.999 | 103 |
 
-The SNDR row is met at every corner, with 0.94 dB to spare at ss_cold. The
+The SNDR row is met at every corner, with 0.96 dB to spare at ss_cold. The
 SFDR stretch row is missed at tt, ss_cold and ss_hot. At every corner the
 largest spur is the second harmonic (bin 2), from the tracking delay's rise
 with vin. In the same run the ten mismatch samples at tt gave an INL of
 0.021 to 0.043 LSB against the 0.75 LSB limit. The trim table takes most of
 a corner's time. The planted fault `tests/faults/input_pmos_narrow.patch`
 draws the transmission gate's PMOS at 0.42 um for 2.42 um, and the model's
-SNDR at ss_cold falls to 39.68 dB (the faults check of the same CI run,
+SNDR at ss_cold falls to 39.66 dB (the faults check of the same CI run,
 model figures from the faulted schematic).
 
 The model also calibrates 1000 parts at each corner. Their raw offsets are
@@ -272,9 +276,11 @@ controller searches. The parts_within row reports the share of parts whose
 residual lies within 2.5 mV, a figure of the model. The parts that miss are
 those whose raw offset lies beyond the trim range. At ss_cold, where the
 range is narrowest, 12 of the 1000 parts lie beyond it and 8 miss 2.5 mV.
-Every part within the range ends within 2.17 mV at every corner (the same
-draws replayed by hand on that run's trim tables, a replay that is not kept). The four mismatch samples at
-each corner of the transistor benches lie within the range.
+In the run of commit a715d7c every part within the range ended within
+2.17 mV at every corner (its draws replayed by hand on that run's trim
+tables, with the plates' kT/C drawn once a trim bit as the model then did, a
+replay that is not kept). The four mismatch samples at each corner of the
+transistor benches lie within the range.
 
 `make model-vs-transistors` holds the model against the whole converter on
 64 conversions of a sine near Nyquist at ss_cold (about 20 minutes on one
@@ -419,24 +425,26 @@ violations from its route log and DRC report, and times the routed design in
 OpenSTA at each corner alone. Parasitics are extracted by OpenRCX with the
 kit's maximum RC at the slow corner and its minimum RC at the fast one, and
 every delay is derated by 5 %, early and late. The table below gives its
-figures from the flow bench in the whole CI run of commit a715d7c (the same
-as its single run on commit 7a4184b), on the routed layout.
+figures from the flow bench in the whole CI run of commit ada52f8, on the
+routed layout.
 
 | Figure | Value |
 |---|---|
-| standard cells, without fill and taps | 262 |
-| design area, die | 3204 um^2, 79.9 um by 79.9 um |
+| standard cells, without fill and taps | 277 |
+| design area, die | 3090 um^2, 77.6 um by 77.6 um |
 | routing DRC violations, antenna nets | 0, 0 |
-| setup slack at ss_n40C_1v60, ff_n40C_1v95 | 0.051 ns, 0.737 ns |
-| hold slack at ss_n40C_1v60, ff_n40C_1v95 | 0.926 ns, 0.264 ns |
+| setup slack at ss_n40C_1v60, ff_n40C_1v95 | 0.069 ns, 0.740 ns |
+| hold slack at ss_n40C_1v60, ff_n40C_1v95 | 0.848 ns, 0.257 ns |
 
-Setup is limited by the outputs at the slow corner, where trim[0] reaches
-its pin 1.85 ns after the clock edge. The paths from dec through the muxes
-have 0.23 ns of slack there (OpenSTA on the same routed design with the
-bench's extraction and derates, every endpoint reported). The worst hold
-paths are the removal checks of the synchronized reset. The flow's own
-estimate puts them about 0.1 ns above the bench's figure, so the flow
-repairs hold to a margin of 0.3 ns. The flow's finish report, with its own
-parasitics and without derates, has 0.68 ns of clock tree in place of 0.57 ns
-and gives -0.07 ns of setup at the slow corner. The rows are judged on the
-bench's figures.
+Setup is limited by the outputs at the slow corner, where d[2] reaches its
+pin 1.83 ns after the clock edge. The paths from dec through the muxes had
+0.23 ns of slack there on the routed design of commit a715d7c (OpenSTA with
+the bench's extraction and derates, every endpoint reported). The worst hold
+path at the fast corner runs from the track flip-flop back to itself
+(0.257 ns), and the removal checks of the synchronized reset follow with
+0.33 ns. The flow's own estimate puts hold about 0.1 ns above the bench's
+figure, so the flow repairs hold to a margin of 0.3 ns. On the design of
+commit a715d7c the flow's finish report, with its own parasitics and
+without derates, had 0.68 ns of clock tree in place of 0.57 ns and gave
+-0.07 ns of setup at the slow corner. The rows are judged on the bench's
+figures.
