@@ -27,9 +27,11 @@ rcm        vcm_source vcm 1k
 * Clock and reset
 * ----------------------------------------------------------------------------
 
-* Rising edges at 2.5 ns + k 10 ns. Reset is released at 20 ns, so the first
+* Rising edges at 12.5 ns + k 10 ns. Reset is released at 20 ns, so the first
 * edge after release is 22.5 ns and cal_done rises at the 53rd (542.5 ns).
-vclk  clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+* The clock starts high, as in the offset deck, so that the comparator is
+* not fired at the operating point, where the controller's outputs sit low.
+vclk  clk_source 0 pulse({vdd} 0 7.5n 100p 100p 4.9n 10n)
 rclk  clk_source clk 50
 vrst  rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst  rst_source rst_n 50

@@ -94,7 +94,9 @@ rin        vin_source vin 50
 
 * Reset is released at 20 ns and cal_done rises at 542.5 ns, as in the offset
 * bench. The trim code is read 5 ns later.
-vclk  clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+* The clock starts high, as in the offset deck, so that the comparator is
+* not fired at the operating point, where the controller's outputs sit low.
+vclk  clk_source 0 pulse({vdd} 0 7.5n 100p 100p 4.9n 10n)
 rclk  clk_source clk 50
 vrst  rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst  rst_source rst_n 50

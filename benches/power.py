@@ -22,9 +22,10 @@ COSIM = ROOT / "build/cosim/controller_cosim.so"
 # Schedule
 # ----------------------------------------------------------------------------
 
-# Rising edges at 2.5 ns + k 10 ns and release at 20 ns, so cal_done rises at
-# the 53rd edge after release and every later conversion starts on a multiple
-# of 100 ns from there.
+# Rising edges at 12.5 ns + k 10 ns, the clock high from the start as in the
+# offset deck, and release at 20 ns, so cal_done rises at the 53rd edge after
+# release and every later conversion starts on a multiple of 100 ns from
+# there.
 PERIOD = 10e-9
 RELEASE = 20e-9
 DONE = 542.5e-9
@@ -193,7 +194,7 @@ vref_sense  vref_pin vref 0
 vcm_source vcm_source 0 {vcm}
 rcm        vcm_source vcm 1k
 
-vclk clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+vclk clk_source 0 pulse({vdd} 0 7.5n 100p 100p 4.9n 10n)
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 {RELEASE * 1e9:g}n 0 {RELEASE * 1e9 + 0.1:g}n {vdd})
 rrst rst_source rst_n 50
@@ -303,7 +304,7 @@ def logic_run(folder, header, vdd, kit):
 vcore vcore 0 {vdd}
 vpads vpads 0 {vdd}
 
-vclk clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+vclk clk_source 0 pulse({vdd} 0 7.5n 100p 100p 4.9n 10n)
 rclk clk_source clk_pin 50
 vrst rst_source 0 pwl(0 0 {RELEASE * 1e9:g}n 0 {RELEASE * 1e9 + 0.1:g}n {vdd})
 rrst rst_source rst_n_pin 50

@@ -34,9 +34,10 @@ COUNT = 64
 CYCLES = 31
 MODEL_SEED = 1
 
-# Rising edges at 2.5 ns + k 10 ns, reset released at 20 ns, cal_done at the
-# 53rd edge after it. Conversion n releases its plates at the rising edge two
-# clocks after it starts, at DONE + 20 ns + n 100 ns.
+# Rising edges at 12.5 ns + k 10 ns, the clock high from the start as in the
+# offset deck, reset released at 20 ns, cal_done at the 53rd edge after it.
+# Conversion n releases its plates at the rising edge two clocks after it
+# starts, at DONE + 20 ns + n 100 ns.
 PERIOD = 10e-9
 DONE = 542.5e-9
 CONVERSION = 10 * PERIOD
@@ -74,7 +75,7 @@ cref        vref 0 100n
 vcm_source vcm_source 0 {vcm}
 rcm        vcm_source vcm 1k
 
-vclk clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+vclk clk_source 0 pulse({vdd} 0 7.5n 100p 100p 4.9n 10n)
 rclk clk_source clk 50
 vrst rst_source 0 pwl(0 0 20n 0 20.1n {vdd})
 rrst rst_source rst_n 50

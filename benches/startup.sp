@@ -39,9 +39,12 @@ rcm        vcm_source vcm 1k
 * Clock and reset
 * ----------------------------------------------------------------------------
 
-* Run time 0 is t_release - 100 ns. Rising edges at 2.5 ns + k 10 ns; reset is
-* released at 100 ns, so cal_done rises at the 53rd edge after it (622.5 ns).
-vclk  clk_source 0 pulse(0 {vdd} 2.5n 100p 100p 4.9n 10n)
+* Run time 0 is t_release - 100 ns. Rising edges at 12.5 ns + k 10 ns; reset
+* is released at 100 ns, so cal_done rises at the 53rd edge after it
+* (622.5 ns).
+* The clock starts high, as in the offset deck, so that the comparator is
+* not fired at the operating point, where the controller's outputs sit low.
+vclk  clk_source 0 pulse({vdd} 0 7.5n 100p 100p 4.9n 10n)
 rclk  clk_source clk 50
 vrst  rst_source 0 pwl(0 0 {pre_release} 0 {pre_release + 100p} {vdd})
 rrst  rst_source rst_n 50
