@@ -34,7 +34,8 @@ The findings are listed in the following table.
      - One extra trim unit on node Q, switched by ``trim_search``, is on
        during the search and off from ``cal_done``, so the search's
        threshold lies near the middle of each step (0.577 of the step into
-       code 16 at tt, ``doc/failures.rst``, item 52).
+       code 16, trim bench at tt on the extraction, ``doc/failures.rst``,
+       item 52).
      - Offset bench (``offset.residual_mv``) at five corners and four seeds.
        Controller testbench case ``r1_trip_above_zero``: trip point just above
        zero at code 16 must end on code 16.
@@ -444,9 +445,9 @@ not covered yet.
      - Not made yet.
      - Not covered yet.
    * - D7
-     - From a 0 V power-up the nominal part at tt calibrated to code 16,
-       2.625 mV.
+     - After a 0 V power-up the nominal part at tt ended on code 16,
+       2.625 mV (offset bench, 89d1b3a, extracted).
      - moderate
-     - Reset code 15 drives every trim unit, and each vote samples the
-       plates again (``doc/failures.rst``, item 52).
-     - ``residual_offset``, offset bench from power-up.
+     - Reset code 15 drives every trim unit, and each vote samples new
+       plates (failures, item 52).
+     - ``residual_offset`` from power-up.

@@ -1333,8 +1333,8 @@ unit's riser to the vdd rail broke metal2 spacing, so it sits in row 2.
 
 After the supplies ramped from 0 V and 10 us of reset, the nominal part at
 tt calibrated to code 16 and read 2.625 mV (offset bench from power-up,
-commit 89d1b3a), where a start from the operating point gave code 15 and
-0.125 mV. The figures below give the search's threshold for bit 4 as the
+commit 89d1b3a, extracted comparator), where a start from the operating
+point gave code 15 and 0.125 mV (offset bench, commit cdab4eb). The figures below give the search's threshold for bit 4 as the
 source in series with the comparator's reference input at which the
 trial's majority turns, against the conversion's trip points in the same
 terms, +0.025 mV at code 15 and -2.525 mV at code 16, whose midpoint is
@@ -1343,7 +1343,8 @@ kept).
 
 Two causes put the threshold at +0.04 mV after the power-up. A trim unit
 that no code had switched on kept the level that the ramp left on its
-floating node, about 1.3 V, and its switch's drain junction then loaded P
+floating node, about 1.3 V (power-up run of the offset bench, extracted),
+and its switch's drain junction then loaded P
 less than at vdd (16 such units at 0.9 V moved the trial's trip point by
 0.72 mV on the schematic). The five votes were also taken on held plates,
 so the first vote's kickback stayed on them, 0.13 mV after a 0 and
@@ -1355,22 +1356,41 @@ so the first vote's kickback stayed on them, 0.13 mV after a 0 and
 - Attempt 2, kept: reset code 15, and the plates sampled again for one
   clock before each of the five votes, ten clocks a trim bit and 53 to
   cal_done. -1.00 mV from both starts, and the offset bench reads code 15
-  and 0.125 mV from the power-up (signoff sim offset --corner tt).
+  and 0.125 mV from the power-up (signoff sim offset --corner tt on commit
+  ada52f8, extracted comparator).
 
 The threshold still lies 0.25 mV above the midpoint. The search unit moves
 the trip point by 0.577 of the step from code 15 to 16 on the trim bench,
 because it is 0.536 of the mean step on the extraction (0.506 on the
 schematic) and the carry into code 16 is one of the short steps of item 49,
-0.93 of the mean. residual_bound now takes the larger of the search unit's
-shift and the step less it, in place of half the step, and reads 2.147 mV
-at tt (2.08 mV before).
+0.93 of the mean (trim bench at tt on commit cdab4eb, extracted and
+schematic). residual_bound now takes the larger of the search unit's shift
+and the step less it, in place of half the step, and reads 2.147 mV at tt
+(2.08 mV before; trim bench on commit ada52f8, extracted).
 
-In the whole CI run of commit ada52f8 every sample calibrated within 1.625 mV
-from the power-up, and residual_bound reads 2.41 mV at worst (ff_hot). The
+In the whole CI run of commit ada52f8 (extracted comparator) every sample
+calibrated within 1.625 mV from the power-up, and residual_bound reads
+2.41 mV at worst (ff_hot). The
 1.625 mV is tt, sample 2, at vcm + 9 mV, which read 1.375 mV on the former
 controller from the operating point. That part sits near the threshold
 between codes 12 and 13. From the operating point this controller also
 reads 1.375 mV at all three levels, and with the search's grid at 0.05 mV
 the part reads 1.425 mV after the power-up against 1.375 mV on the former
-controller from the operating point (single runs at tt, not kept).
+controller from the operating point (single runs at tt, extracted
+comparator, not kept).
+
+53. Whole-converter decks fired the comparator at the operating point
+----------------------------------------------------------------------
+
+The controller's outputs sit low at the operating point until its first
+event 2 ns in, so sample was low and, with the clock low, clk_cmp high: the
+operating point was a decision on unsampled plates with P and Q near
+0.06 V. When sample rose, P and Q went back to vdd and lifted the floating
+unit nodes well above it, and the SR latch kept that decision. A power-up
+state handed to the offset deck through .ic lost its unit levels and its dec
+level this way, and the handed-over run ended on code 15 where a 10 us run
+with the clock running gave code 16 (tt, extracted, probe decks not kept).
+Every whole-converter deck now starts its clock high, so clk_cmp stays low
+until the controller's first event; with that start the handed-over run gave
+the same first trial as the 10 us run to 0.001 mV.
 

@@ -109,11 +109,7 @@ the code that their own trim table predicts, or one below it (16 on it).
 The job exited with status 0.
 
 The residual_offset_stretch row reads 1.625 mV at tt, sample 2, at vcm +
-9 mV. That part sits near the search's threshold between codes 12 and 13.
-With the offset bench's grid at 0.05 mV in place of 0.25 mV, it read
-1.425 mV at vcm + 9 mV after the power-up on this controller and 1.375 mV
-from the operating point on the former one (single runs outside CI, not
-kept), so most of the difference is the 0.25 mV grid
+9 mV, a part near the search's threshold between codes 12 and 13
 (`doc/failures.rst`, item 52).
 
 The job took 64.7 minutes of wall time on 8 cores (3880 s, 22:46 to 23:51
